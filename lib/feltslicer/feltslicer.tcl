@@ -1,0 +1,12 @@
+# feltslicer: comparator sizing for the sky130 data slicer
+
+namespace eval ::feltslicer {
+    variable library [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $library]]
+}
+
+foreach part {sizes netlist main} {
+    source [file join $::feltslicer::library $part.tcl]
+}
+
+package provide feltslicer 0.1

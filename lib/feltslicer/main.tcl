@@ -1,0 +1,50 @@
+# Command-line steps
+
+proc ::feltslicer::usage {} {
+    return "usage: feltslicer netlist ?--sizes FILE? ?--out FILE?"
+}
+
+proc ::feltslicer::options {arguments defaults} {
+    set options $defaults
+    foreach {name value} $arguments {
+        if {![string match --* $name] || ![dict exists $defaults [string range $name 2 end]]} {
+            error "unknown option '$name'\n[usage]"
+        }
+        if {$value eq ""} {
+            error "option $name needs a value"
+        }
+        dict set options [string range $name 2 end] $value
+    }
+    return $options
+}
+
+proc ::feltslicer::write_file {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc ::feltslicer::main {arguments} {
+    variable root
+    set step [lindex $arguments 0]
+    try {
+        switch -- $step {
+            netlist {
+                set options [options [lrange $arguments 1 end] [dict create \
+                    sizes [file join $root design strongarm_slicer sizes.txt] \
+                    out [file join $root build cells strongarm_slicer.spice]]]
+                set sizes [sizes::read [dict get $options sizes]]
+                write_file [dict get $options out] [netlist::strongarm_slicer $sizes]
+                puts "wrote [dict get $options out]"
+            }
+            default {
+                error [usage]
+            }
+        }
+    } on error message {
+        puts stderr "feltslicer: $message"
+        return 1
+    }
+    return 0
+}
