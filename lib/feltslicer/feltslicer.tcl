@@ -5,7 +5,7 @@ namespace eval ::feltslicer {
     variable root [file dirname [file dirname $library]]
 }
 
-foreach part {sizes netlist main} {
+foreach part {sizes netlist runner main} {
     source [file join $::feltslicer::library $part.tcl]
 }
 
