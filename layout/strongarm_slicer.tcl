@@ -318,6 +318,54 @@ proc ::slicer_layout::label_ports {} {
     }
 }
 
+# Output latch: pairs of a pfet over an nfet sharing one gate, listed from the
+# centre outwards for the left half. Each band names the net on the device's top
+# or bottom metal 2 band. Columns join bands through metal 3: "inner" puts the
+# column on the inner strip of the first pair, "centre" on the pair's centre.
+proc ::slicer_layout::latch_style {sizes} {
+    if {[dict exists $sizes nand_p_w]} {
+        return {
+            groups {nand_p nand_n}
+            pairs {
+                {key x p nand_p n nand_n gate X p_top OUT p_bottom VDD n_top OUT n_bottom SX}
+                {key b p nand_p n nand_n gate OUTB p_top OUT p_bottom VDD n_top VSS n_bottom SX}
+            }
+            columns {
+                {net OUT pair x at inner bands {p_top n_top}}
+            }
+            tracks {XY OUT OUTB}
+        }
+    }
+    if {[dict exists $sizes buffer_p_w] && [dict exists $sizes sr_p_w]} {
+        return {
+            groups {buffer_p buffer_n sr_p sr_n}
+            pairs {
+                {key buf p buffer_p n buffer_n gate X p_top SX p_bottom VDD n_top VSS n_bottom SX}
+                {key s p sr_p n sr_n gate SY p_top NO p_bottom VDD n_top VSS n_bottom OUT}
+                {key b p sr_p n sr_n gate OUTB p_top NO p_bottom OUT n_top VSS n_bottom OUT}
+            }
+            columns {
+                {net SX pair buf at inner bands {p_top n_bottom}}
+                {net OUT pair b at centre bands {p_bottom n_bottom}}
+            }
+            tracks {XY SX SY OUT OUTB}
+        }
+    }
+    error "sizes: no output latch groups (nand_p/nand_n or buffer_p/buffer_n/sr_p/sr_n)"
+}
+
+# Net names of the right half
+proc ::slicer_layout::mirror_net {net side} {
+    if {$side < 0} {
+        return $net
+    }
+    set map {X Y Y X SX SY SY SX OUT OUTB OUTB OUT NO NB NB NO P Q Q P XY XY}
+    if {[dict exists $map $net]} {
+        return [dict get $map $net]
+    }
+    return $net
+}
+
 # The whole block
 
 proc ::slicer_layout::build {sizes} {
@@ -329,103 +377,123 @@ proc ::slicer_layout::build {sizes} {
     set m3 {}
     set ports {}
 
-    foreach group {input tail latch_n latch_p precharge nand_n nand_p} {
+    set style [latch_style $sizes]
+    set groups [concat {input tail latch_n latch_p precharge} [dict get $style groups]]
+    foreach group $groups {
         foreach part {w l nf} {
-            set $group.$part [dict get $sizes ${group}_$part]
+            dict set size $group $part [dict get $sizes ${group}_$part]
         }
-        set $group.nf [expr {int([set $group.nf])}]
+        dict set size $group nf [expr {int([dict get $size $group nf])}]
     }
     set dummies 1
     if {[dict exists $sizes input_dummies]} {
         set dummies [expr {int([dict get $sizes input_dummies])}]
     }
-    foreach group {input tail latch_n} {
-        if {[set $group.nf] > 1 && [set $group.w] < 0.42} {
-            error "$group: finger width below 0.42 um"
-        }
-    }
+    dict set size dummy [dict get $size input]
+    dict set size dummy nf $dummies
 
     # Inner strips of the input, latch and pfet rows share one x, so the
     # metal 3 columns of TAIL, P and X run straight.
     set inner [expr {-($centre_gap / 2.0 + 0.145)}]
 
-    # Row heights, each row aligned on its bottom gate bar
-    set rows {}
-    set y_tail_bar 0.0
-    set tail_y [expr {$y_tail_bar + [below nfet ${tail.w} ${tail.l} ${tail.nf}]}]
-    set tail_top [expr {$tail_y + [above nfet ${tail.w} ${tail.l} ${tail.nf}]}]
+    # Rows, each aligned on its bottom gate bar
+    set tail_y [expr {[below nfet {*}[dims $size tail]]}]
+    set tail_top [expr {$tail_y + [above nfet {*}[dims $size tail]]}]
 
     set input_bar [expr {$tail_top + 2 * $track_pitch}]
-    set input_y [expr {$input_bar + [below nfet ${input.w} ${input.l} ${input.nf}]}]
-    set input_top [expr {$input_y + [above nfet ${input.w} ${input.l} ${input.nf}]}]
+    set input_y [expr {$input_bar + [below nfet {*}[dims $size input]]}]
+    set input_top [expr {$input_y + [above nfet {*}[dims $size input]]}]
 
     set latch_bar [expr {$input_top + 2 * $track_pitch}]
-    set latch_y [expr {$latch_bar + [below nfet ${latch_n.w} ${latch_n.l} ${latch_n.nf}]}]
-    set latch_top [expr {$latch_y + [above nfet ${latch_n.w} ${latch_n.l} ${latch_n.nf}]}]
+    set latch_y [expr {$latch_bar + [below nfet {*}[dims $size latch_n]]}]
+    set latch_top [expr {$latch_y + [above nfet {*}[dims $size latch_n]]}]
 
     set pfet_bar [expr {$latch_top + 4 * $track_pitch}]
-    set precharge_y [expr {$pfet_bar + [below pfet ${precharge.w} ${precharge.l} ${precharge.nf}]}]
-    set latch_p_y [expr {$pfet_bar + [below pfet ${latch_p.w} ${latch_p.l} ${latch_p.nf}]}]
-    set pfet_top [expr {max($precharge_y + [above pfet ${precharge.w} ${precharge.l} ${precharge.nf}], \
-        $latch_p_y + [above pfet ${latch_p.w} ${latch_p.l} ${latch_p.nf}])}]
+    set precharge_y [expr {$pfet_bar + [below pfet {*}[dims $size precharge]]}]
+    set latch_p_y [expr {$pfet_bar + [below pfet {*}[dims $size latch_p]]}]
+    set pfet_top [expr {max($precharge_y + [above pfet {*}[dims $size precharge]], \
+        $latch_p_y + [above pfet {*}[dims $size latch_p]])}]
 
-    set nand_p_bar [expr {$pfet_top + 1.8}]
-    set nand_p_y [expr {$nand_p_bar + [below pfet ${nand_p.w} ${nand_p.l} ${nand_p.nf}]}]
-    set nand_p_top [expr {$nand_p_y + [above pfet ${nand_p.w} ${nand_p.l} ${nand_p.nf}]}]
-
-    set nand_n_bar [expr {$nand_p_top + 5 * $track_pitch}]
-    set nand_n_y [expr {$nand_n_bar + [below nfet ${nand_n.w} ${nand_n.l} ${nand_n.nf}]}]
-    set nand_n_top [expr {$nand_n_y + [above nfet ${nand_n.w} ${nand_n.l} ${nand_n.nf}]}]
+    set pairs [dict get $style pairs]
+    set out_p_bar [expr {$pfet_top + 1.8}]
+    set out_p_top $out_p_bar
+    foreach pair $pairs {
+        set group [dict get $pair p]
+        set out_p_top [expr {max($out_p_top, $out_p_bar + [below pfet {*}[dims $size $group]] \
+            + [above pfet {*}[dims $size $group]])}]
+    }
+    set out_n_bar [expr {$out_p_top + ([llength [dict get $style tracks]] + 1) * $track_pitch}]
+    set out_n_top $out_n_bar
+    foreach pair $pairs {
+        set group [dict get $pair n]
+        set out_n_top [expr {max($out_n_top, $out_n_bar + [below nfet {*}[dims $size $group]] \
+            + [above nfet {*}[dims $size $group]])}]
+    }
 
     # Pfet row, inner to outer: latch, precharge of X, precharge of P
-    set span_lp [span pfet ${latch_p.w} ${latch_p.l} ${latch_p.nf}]
-    set span_pre [span pfet ${precharge.w} ${precharge.l} ${precharge.nf}]
+    set span_lp [span pfet {*}[dims $size latch_p]]
+    set span_pre [span pfet {*}[dims $size precharge]]
     set lp_x [expr {$inner - $span_lp / 2.0}]
     set prex_x [expr {$inner - $span_lp - 0.29 - $row_gap - $span_pre / 2.0}]
     set prep_x [expr {$prex_x - $span_pre - 0.29 - $row_gap}]
 
-    # NAND rows: the inner pair is kept 0.7 um clear of the X column so that the
-    # OUT column beside it keeps the metal 3 spacing.
-    set span_np [span pfet ${nand_p.w} ${nand_p.l} ${nand_p.nf}]
-    set span_nn [span nfet ${nand_n.w} ${nand_n.l} ${nand_n.nf}]
-    set nand_span [expr {max($span_np, $span_nn)}]
-    set narrow [expr {min($span_np, $span_nn)}]
-    set out_x [expr {min($inner - 0.7, -($centre_gap / 2.0 + 0.145))}]
-    set pair_x [expr {$out_x - $narrow / 2.0}]
-    set pair_b_x [expr {$pair_x - $nand_span - 0.29 - $row_gap}]
+    # Output latch pairs: the first column is kept 0.7 um clear of the X column,
+    # which rises beside it in metal 3.
+    set pin_x [expr {$inner - 0.7}]
+    set centres {}
+    set previous ""
+    foreach pair $pairs {
+        set span_p [span pfet {*}[dims $size [dict get $pair p]]]
+        set span_n [span nfet {*}[dims $size [dict get $pair n]]]
+        set wide [expr {max($span_p, $span_n)}]
+        if {$previous eq ""} {
+            set centre [expr {$pin_x - min($span_p, $span_n) / 2.0}]
+        } else {
+            lassign $previous last_centre last_wide
+            set centre [expr {$last_centre - $last_wide / 2.0 - 0.29 - $row_gap - $wide / 2.0}]
+        }
+        lappend centres [dict get $pair key] $centre
+        set previous [list $centre $wide]
+    }
+
+    set span_in [span nfet {*}[dims $size input]]
+    set span_dummy [span nfet {*}[dims $size dummy]]
+    set span_ln [span nfet {*}[dims $size latch_n]]
+    set places [list \
+        in nfet input [expr {$inner - $span_in / 2.0}] $input_y \
+        dummy nfet dummy [expr {$inner - $span_in - 0.29 - $row_gap - $span_dummy / 2.0}] $input_y \
+        ln nfet latch_n [expr {$inner - $span_ln / 2.0}] $latch_y \
+        lp pfet latch_p $lp_x $latch_p_y \
+        prex pfet precharge $prex_x $precharge_y \
+        prep pfet precharge $prep_x $precharge_y]
+    foreach pair $pairs {
+        set key [dict get $pair key]
+        set group [dict get $pair p]
+        lappend places p$key pfet $group [dict get $centres $key] \
+            [expr {$out_p_bar + [below pfet {*}[dims $size $group]]}]
+        set group [dict get $pair n]
+        lappend places n$key nfet $group [dict get $centres $key] \
+            [expr {$out_n_bar + [below nfet {*}[dims $size $group]]}]
+    }
 
     set devices [dict create]
-    set span_in [span nfet ${input.w} ${input.l} ${input.nf}]
-    set span_dummy [span nfet ${input.w} ${input.l} $dummies]
-    set span_ln [span nfet ${latch_n.w} ${latch_n.l} ${latch_n.nf}]
-    set in_left [expr {$inner - $span_in / 2.0}]
-    set dummy_left [expr {$inner - $span_in - 0.29 - $row_gap - $span_dummy / 2.0}]
-    set ln_left [expr {$inner - $span_ln / 2.0}]
     foreach side {-1 1} {
         set s [expr {$side < 0 ? "l" : "r"}]
-        set places [list \
-            in nfet input ${input.nf} $in_left $input_y \
-            dummy nfet input $dummies $dummy_left $input_y \
-            ln nfet latch_n ${latch_n.nf} $ln_left $latch_y \
-            lp pfet latch_p ${latch_p.nf} $lp_x $latch_p_y \
-            prex pfet precharge ${precharge.nf} $prex_x $precharge_y \
-            prep pfet precharge ${precharge.nf} $prep_x $precharge_y \
-            spx pfet nand_p ${nand_p.nf} $pair_x $nand_p_y \
-            spb pfet nand_p ${nand_p.nf} $pair_b_x $nand_p_y \
-            snx nfet nand_n ${nand_n.nf} $pair_x $nand_n_y \
-            snb nfet nand_n ${nand_n.nf} $pair_b_x $nand_n_y]
-        foreach {key model group fingers left y} $places {
-            dict set devices $key$s [place $key$s $model [set $group.w] [set $group.l] $fingers \
-                $side [expr {-$side * $left}] $y]
+        foreach {key model group left y} $places {
+            dict set devices $key$s [place $key$s $model {*}[dims $size $group] $side \
+                [expr {-$side * $left}] $y]
         }
     }
-    set tail [place tail nfet ${tail.w} ${tail.l} ${tail.nf} 0 0.0 $tail_y]
+    set tail [place tail nfet {*}[dims $size tail] 0 0.0 $tail_y]
 
-    route $devices $tail [dict create inner $inner tail_top $tail_top input_bar $input_bar \
+    route $devices $tail $style [dict create inner $inner tail_top $tail_top input_bar $input_bar \
         input_top $input_top latch_bar $latch_bar latch_top $latch_top pfet_bar $pfet_bar \
-        pfet_top $pfet_top nand_p_bar $nand_p_bar nand_p_top $nand_p_top nand_n_bar $nand_n_bar \
-        nand_n_top $nand_n_top out_x $out_x pair_x $pair_x pair_b_x $pair_b_x \
-        span_in $span_in span_ln $span_ln]
+        pfet_top $pfet_top out_p_bar $out_p_bar out_p_top $out_p_top out_n_bar $out_n_bar \
+        out_n_top $out_n_top pin_x $pin_x span_in $span_in span_ln $span_ln]
+}
+
+proc ::slicer_layout::dims {size group} {
+    return [list [dict get $size $group w] [dict get $size $group l] [dict get $size $group nf]]
 }
 
 proc ::slicer_layout::interleaved {device} {
@@ -451,13 +519,10 @@ proc ::slicer_layout::reach {device bar x} {
     wire m1 $x $y [expr {([dict get $device gate_left] + [dict get $device gate_right]) / 2.0}] $y 0.23
 }
 
-proc ::slicer_layout::route {devices tail at} {
+proc ::slicer_layout::route {devices tail style at} {
     variable track_pitch
     dict with at {}
-    set d [dict create]
-    dict for {key device} $devices {
-        dict set d $key $device
-    }
+    set d $devices
 
     # Outline, wells and taps
     set device_left 0.0
@@ -471,9 +536,9 @@ proc ::slicer_layout::route {devices tail at} {
     set edge_left [expr {$well_left - 0.75}]
     set edge_right [expr {$well_right + 0.75}]
     set bottom_tap [expr {[dict get $tail bottom_bar] - 0.9}]
-    set top_tap [expr {$nand_n_top + 0.9}]
+    set top_tap [expr {$out_n_top + 0.9}]
 
-    rect nwell $well_left [expr {$pfet_bar - 0.2}] $well_right [expr {$nand_p_top + 0.2}]
+    rect nwell $well_left [expr {$pfet_bar - 0.2}] $well_right [expr {$out_p_top + 0.2}]
     foreach x [list $edge_left $edge_right] {
         tap p [expr {$x - 0.17}] [expr {$bottom_tap - 0.17}] [expr {$x + 0.17}] [expr {$top_tap + 0.17}]
         wire m1 $x [expr {$bottom_tap - 0.17}] $x [expr {$top_tap + 0.17}] 0.4
@@ -482,10 +547,10 @@ proc ::slicer_layout::route {devices tail at} {
         tap p $edge_left [expr {$y - 0.17}] $edge_right [expr {$y + 0.17}]
         wire m1 [expr {$edge_left - 0.2}] $y [expr {$edge_right + 0.2}] $y 0.4
     }
-    set vdd_tap [expr {($pfet_top + $nand_p_bar) / 2.0}]
+    set vdd_tap [expr {($pfet_top + $out_p_bar) / 2.0}]
     tap n [expr {$well_left + 0.4}] [expr {$vdd_tap - 0.17}] [expr {$well_right - 0.4}] [expr {$vdd_tap + 0.17}]
 
-    # Source and drain straps; the outer group rises everywhere
+    # Source and drain straps
     foreach device [concat [dict values $devices] [list $tail]] {
         if {[string match dummy* [dict get $device name]]} {
             continue
@@ -517,24 +582,20 @@ proc ::slicer_layout::route {devices tail at} {
     set x_track [expr {$latch_top + $track_pitch}]
     set y_track [expr {$latch_top + 2 * $track_pitch}]
     set p_track [expr {$input_top + $track_pitch}]
-    set x5_track [expr {$nand_p_top + $track_pitch}]
-    set y5_track [expr {$nand_p_top + 2 * $track_pitch}]
-    set out_track [expr {$nand_p_top + 3 * $track_pitch}]
-    set outb_track [expr {$nand_p_top + 4 * $track_pitch}]
+    set level 1
+    foreach name [dict get $style tracks] {
+        dict set track_y $name [expr {$out_p_top + $level * $track_pitch}]
+        incr level
+    }
+    set points [dict create]
 
     foreach side {-1 1} {
         set s [expr {$side < 0 ? "l" : "r"}]
-        set o [expr {$side < 0 ? "r" : "l"}]
-        set x_net [expr {$side < 0 ? "X" : "Y"}]
-        set y_net [expr {$side < 0 ? "Y" : "X"}]
-        set p_net [expr {$side < 0 ? "P" : "Q"}]
+        set x_net [mirror_net X $side]
+        set p_net [mirror_net P $side]
         set in_port [expr {$side < 0 ? "INP" : "INN"}]
-        set out_net [expr {$side < 0 ? "OUT" : "OUTB"}]
         set own_x_track [expr {$side < 0 ? $x_track : $y_track}]
         set other_x_track [expr {$side < 0 ? $y_track : $x_track}]
-        set own_out_track [expr {$side < 0 ? $out_track : $outb_track}]
-        set other_out_track [expr {$side < 0 ? $outb_track : $out_track}]
-        set own_x5_track [expr {$side < 0 ? $x5_track : $y5_track}]
         set xi [expr {-$side * $inner}]
 
         # Input pair: P rises, TAIL falls to the tail's top band
@@ -563,7 +624,8 @@ proc ::slicer_layout::route {devices tail at} {
         set latch_p [dict get $d lp$s]
         set precharge_x [dict get $d prex$s]
         bridge $precharge_x $latch_p bottom_bar
-        column $x_net $xi [list $latch_top $own_x_track $pfet_bar $own_x5_track]
+        column $x_net $xi [list $latch_top $own_x_track $pfet_bar [dict get $track_y XY]]
+        dict lappend points $x_net $xi
         set gate_x [expr {$side < 0 ? [dict get $latch_p gate_right] : [dict get $latch_p gate_left]}]
         reach $latch_n top_bar $gate_x
         gate_link $latch_n inner
@@ -583,33 +645,68 @@ proc ::slicer_layout::route {devices tail at} {
             stub [dict get $device x] $pfet_bar $clock_track
         }
 
-        # NAND pfets: OUT on top, VDD below into the supply sheet
-        set nand_px [dict get $d spx$s]
-        set nand_pb [dict get $d spb$s]
-        set nand_nx [dict get $d snx$s]
-        set nand_nb [dict get $d snb$s]
-        bridge $nand_pb $nand_px top_bar
-        bridge $nand_nb $nand_nx bottom_bar
-        foreach key {spx spb snx snb} {
-            set device [dict get $d $key$s]
-            if {[interleaved $device]} {
-                gate_link $device inner
+        # Output latch
+        set previous ""
+        foreach pair [dict get $style pairs] {
+            set key [dict get $pair key]
+            set pfet [dict get $d p$key$s]
+            set nfet [dict get $d n$key$s]
+            foreach device [list $pfet $nfet] {
+                if {[interleaved $device]} {
+                    gate_link $device inner
+                }
+            }
+            if {$previous ne ""} {
+                foreach {band model bar} {p_top p top_bar p_bottom p bottom_bar n_top n top_bar n_bottom n bottom_bar} {
+                    set net [dict get $pair $band]
+                    if {$net ne "VDD" && $net ne "VSS" && $net eq [dict get $previous $band]} {
+                        bridge [dict get $d $model[dict get $previous key]$s] [dict get $d $model$key$s] $bar
+                    }
+                }
+            }
+            set previous $pair
+
+            # Shared gate: metal 1 from the pfet's top bar to the nfet's bottom bar
+            set x [dict get $pfet x]
+            wire m1 $x [dict get $pfet top_bar] $x [dict get $nfet bottom_bar] 0.26
+            set gate [mirror_net [dict get $pair gate] $side]
+            set name [expr {$gate in {X Y} ? "XY" : $gate}]
+            via1 $x [dict get $track_y $name]
+            dict lappend points $gate $x
+
+            # Supplies: VDD down into the sheet, VSS up to the top rail
+            if {[dict get $pair p_bottom] eq "VDD"} {
+                rect m2 [expr {[dict get $pfet left] - 0.2}] [expr {$out_p_bar - 0.35}] \
+                    [expr {[dict get $pfet right] + 0.2}] [dict get $pfet bottom_bar]
+            }
+            if {[dict get $pair n_top] eq "VSS"} {
+                rect m2 [expr {[dict get $nfet left] - 0.2}] [dict get $nfet top_bar] \
+                    [expr {[dict get $nfet right] + 0.2}] $top_tap
             }
         }
-        set xo [expr {-$side * $out_x}]
-        column $out_net $xo [list $nand_p_top $own_out_track $nand_n_top]
-        track $own_out_track $xo [expr {$side * $pair_b_x}]
-        set pair [expr {-$side * $pair_x}]
-        wire m1 $pair $nand_p_top $pair $nand_n_bar 0.26
-        via1 $pair $own_x5_track
-        track $own_x5_track $xi $pair
-        set pair_b [expr {-$side * $pair_b_x}]
-        wire m1 $pair_b $nand_p_top $pair_b $nand_n_bar 0.26
-        via1 $pair_b $other_out_track
+        foreach spec [dict get $style columns] {
+            set key [dict get $spec pair]
+            set net [mirror_net [dict get $spec net] $side]
+            if {[dict get $spec at] eq "inner"} {
+                set x [expr {-$side * $pin_x}]
+            } else {
+                set x [dict get $d p$key$s x]
+            }
+            set ys [list [dict get $track_y $net]]
+            foreach band [dict get $spec bands] {
+                set model [string index $band 0]
+                set bar [expr {[string match *top $band] ? "top_bar" : "bottom_bar"}]
+                lappend ys [dict get $d $model$key$s $bar]
+            }
+            column $net $x $ys
+            dict lappend points $net $x
+        }
+    }
 
-        # VSS of the NAND nfets up to the top rail
-        set y [dict get $nand_nb top_bar]
-        rect m2 [expr {[dict get $nand_nb left] - 0.2}] $y [expr {[dict get $nand_nb right] + 0.2}] $top_tap
+    # Output latch tracks, each from its first to its last landing
+    dict for {net xs} $points {
+        set name [expr {$net in {X Y} ? "XY" : $net}]
+        track [dict get $track_y $name] [::tcl::mathfunc::min {*}$xs] [::tcl::mathfunc::max {*}$xs]
     }
 
     # Clock track across the precharge gates
@@ -621,7 +718,7 @@ proc ::slicer_layout::route {devices tail at} {
         rect m2 [expr {[dict get $device left] - 0.2}] [dict get $device top_bar] \
             [expr {[dict get $device right] + 0.2}] $pfet_top
     }
-    rect m2 $well_left [expr {$pfet_top - 0.15}] $well_right [expr {$nand_p_bar + 0.15}]
+    rect m2 $well_left [expr {$pfet_top - 0.15}] $well_right [expr {$out_p_bar - 0.35}]
     for {set x [expr {$well_left + 0.8}]} {$x < $well_right - 0.7} {set x [expr {$x + 1.0}]} {
         via1 $x $vdd_tap
     }
@@ -635,7 +732,6 @@ proc ::slicer_layout::route {devices tail at} {
 
     pin VDD m2 -0.1 [expr {$vdd_tap - 0.1}] 0.1 [expr {$vdd_tap + 0.1}]
     pin VSS m1 [expr {$edge_left - 0.1}] [expr {$bottom_tap + 0.5}] [expr {$edge_left + 0.1}] [expr {$bottom_tap + 0.7}]
-    pin OUT m2 -0.1 [expr {$out_track - 0.1}] 0.1 [expr {$out_track + 0.1}]
-    pin OUTB m2 -0.1 [expr {$outb_track - 0.1}] 0.1 [expr {$outb_track + 0.1}]
-    return [list $edge_left $bottom_tap $edge_right $top_tap]
+    pin OUT m2 -0.1 [expr {[dict get $track_y OUT] - 0.1}] 0.1 [expr {[dict get $track_y OUT] + 0.1}]
+    pin OUTB m2 -0.1 [expr {[dict get $track_y OUTB] - 0.1}] 0.1 [expr {[dict get $track_y OUTB] + 0.1}]
 }
