@@ -1,7 +1,7 @@
 # SPICE schematics of the sized blocks
 
 namespace eval ::feltslicer::netlist {
-    variable groups {input tail latch_n latch_p precharge nand_n nand_p}
+    variable groups {input tail latch_n latch_p precharge buffer_n buffer_p sr_n sr_p}
 }
 
 proc ::feltslicer::netlist::device {name drain gate source bulk model sizes group} {
@@ -12,7 +12,7 @@ proc ::feltslicer::netlist::device {name drain gate source bulk model sizes grou
         $name $drain $gate $source $bulk $model $width $length $fingers]
 }
 
-# StrongARM core with a NAND SR latch. X falls when INP is above INN, which sets OUT.
+# StrongARM core with an SR latch. X falls when INP is above INN, which sets OUT.
 proc ::feltslicer::netlist::strongarm_slicer {sizes} {
     variable groups
     ::feltslicer::sizes::require $sizes $groups
@@ -37,15 +37,21 @@ proc ::feltslicer::netlist::strongarm_slicer {sizes} {
         [device XMPREX X CLK VDD VDD pfet $sizes precharge] \
         [device XMPREY Y CLK VDD VDD pfet $sizes precharge] \
         "" \
-        "* NAND SR latch" \
-        [device XMSPX OUT X VDD VDD pfet $sizes nand_p] \
-        [device XMSPB OUT OUTB VDD VDD pfet $sizes nand_p] \
-        [device XMSNX OUT X SX VSS nfet $sizes nand_n] \
-        [device XMSNB SX OUTB VSS VSS nfet $sizes nand_n] \
-        [device XMRPY OUTB Y VDD VDD pfet $sizes nand_p] \
-        [device XMRPO OUTB OUT VDD VDD pfet $sizes nand_p] \
-        [device XMRNY OUTB Y SY VSS nfet $sizes nand_n] \
-        [device XMRNO SY OUT VSS VSS nfet $sizes nand_n] \
+        "* buffers, so the SR latch state loads X and Y alike" \
+        [device XMBPX SX X VDD VDD pfet $sizes buffer_p] \
+        [device XMBNX SX X VSS VSS nfet $sizes buffer_n] \
+        [device XMBPY SY Y VDD VDD pfet $sizes buffer_p] \
+        [device XMBNY SY Y VSS VSS nfet $sizes buffer_n] \
+        "" \
+        "* NOR SR latch, set by SX and reset by SY" \
+        [device XMSPO NO SY VDD VDD pfet $sizes sr_p] \
+        [device XMSPB OUT OUTB NO VDD pfet $sizes sr_p] \
+        [device XMSNY OUT SY VSS VSS nfet $sizes sr_n] \
+        [device XMSNB OUT OUTB VSS VSS nfet $sizes sr_n] \
+        [device XMRPX NB SX VDD VDD pfet $sizes sr_p] \
+        [device XMRPO OUTB OUT NB VDD pfet $sizes sr_p] \
+        [device XMRNX OUTB SX VSS VSS nfet $sizes sr_n] \
+        [device XMRNO OUTB OUT VSS VSS nfet $sizes sr_n] \
         ".ends strongarm_slicer"]
     return "[join $lines \n]\n"
 }
