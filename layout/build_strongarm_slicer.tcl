@@ -23,6 +23,7 @@ set status [catch {
     set ::slicer_layout::scratch [file join $out mag devices]
 
     drc off
+    units internal
     snap internal
     load strongarm_slicer_cells -silent
     ::slicer_layout::build $sizes
