@@ -415,7 +415,7 @@ proc ::slicer_layout::build {sizes} {
         $latch_p_y + [above pfet {*}[dims $size latch_p]])}]
 
     set pairs [dict get $style pairs]
-    set out_p_bar [expr {$pfet_top + 1.8}]
+    set out_p_bar [expr {$pfet_top + 1.4}]
     set out_p_top $out_p_bar
     foreach pair $pairs {
         set group [dict get $pair p]
@@ -528,15 +528,15 @@ proc ::slicer_layout::route {devices tail style at} {
     set device_left 0.0
     set device_right 0.0
     foreach device [concat [dict values $devices] [list $tail]] {
-        set device_left [expr {min($device_left, [dict get $device left] - 0.6)}]
-        set device_right [expr {max($device_right, [dict get $device right] + 0.6)}]
+        set device_left [expr {min($device_left, [dict get $device left] - 0.35)}]
+        set device_right [expr {max($device_right, [dict get $device right] + 0.35)}]
     }
-    set well_left [expr {$device_left - 0.2}]
-    set well_right [expr {$device_right + 0.2}]
-    set edge_left [expr {$well_left - 0.75}]
-    set edge_right [expr {$well_right + 0.75}]
-    set bottom_tap [expr {[dict get $tail bottom_bar] - 0.9}]
-    set top_tap [expr {$out_n_top + 0.9}]
+    set well_left [expr {$device_left - 0.1}]
+    set well_right [expr {$device_right + 0.1}]
+    set edge_left [expr {$well_left - 0.5}]
+    set edge_right [expr {$well_right + 0.5}]
+    set bottom_tap [expr {[dict get $tail bottom_bar] - 0.7}]
+    set top_tap [expr {$out_n_top + 0.7}]
 
     rect nwell $well_left [expr {$pfet_bar - 0.2}] $well_right [expr {$out_p_top + 0.2}]
     foreach x [list $edge_left $edge_right] {
