@@ -1,15 +1,8 @@
-# Layout generator of the StrongARM slicer, run inside Magic with the sky130A tech
-#
-# The block is built in rows from the bottom: tail, input pair, latch nfets,
-# precharge and latch pfets, NAND pfets, NAND nfets. The right half of every row is
-# the mirror image of the left half. Each device comes from Magic's own sky130
-# generator. Its source and drain strips rise in metal 2 to a band above or below
-# the device, its gate contacts are joined by metal 1 bars, and the rows are wired
-# by metal 2 tracks between them and metal 3 columns across them.
+# Magic layout generator of the StrongARM slicer, drawn in mirrored rows from sky130 gencells
 
 namespace eval ::slicer_layout {
     variable unit 200.0
-    variable devices [dict create]
+    variable generated [dict create]
     variable scratch ""
     variable m3 {}
     variable ports {}
@@ -18,20 +11,18 @@ namespace eval ::slicer_layout {
     variable row_gap 0.6
     variable centre_gap 1.4
     variable track_pitch 0.5
-    variable band_half 0.15
-    variable min_finger_width_nf 0.42
 }
 
 # Basic painting
 
-proc ::slicer_layout::units {value} {
+proc ::slicer_layout::grid {value} {
     variable unit
     return [expr {int(round($value * $unit))}]
 }
 
 proc ::slicer_layout::rect {layer x1 y1 x2 y2} {
-    box values [units [expr {min($x1, $x2)}]] [units [expr {min($y1, $y2)}]] \
-        [units [expr {max($x1, $x2)}]] [units [expr {max($y1, $y2)}]]
+    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
+        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -68,8 +59,8 @@ proc ::slicer_layout::wire {layer x1 y1 x2 y2 width} {
     }
 }
 
-# Metal 3 columns are recorded so that two nets never come closer than the
-# 0.3 um spacing rule; a clash stops the build instead of leaving a DRC error.
+# Metal 3 columns are recorded, and a column closer than 0.3 um to one of
+# another net stops the build rather than leaving a DRC error behind.
 proc ::slicer_layout::column {net x ys} {
     variable m3
     set bottom [expr {[::tcl::mathfunc::min {*}$ys] - 0.165}]
@@ -104,13 +95,13 @@ proc ::slicer_layout::tap {kind x1 y1 x2 y2} {
     if {$vertical} {
         set xc [expr {($x1 + $x2) / 2.0}]
         rect $contact [expr {$xc - 0.085}] [expr {$y1 + 0.3}] [expr {$xc + 0.085}] [expr {$y2 - 0.3}]
-        box values [units [expr {$xc - 0.085}]] [units [expr {$y1 + 0.3}]] \
-            [units [expr {$xc + 0.085}]] [units [expr {$y2 - 0.3}]]
+        box values [grid [expr {$xc - 0.085}]] [grid [expr {$y1 + 0.3}]] \
+            [grid [expr {$xc + 0.085}]] [grid [expr {$y2 - 0.3}]]
     } else {
         set yc [expr {($y1 + $y2) / 2.0}]
         rect $contact [expr {$x1 + 0.3}] [expr {$yc - 0.085}] [expr {$x2 - 0.3}] [expr {$yc + 0.085}]
-        box values [units [expr {$x1 + 0.3}]] [units [expr {$yc - 0.085}]] \
-            [units [expr {$x2 - 0.3}]] [units [expr {$yc + 0.085}]]
+        box values [grid [expr {$x1 + 0.3}]] [grid [expr {$yc - 0.085}]] \
+            [grid [expr {$x2 - 0.3}]] [grid [expr {$yc + 0.085}]]
     }
     sky130::mcon_draw
 }
@@ -137,11 +128,11 @@ proc ::slicer_layout::read_mag {path} {
 
 # One generated cell for each model and size, with its contacts read back
 proc ::slicer_layout::generate {model w l nf} {
-    variable devices
+    variable generated
     variable scratch
     set key [list $model $w $l $nf]
-    if {[dict exists $devices $key]} {
-        return [dict get $devices $key]
+    if {[dict exists $generated $key]} {
+        return [dict get $generated $key]
     }
     set parameters [sky130::sky130_fd_pr__${model}_01v8_defaults]
     dict set parameters w $w
@@ -179,19 +170,19 @@ proc ::slicer_layout::generate {model w l nf} {
     set info [dict create def $def model $model w $w l $l nf $nf strips $strips \
         top [lsort -real -index 0 $top] bottom [lsort -real -index 0 $bottom] \
         top_y [lindex $top 0 1] bottom_y [lindex $bottom 0 1]]
-    dict set devices $key $info
+    dict set generated $key $info
     return $info
 }
 
-# Place a device with its centre at (x, y); side -1 is the left half, +1 the
-# mirrored right half and 0 a device on the centre line.
+# Place a device with its centre at (x, y). Side -1 is the left half, +1 the
+# mirrored right half and 0 the centre line.
 proc ::slicer_layout::place {name model w l nf side x y} {
     set info [generate $model $w $l $nf]
     set orientation [expr {$side > 0 ? "h" : "0"}]
     if {$orientation eq "0"} {
-        getcell [dict get $info def] child 0 0 parent [units $x] [units $y]
+        getcell [dict get $info def] child 0 0 parent [grid $x] [grid $y]
     } else {
-        getcell [dict get $info def] h child 0 0 parent [units $x] [units $y]
+        getcell [dict get $info def] h child 0 0 parent [grid $x] [grid $y]
     }
     set mirror [expr {$side > 0 ? -1 : 1}]
 
@@ -242,9 +233,9 @@ proc ::slicer_layout::above {model w l nf} {
     return [dict get [generate $model $w $l $nf] top_y]
 }
 
-# Strips of group "outer" (0, 2, 4 ... counted from the outer end) or "inner"
-# rise to the top band or fall to the bottom band; the bands are metal 2 lines
-# over the gate bars across the whole device.
+# Strips of the outer group (0, 2, 4 ... from the outer end) rise in metal 2 to
+# the top band and the others fall to the bottom band. Both bands run over the
+# gate bars across the whole device.
 proc ::slicer_layout::wire_device {device up} {
     set y [dict get $device y]
     set index 0
@@ -309,7 +300,7 @@ proc ::slicer_layout::label_ports {} {
     variable ports
     foreach entry $ports {
         lassign $entry name layer x1 y1 x2 y2
-        box values [units $x1] [units $y1] [units $x2] [units $y2]
+        box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
         label $name c $layer
         select clear
         select area label
@@ -318,10 +309,10 @@ proc ::slicer_layout::label_ports {} {
     }
 }
 
-# Output latch: pairs of a pfet over an nfet sharing one gate, listed from the
-# centre outwards for the left half. Each band names the net on the device's top
-# or bottom metal 2 band. Columns join bands through metal 3: "inner" puts the
-# column on the inner strip of the first pair, "centre" on the pair's centre.
+# Output latch pairs, each a pfet over an nfet with one gate, listed from the
+# centre outwards for the left half. A band entry names the net on that metal 2
+# band. A column joins bands in metal 3, either on the inner strip of the first
+# pair ("inner") or on the pair's centre.
 proc ::slicer_layout::latch_style {sizes} {
     if {[dict exists $sizes nand_p_w]} {
         return {
@@ -437,7 +428,7 @@ proc ::slicer_layout::build {sizes} {
     set prex_x [expr {$inner - $span_lp - 0.29 - $row_gap - $span_pre / 2.0}]
     set prep_x [expr {$prex_x - $span_pre - 0.29 - $row_gap}]
 
-    # Output latch pairs: the first column is kept 0.7 um clear of the X column,
+    # Output latch pairs. The first column is kept 0.7 um clear of the X column,
     # which rises beside it in metal 3.
     set pin_x [expr {$inner - 0.7}]
     set centres {}
@@ -558,7 +549,7 @@ proc ::slicer_layout::route {devices tail style at} {
         wire_device $device outer
     }
 
-    # Tail: TAIL rises, VSS falls to the taps at both edges, CLK goes to the centre column
+    # Tail, with VSS out to the edge taps and CLK up the centre column
     set y [dict get $tail top_bar]
     wire m2 [expr {$inner - 0.25}] $y [expr {-$inner + 0.25}] $y 0.3
     set y [dict get $tail bottom_bar]
@@ -598,20 +589,20 @@ proc ::slicer_layout::route {devices tail style at} {
         set other_x_track [expr {$side < 0 ? $y_track : $x_track}]
         set xi [expr {-$side * $inner}]
 
-        # Input pair: P rises, TAIL falls to the tail's top band
+        # Input pair
         set input [dict get $d in$s]
         column TAIL $xi [list [dict get $tail top_bar] [dict get $input bottom_bar]]
         set link [gate_link $input inner]
         pin $in_port m1 [expr {$link - 0.1}] [expr {[dict get $input y] - 0.1}] \
             [expr {$link + 0.1}] [expr {[dict get $input y] + 0.1}]
 
-        # Dummies: every terminal in metal 1 out to the substrate tap
+        # Dummies tied to the substrate tap in metal 1
         set dummy [dict get $d dummy$s]
         set edge [expr {$side < 0 ? $edge_left : $edge_right}]
         set inner_end [expr {[dict get $dummy inner] - $side * 0.115}]
         rect m1 $edge [expr {[dict get $dummy bottom_bar] - 0.115}] $inner_end [expr {[dict get $dummy top_bar] + 0.115}]
 
-        # P: input drain, latch nfet source and P precharge
+        # Node P
         set latch_n [dict get $d ln$s]
         set xp [expr {-$side * ($inner - min($span_in, $span_ln) / 2.0)}]
         column $p_net $xp [list $input_top $p_track $latch_bar]
@@ -620,7 +611,7 @@ proc ::slicer_layout::route {devices tail style at} {
         column $p_net $xq [list $pfet_bar $p_track]
         track $p_track $xp $xq
 
-        # X: latch nfet drain, latch pfet drain, X precharge, gates across the centre
+        # Node X and the cross-coupled gates
         set latch_p [dict get $d lp$s]
         set precharge_x [dict get $d prex$s]
         bridge $precharge_x $latch_p bottom_bar
@@ -666,7 +657,7 @@ proc ::slicer_layout::route {devices tail style at} {
             }
             set previous $pair
 
-            # Shared gate: metal 1 from the pfet's top bar to the nfet's bottom bar
+            # Shared gate in metal 1
             set x [dict get $pfet x]
             wire m1 $x [dict get $pfet top_bar] $x [dict get $nfet bottom_bar] 0.26
             set gate [mirror_net [dict get $pair gate] $side]
@@ -674,7 +665,7 @@ proc ::slicer_layout::route {devices tail style at} {
             via1 $x [dict get $track_y $name]
             dict lappend points $gate $x
 
-            # Supplies: VDD down into the sheet, VSS up to the top rail
+            # Supply fillers
             if {[dict get $pair p_bottom] eq "VDD"} {
                 rect m2 [expr {[dict get $pfet left] - 0.2}] [expr {$out_p_bar - 0.35}] \
                     [expr {[dict get $pfet right] + 0.2}] [dict get $pfet bottom_bar]
@@ -712,7 +703,7 @@ proc ::slicer_layout::route {devices tail style at} {
     # Clock track across the precharge gates
     track $clock_track [dict get $d prepl x] [dict get $d prepr x]
 
-    # VDD: every pfet's top band joins one metal 2 sheet over the n-well tap
+    # VDD sheet over the n-well tap
     foreach key {lpl lpr prexl prexr prepl prepr} {
         set device [dict get $d $key]
         rect m2 [expr {[dict get $device left] - 0.2}] [dict get $device top_bar] \
