@@ -1,0 +1,121 @@
+* strongarm_slicer decision delay at 1 mV past the trip point
+.include $ROOT/build/cells/strongarm_slicer.spice
+
+.param vdd=1.8
+.param vcm=0.9
+.param period=2n
+.param edge=30p
+.param vstep=0
+.param amp=0
+.csparam supply={vdd}
+.csparam period={period}
+
+* supply and clock, CLK crosses VDD/2 rising at 1 ns and every period after
+VDD vdd 0 {vdd}
+VCLK clk 0 PULSE(0 {vdd} {period/2-edge/2} {edge} {edge} {period/2-edge} {period})
+
+* inputs: a step of vstep at 0.4 ns for the bisection trials, plus data of
+* +-amp that changes sign 0.5 ns before every rising edge (+amp first)
+VSTEP step 0 PWL(0 0 0.4n 0 0.45n 1)
+VDATA data 0 PULSE(-1 1 {period/2-0.5n} 50p 50p {period-50p} {2*period})
+VCM cm 0 {vcm}
+EINP inp cm VOL='0.5*vstep*v(step) + 0.5*amp*v(data)'
+EINN inn cm VOL='-0.5*vstep*v(step) - 0.5*amp*v(data)'
+
+XDUT inp inn clk out outb vdd 0 strongarm_slicer
+COUT out 0 5f
+COUTB outb 0 5f
+.ic v(out)=0 v(outb)={vdd}
+
+.control
+let half = supply/2
+let stop = 35*period
+let decisions = 32
+echo "decisions = $&decisions"
+
+* trip point at the pins by step bisection
+let low = -50m
+let high = 50m
+let trial = 0
+while trial < 14
+  let middle = (low + high)/2
+  alterparam vstep = $&middle
+  reset
+  tran 2p 1.9n
+  let difference = v(out)[length(time)-1] - v(outb)[length(time)-1]
+  if difference > 0
+    let high = middle
+  else
+    let low = middle
+  end
+  destroy $curplot
+  let trial = trial + 1
+end
+let trip = (low + high)/2
+let trip_mv = 1000*trip
+echo "trip_mv = $&trip_mv"
+alterparam vstep = 0
+
+* one run a sign, each decision opposite to the one before; only the
+* decisions exactly 1 mV past the trip point are timed
+foreach sign 1 -1
+  let target = trip + $sign*1m
+  let amplitude = abs(target)
+  let parity = 0
+  if target < 0
+    let parity = 1
+  end
+  alterparam amp = $&amplitude
+  reset
+  tran 2p $&stop
+  let cycle = 2 + parity
+  while cycle < 34
+    let edge_time = period/2 + cycle*period
+    let check_time = edge_time + period - 0.1n
+    unlet rise_time fall_time out_end outb_end
+    if $sign > 0
+      meas tran rise_time when v(out)=$&half rise=1 td=$&edge_time
+      meas tran fall_time when v(outb)=$&half fall=1 td=$&edge_time
+      meas tran out_end find v(out) at=$&check_time
+      meas tran outb_end find v(outb) at=$&check_time
+    else
+      meas tran rise_time when v(outb)=$&half rise=1 td=$&edge_time
+      meas tran fall_time when v(out)=$&half fall=1 td=$&edge_time
+      meas tran out_end find v(outb) at=$&check_time
+      meas tran outb_end find v(out) at=$&check_time
+    end
+    let tdec_ps = 1e12*(max(rise_time, fall_time) - edge_time)
+    if out_end > 0.8*supply and outb_end < 0.2*supply
+      echo "tdec_ps = $&tdec_ps"
+    else
+      echo "tdec_ps = failed"
+    end
+    let cycle = cycle + 2
+  end
+  destroy $curplot
+end
+
+* delay against overdrive; decisions on the far side of the trip point
+* have more overdrive, so the worst of all is the near side's
+set suffix = mv_ps
+foreach overdrive 10 100
+  let amplitude = abs(trip) + $overdrive*1m
+  alterparam amp = $&amplitude
+  reset
+  tran 2p 20n
+  let worst = 0
+  let cycle = 2
+  while cycle < 10
+    let edge_time = period/2 + cycle*period
+    unlet out_time outb_time
+    meas tran out_time when v(out)=$&half cross=1 td=$&edge_time
+    meas tran outb_time when v(outb)=$&half cross=1 td=$&edge_time
+    let worst = max(worst, max(out_time, outb_time) - edge_time)
+    let cycle = cycle + 1
+  end
+  let worst = 1e12*worst
+  echo "tdec_$overdrive$suffix = $&worst"
+  destroy $curplot
+end
+.endc
+.end
