@@ -5,7 +5,7 @@ namespace eval ::feltslicer {
     variable root [file dirname [file dirname $library]]
 }
 
-foreach part {sizes netlist runner main} {
+foreach part {sizes netlist bench runner main} {
     source [file join $::feltslicer::library $part.tcl]
 }
 

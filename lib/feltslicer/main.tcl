@@ -1,7 +1,10 @@
 # Command-line steps
 
 proc ::feltslicer::usage {} {
-    return "usage: feltslicer netlist ?--sizes FILE? ?--out FILE?"
+    return [join {
+        "usage: feltslicer netlist ?--sizes FILE? ?--out FILE?"
+        "       feltslicer bench NAME ?--corner CORNER? ?--netlist FILE? ?--folder DIR?"
+    } \n]
 }
 
 proc ::feltslicer::options {arguments defaults} {
@@ -37,6 +40,24 @@ proc ::feltslicer::main {arguments} {
                 set sizes [sizes::read [dict get $options sizes]]
                 write_file [dict get $options out] [netlist::strongarm_slicer $sizes]
                 puts "wrote [dict get $options out]"
+            }
+            bench {
+                set name [lindex $arguments 1]
+                set options [options [lrange $arguments 2 end] [dict create \
+                    corner tt netlist "" folder ""]]
+                set corners [bench::corners [file join $root signoff strongarm_slicer.limits.toml]]
+                set corner [bench::corner $corners [dict get $options corner]]
+                set folder [dict get $options folder]
+                if {$folder eq ""} {
+                    set folder [file join $root build runs $name-[dict get $corner name]]
+                }
+                set result [bench::run $name $corner $folder [dict get $options netlist]]
+                dict for {figure values} [dict get $result figures] {
+                    foreach value $values {
+                        puts "$figure = $value"
+                    }
+                }
+                puts "run folder $folder"
             }
             default {
                 error [usage]
