@@ -510,6 +510,25 @@ proc ::slicer_layout::reach {device bar x} {
     wire m1 $x $y [expr {([dict get $device gate_left] + [dict get $device gate_right]) / 2.0}] $y 0.23
 }
 
+# X and Y swap halves between the lower and the upper track at the centre.
+# Both halves are drawn as mirror images, except that X makes the swap in
+# metal 1 under Y, which stays in metal 2. A crossing cannot be mirrored
+# exactly, so it is kept to the central 0.5 um.
+proc ::slicer_layout::cross_over {side xi gate_x lower upper} {
+    set step 0.23
+    set near [expr {$side * $step}]
+    wire m2 $xi $lower $near $lower 0.3
+    if {$side < 0} {
+        via1 $near $lower
+        wire m1 $near [expr {$lower - 0.18}] $near $upper 0.26
+        wire m1 [expr {$near - 0.13}] $upper [expr {-$gate_x}] $upper 0.23
+    } else {
+        wire m2 $near $lower $near $upper 0.26
+        wire m2 [expr {$near + 0.13}] $upper [expr {-$gate_x}] $upper 0.3
+        via1 [expr {-$gate_x}] $upper
+    }
+}
+
 proc ::slicer_layout::route {devices tail style at} {
     variable track_pitch
     dict with at {}
@@ -566,12 +585,12 @@ proc ::slicer_layout::route {devices tail style at} {
     }
     set clock_pad [expr {$tail_top + $track_pitch}]
     stub 0.0 $tail_top $clock_pad
-    set clock_track [expr {$latch_top + 3 * $track_pitch}]
+    set clock_track [expr {$latch_top + $track_pitch}]
     column CLK 0.0 [list $clock_pad $clock_track]
     pin CLK m3 -0.1 [expr {$clock_pad + 0.4}] 0.1 [expr {$clock_pad + 0.6}]
 
-    set x_track [expr {$latch_top + $track_pitch}]
-    set y_track [expr {$latch_top + 2 * $track_pitch}]
+    set lower_track [expr {$latch_top + 2 * $track_pitch}]
+    set upper_track [expr {$latch_top + 3 * $track_pitch}]
     set p_track [expr {$input_top + $track_pitch}]
     set level 1
     foreach name [dict get $style tracks] {
@@ -585,8 +604,6 @@ proc ::slicer_layout::route {devices tail style at} {
         set x_net [mirror_net X $side]
         set p_net [mirror_net P $side]
         set in_port [expr {$side < 0 ? "INP" : "INN"}]
-        set own_x_track [expr {$side < 0 ? $x_track : $y_track}]
-        set other_x_track [expr {$side < 0 ? $y_track : $x_track}]
         set xi [expr {-$side * $inner}]
 
         # Input pair
@@ -615,14 +632,13 @@ proc ::slicer_layout::route {devices tail style at} {
         set latch_p [dict get $d lp$s]
         set precharge_x [dict get $d prex$s]
         bridge $precharge_x $latch_p bottom_bar
-        column $x_net $xi [list $latch_top $own_x_track $pfet_bar [dict get $track_y XY]]
+        column $x_net $xi [list $latch_top $lower_track $pfet_bar [dict get $track_y XY]]
         dict lappend points $x_net $xi
         set gate_x [expr {$side < 0 ? [dict get $latch_p gate_right] : [dict get $latch_p gate_left]}]
         reach $latch_n top_bar $gate_x
         gate_link $latch_n inner
         wire m1 $gate_x $latch_top $gate_x $pfet_bar 0.26
-        via1 $gate_x $other_x_track
-        track $own_x_track $xi [expr {-$gate_x}]
+        cross_over $side $xi $gate_x $lower_track $upper_track
 
         # Precharge gates to the clock track
         foreach key {prep prex lp} {
