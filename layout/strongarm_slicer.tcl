@@ -339,7 +339,8 @@ proc ::slicer_layout::latch_style {sizes} {
                 {net SX pair buf at inner bands {p_top n_bottom}}
                 {net OUT pair b at centre bands {p_bottom n_bottom}}
             }
-            tracks {XY SX SY OUT OUTB}
+            tracks {XY OUT OUTB SX SY}
+            crossed {SX SY}
         }
     }
     error "sizes: no output latch groups (nand_p/nand_n or buffer_p/buffer_n/sr_p/sr_n)"
@@ -529,6 +530,28 @@ proc ::slicer_layout::cross_over {side xi gate_x lower upper} {
     }
 }
 
+# Output track pair in the same way: the net with its column on the left runs
+# on the lower track as far as the centre and on the upper track beyond it.
+# Its swap goes down to metal 1 for 0.9 um, under the other net.
+proc ::slicer_layout::cross_tracks {left_net right_net points lower upper} {
+    set step 0.23
+    set far [expr {$step + 0.45}]
+    set column [::tcl::mathfunc::min {*}[dict get $points $left_net]]
+    set gate [::tcl::mathfunc::max {*}[dict get $points $left_net]]
+    wire m2 [expr {$column - 0.19}] $lower [expr {-$step}] $lower 0.3
+    via1 [expr {-$step}] $lower
+    wire m1 [expr {-$step}] [expr {$lower - 0.18}] [expr {-$step}] $upper 0.26
+    wire m1 [expr {-$step - 0.13}] $upper [expr {$far + 0.13}] $upper 0.26
+    via1 $far $upper
+    wire m2 $far $upper [expr {$gate + 0.18}] $upper 0.3
+
+    set column [::tcl::mathfunc::max {*}[dict get $points $right_net]]
+    set gate [::tcl::mathfunc::min {*}[dict get $points $right_net]]
+    wire m2 $step $lower [expr {$column + 0.19}] $lower 0.3
+    wire m2 $step $lower $step $upper 0.26
+    wire m2 [expr {$gate - 0.18}] $upper [expr {$step + 0.13}] $upper 0.3
+}
+
 proc ::slicer_layout::route {devices tail style at} {
     variable track_pitch
     dict with at {}
@@ -598,6 +621,10 @@ proc ::slicer_layout::route {devices tail style at} {
         incr level
     }
     set points [dict create]
+    set crossed {}
+    if {[dict exists $style crossed]} {
+        set crossed [dict get $style crossed]
+    }
 
     foreach side {-1 1} {
         set s [expr {$side < 0 ? "l" : "r"}]
@@ -678,7 +705,11 @@ proc ::slicer_layout::route {devices tail style at} {
             wire m1 $x [dict get $pfet top_bar] $x [dict get $nfet bottom_bar] 0.26
             set gate [mirror_net [dict get $pair gate] $side]
             set name [expr {$gate in {X Y} ? "XY" : $gate}]
-            via1 $x [dict get $track_y $name]
+            if {$gate in $crossed} {
+                via1 $x [dict get $track_y [lindex $crossed 1]]
+            } else {
+                via1 $x [dict get $track_y $name]
+            }
             dict lappend points $gate $x
 
             # Supply fillers
@@ -699,7 +730,11 @@ proc ::slicer_layout::route {devices tail style at} {
             } else {
                 set x [dict get $d p$key$s x]
             }
-            set ys [list [dict get $track_y $net]]
+            if {$net in $crossed} {
+                set ys [list [dict get $track_y [lindex $crossed 0]]]
+            } else {
+                set ys [list [dict get $track_y $net]]
+            }
             foreach band [dict get $spec bands] {
                 set model [string index $band 0]
                 set bar [expr {[string match *top $band] ? "top_bar" : "bottom_bar"}]
@@ -711,7 +746,14 @@ proc ::slicer_layout::route {devices tail style at} {
     }
 
     # Output latch tracks, each from its first to its last landing
+    if {[llength $crossed]} {
+        lassign $crossed left_net right_net
+        cross_tracks $left_net $right_net $points [dict get $track_y $left_net] [dict get $track_y $right_net]
+    }
     dict for {net xs} $points {
+        if {$net in $crossed} {
+            continue
+        }
         set name [expr {$net in {X Y} ? "XY" : $net}]
         track [dict get $track_y $name] [::tcl::mathfunc::min {*}$xs] [::tcl::mathfunc::max {*}$xs]
     }
