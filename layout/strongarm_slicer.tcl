@@ -235,19 +235,22 @@ proc ::slicer_layout::above {model w l nf} {
 
 # Strips of the outer group (0, 2, 4 ... from the outer end) rise in metal 2 to
 # the top band and the others fall to the bottom band. Both bands run over the
-# gate bars across the whole device.
+# gate bars across the whole device. Each via sits at the strip end nearest its
+# band, so the drain and source risers never run side by side.
 proc ::slicer_layout::wire_device {device up} {
     set y [dict get $device y]
     set index 0
     foreach strip [dict get $device strips] {
-        lassign $strip sx
+        lassign $strip sx sy1 sy2
         set group [expr {$index % 2 == 0 ? "outer" : "inner"}]
-        via1 $sx $y vertical
         if {$group eq $up} {
-            wire m2 $sx $y $sx [dict get $device top_bar] 0.26
+            set yv [expr {max($y, $sy2 - 0.18)}]
+            wire m2 $sx $yv $sx [dict get $device top_bar] 0.26
         } else {
-            wire m2 $sx $y $sx [dict get $device bottom_bar] 0.26
+            set yv [expr {min($y, $sy1 + 0.18)}]
+            wire m2 $sx $yv $sx [dict get $device bottom_bar] 0.26
         }
+        via1 $sx $yv vertical
         incr index
     }
     foreach bar {top_bar bottom_bar} {
