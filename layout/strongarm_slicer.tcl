@@ -515,9 +515,9 @@ proc ::slicer_layout::reach {device bar x} {
 }
 
 # X and Y swap halves between the lower and the upper track at the centre.
-# Both halves are drawn as mirror images, except that X makes the swap in
-# metal 1 under Y, which stays in metal 2. A crossing cannot be mirrored
-# exactly, so it is kept to the central 0.5 um.
+# The two footprints are mirror images, but a crossing cannot be mirrored
+# exactly, so X makes its swap in metal 1 under Y, which stays in metal 2, and
+# runs on in metal 1 to the gate line.
 proc ::slicer_layout::cross_over {side xi gate_x lower upper} {
     set step 0.23
     set near [expr {$side * $step}]
@@ -535,7 +535,7 @@ proc ::slicer_layout::cross_over {side xi gate_x lower upper} {
 
 # Output track pair in the same way: the net with its column on the left runs
 # on the lower track as far as the centre and on the upper track beyond it.
-# Its swap goes down to metal 1 for 0.9 um, under the other net.
+# Its swap goes down to metal 1 under the other net for about 1 um.
 proc ::slicer_layout::cross_tracks {left_net right_net points lower upper} {
     set step 0.23
     set far [expr {$step + 0.45}]
