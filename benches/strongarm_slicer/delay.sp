@@ -6,6 +6,9 @@
 .param period=2n
 .param edge=30p
 .param vstep=0
+.param reported=0
+.param opposite=0
+.param back=0
 .param amp=0
 .csparam supply={vdd}
 .csparam period={period}
@@ -14,13 +17,19 @@
 VDD vdd 0 {vdd}
 VCLK clk 0 PULSE(0 {vdd} {period/2-edge/2} {edge} {edge} {period/2-edge} {period})
 
-* inputs: a step of vstep at 0.4 ns for the bisection trials, plus data of
-* +-amp that changes sign 0.5 ns before every rising edge (+amp first)
+* inputs: a step of vstep at 0.4 ns for the bisection trials, plus data
+* that repeats every four decisions (reported, opposite, back, opposite),
+* each level changing 0.5 ns before its rising edge
 VSTEP step 0 PWL(0 0 0.4n 0 0.45n 1)
-VDATA data 0 PULSE(-1 1 {period/2-0.5n} 50p 50p {period-50p} {2*period})
+VREPORT pattern_report 0 PULSE(0 1 {period/2-0.5n} 50p 50p {period-50p} {4*period})
+VFIRST pattern_first 0 PULSE(0 1 {1.5*period-0.5n} 50p 50p {period-50p} {4*period})
+VBACK pattern_back 0 PULSE(0 1 {2.5*period-0.5n} 50p 50p {period-50p} {4*period})
+VSECOND pattern_second 0 PULSE(0 1 {3.5*period-0.5n} 50p 50p {period-50p} {4*period})
+VALTERNATE pattern_alternate 0 PULSE(-1 1 {period/2-0.5n} 50p 50p {period-50p} {2*period})
 VCM cm 0 {vcm}
-EINP inp cm VOL='0.5*vstep*v(step) + 0.5*amp*v(data)'
-EINN inn cm VOL='-0.5*vstep*v(step) - 0.5*amp*v(data)'
+BDATA data 0 V='vstep*v(step) + reported*v(pattern_report) + opposite*(v(pattern_first) + v(pattern_second)) + back*v(pattern_back) + amp*v(pattern_alternate)'
+EINP inp cm data 0 0.5
+EINN inn cm data 0 -0.5
 
 XDUT inp inn clk out outb vdd 0 strongarm_slicer
 COUT out 0 5f
@@ -29,7 +38,6 @@ COUTB outb 0 5f
 
 .control
 let half = supply/2
-let stop = 35*period
 let decisions = 32
 echo "decisions = $&decisions"
 
@@ -56,20 +64,22 @@ let trip_mv = 1000*trip
 echo "trip_mv = $&trip_mv"
 alterparam vstep = 0
 
-* one run a sign, each decision opposite to the one before; only the
-* decisions exactly 1 mV past the trip point are timed
+* one run a sign. The reported decisions sit exactly 1 mV past the trip
+* point and follow an opposite one; the four levels add up to zero, so the
+* pattern carries no DC into coupling capacitors.
+let stop = 66*period
 foreach sign 1 -1
-  let target = trip + $sign*1m
-  let amplitude = abs(target)
-  let parity = 0
-  if target < 0
-    let parity = 1
-  end
-  alterparam amp = $&amplitude
+  let level = trip + $sign*1m
+  let away = $sign*(1m + 2*abs(trip))
+  let opposite_level = trip - away
+  let back_level = -(level + 2*opposite_level)
+  alterparam reported = $&level
+  alterparam opposite = $&opposite_level
+  alterparam back = $&back_level
   reset
-  tran 2p $&stop
-  let cycle = 2 + parity
-  while cycle < 34
+  tran 5p $&stop
+  let cycle = 4
+  while cycle < 68
     let edge_time = period/2 + cycle*period
     let check_time = edge_time + period - 0.1n
     unlet rise_time fall_time out_end outb_end
@@ -90,10 +100,13 @@ foreach sign 1 -1
     else
       echo "tdec_ps = failed"
     end
-    let cycle = cycle + 2
+    let cycle = cycle + 4
   end
   destroy $curplot
 end
+alterparam reported = 0
+alterparam opposite = 0
+alterparam back = 0
 
 * delay against overdrive; decisions on the far side of the trip point
 * have more overdrive, so the worst of all is the near side's
@@ -102,7 +115,7 @@ foreach overdrive 10 100
   let amplitude = abs(trip) + $overdrive*1m
   alterparam amp = $&amplitude
   reset
-  tran 2p 20n
+  tran 5p 20n
   let worst = 0
   let cycle = 2
   while cycle < 10

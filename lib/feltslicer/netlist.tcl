@@ -1,21 +1,48 @@
 # SPICE schematics of the sized blocks
 
 namespace eval ::feltslicer::netlist {
-    variable groups {input tail latch_n latch_p precharge buffer_n buffer_p sr_n sr_p}
+    variable core {input tail latch_n latch_p precharge buffer_n buffer_p}
+    variable output_latches {
+        keeper {pull_n keeper_n keeper_p}
+        nor {sr_n sr_p}
+    }
 }
 
+# Diffusion strips are 0.29 um long (contact plus spacing to the gate). With
+# nf fingers there are nf+1 strips; the drain takes the inner ones.
 proc ::feltslicer::netlist::device {name drain gate source bulk model sizes group} {
-    set width [expr {[dict get $sizes ${group}_w] * [dict get $sizes ${group}_nf]}]
-    set length [dict get $sizes ${group}_l]
+    set finger [dict get $sizes ${group}_w]
     set fingers [expr {int([dict get $sizes ${group}_nf])}]
-    return [format "%s %s %s %s %s sky130_fd_pr__%s_01v8 W=%.4g L=%.4g nf=%d" \
-        $name $drain $gate $source $bulk $model $width $length $fingers]
+    set width [expr {$finger * $fingers}]
+    set length [dict get $sizes ${group}_l]
+    set drains [expr {$fingers / 2 + ($fingers % 2)}]
+    set sources [expr {$fingers + 1 - $drains}]
+    set strip 0.29
+    set area_drain [expr {$drains * $strip * $finger}]
+    set area_source [expr {$sources * $strip * $finger}]
+    set perimeter_drain [expr {$drains * 2 * ($strip + $finger)}]
+    set perimeter_source [expr {$sources * 2 * ($strip + $finger)}]
+    return [format "%s %s %s %s %s sky130_fd_pr__%s_01v8 W=%.4g L=%.4g nf=%d ad=%.4g as=%.4g pd=%.4g ps=%.4g" \
+        $name $drain $gate $source $bulk $model $width $length $fingers \
+        $area_drain $area_source $perimeter_drain $perimeter_source]
 }
 
 # StrongARM core with an SR latch. X falls when INP is above INN, which sets OUT.
+proc ::feltslicer::netlist::output_latch {sizes} {
+    variable output_latches
+    dict for {name groups} $output_latches {
+        if {[dict exists $sizes [lindex $groups 0]_w]} {
+            return $name
+        }
+    }
+    error "sizes: no output latch group ([join [lmap {name groups} $output_latches {lindex $groups 0}] {, }])"
+}
+
 proc ::feltslicer::netlist::strongarm_slicer {sizes} {
-    variable groups
-    ::feltslicer::sizes::require $sizes $groups
+    variable core
+    variable output_latches
+    set latch [output_latch $sizes]
+    ::feltslicer::sizes::require $sizes [concat $core [dict get $output_latches $latch]]
     set lines [list \
         "* strongarm_slicer, written by feltslicer netlist" \
         ".subckt strongarm_slicer INP INN CLK OUT OUTB VDD VSS" \
@@ -37,21 +64,34 @@ proc ::feltslicer::netlist::strongarm_slicer {sizes} {
         [device XMPREX X CLK VDD VDD pfet $sizes precharge] \
         [device XMPREY Y CLK VDD VDD pfet $sizes precharge] \
         "" \
-        "* buffers, so the SR latch state loads X and Y alike" \
+        "* buffers, so the output latch state loads X and Y alike" \
         [device XMBPX SX X VDD VDD pfet $sizes buffer_p] \
         [device XMBNX SX X VSS VSS nfet $sizes buffer_n] \
         [device XMBPY SY Y VDD VDD pfet $sizes buffer_p] \
         [device XMBNY SY Y VSS VSS nfet $sizes buffer_n] \
-        "" \
-        "* NOR SR latch, set by SX and reset by SY" \
-        [device XMSPO NO SY VDD VDD pfet $sizes sr_p] \
-        [device XMSPB OUT OUTB NO VDD pfet $sizes sr_p] \
-        [device XMSNY OUT SY VSS VSS nfet $sizes sr_n] \
-        [device XMSNB OUT OUTB VSS VSS nfet $sizes sr_n] \
-        [device XMRPX NB SX VDD VDD pfet $sizes sr_p] \
-        [device XMRPO OUTB OUT NB VDD pfet $sizes sr_p] \
-        [device XMRNX OUTB SX VSS VSS nfet $sizes sr_n] \
-        [device XMRNO OUTB OUT VSS VSS nfet $sizes sr_n] \
-        ".ends strongarm_slicer"]
+        ""]
+    if {$latch eq "keeper"} {
+        lappend lines \
+            "* output latch: SX pulls OUTB down, SY pulls OUT down, the keeper" \
+            "* pair flips the other side and holds both through precharge" \
+            [device XMPNX OUTB SX VSS VSS nfet $sizes pull_n] \
+            [device XMPNY OUT SY VSS VSS nfet $sizes pull_n] \
+            [device XMKPO OUT OUTB VDD VDD pfet $sizes keeper_p] \
+            [device XMKNO OUT OUTB VSS VSS nfet $sizes keeper_n] \
+            [device XMKPB OUTB OUT VDD VDD pfet $sizes keeper_p] \
+            [device XMKNB OUTB OUT VSS VSS nfet $sizes keeper_n]
+    } else {
+        lappend lines \
+            "* NOR SR latch, set by SX and reset by SY" \
+            [device XMSPO NO SY VDD VDD pfet $sizes sr_p] \
+            [device XMSPB OUT OUTB NO VDD pfet $sizes sr_p] \
+            [device XMSNY OUT SY VSS VSS nfet $sizes sr_n] \
+            [device XMSNB OUT OUTB VSS VSS nfet $sizes sr_n] \
+            [device XMRPX NB SX VDD VDD pfet $sizes sr_p] \
+            [device XMRPO OUTB OUT NB VDD pfet $sizes sr_p] \
+            [device XMRNX OUTB SX VSS VSS nfet $sizes sr_n] \
+            [device XMRNO OUTB OUT VSS VSS nfet $sizes sr_n]
+    }
+    lappend lines ".ends strongarm_slicer"
     return "[join $lines \n]\n"
 }
