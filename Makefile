@@ -1,18 +1,25 @@
 # feltslicer: StrongARM slicer views, sign-off and tests
 
 SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 
-.PHONY: all netlist signoff test prbs clean
+.PHONY: all setup netlist signoff test prbs clean
 all: layout
 
 include layout/layout.mk
 
+setup:
+	tools/setup
+
 netlist: $(LAYOUT_SPICE)
 
-signoff: layout
+signoff: setup
+	$(MAKE) layout
 	signoff run signoff/strongarm_slicer.toml
 
-test: layout
+test: setup
+	$(MAKE) layout
 	tclsh tests/all.tcl
 
 prbs:
