@@ -1,0 +1,201 @@
+# Hand estimates from a netlist: node capacitance, energy per decision and
+# the delay at large overdrive
+
+namespace eval ::feltslicer::estimate {
+    # typical sky130 1.8 V device figures, fF and um
+    variable oxide 8.3
+    variable overlap 0.245
+    variable junction {nfet 1.35 pfet 0.74}
+    variable sidewall {nfet 0.037 pfet 0.05}
+    # junction capacitance averaged over a 0 to VDD swing
+    variable bias 0.7
+
+    # switching resistance, kOhm um, about 3/4 VDD over Idsat at tt
+    variable resistance {nfet 2.7 pfet 6.75}
+
+    # energy per decision: the share of C*VDD^2 each node draws from the
+    # supply. P and Q discharge fully, one of X and Y does and the other dips
+    # about half way, the tail recharges to VCM less a threshold, one buffer
+    # output rises, and the output latch flips on half the PRBS7 decisions.
+    variable activity {
+        p 1 q 1 x 0.75 y 0.75 tail 0.25 sx 0.5 sy 0.5 out 0.5 outb 0.5
+    }
+}
+
+proc ::feltslicer::estimate::base {net} {
+    return [string tolower [regsub {__.*$} $net ""]]
+}
+
+proc ::feltslicer::estimate::add {name net amount} {
+    upvar 1 $name caps
+    if {![dict exists $caps $net]} {
+        dict set caps $net 0.0
+    }
+    dict set caps $net [expr {[dict get $caps $net] + $amount}]
+}
+
+proc ::feltslicer::estimate::value {word} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {[regexp -nocase {^([-+0-9.eE]+)([fpnum]?)$} $word -> number unit]
+            && [string is double -strict $number]} {
+        set factor [expr {$unit eq "" ? 1.0 : [dict get $scale [string tolower $unit]]}]
+        return [expr {$number * $factor}]
+    }
+    error "cannot read the value '$word'"
+}
+
+# Capacitance on each net of a flat netlist, in fF: the wiring capacitors on
+# the net and its pieces (NET__*), gate area and overlap, and drain and source
+# junctions. Loads outside the block are not counted.
+proc ::feltslicer::estimate::caps {text} {
+    variable oxide
+    variable overlap
+    variable junction
+    variable sidewall
+    variable bias
+
+    set caps [dict create]
+    set devices 0
+    set joined [regsub -all {\n\+} $text " "]
+    foreach line [split $joined \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string match {\**} $line] || [string match .* $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -- [string tolower [string index $line 0]] {
+            c {
+                if {[llength $words] < 4} {
+                    error "cannot read the capacitor line '$line'"
+                }
+                set farads [value [lindex $words 3]]
+                foreach net [lrange $words 1 2] {
+                    add caps [base $net] [expr {$farads*1e15}]
+                }
+            }
+            r {
+                if {[llength $words] < 4} {
+                    error "cannot read the resistor line '$line'"
+                }
+            }
+            x {
+                if {![regexp {sky130_fd_pr__([np]fet)_01v8\M} $line -> kind]} {
+                    error "no 1.8 V device in '$line'"
+                }
+                lassign $words name drain gate source bulk
+                set parameters [dict create ad 0 as 0 pd 0 ps 0 nf 1 m 1]
+                foreach word [lrange $words 6 end] {
+                    if {[regexp {^([A-Za-z]+)=(\S+)$} $word -> key number]} {
+                        dict set parameters [string tolower $key] [value $number]
+                    }
+                }
+                foreach key {w l} {
+                    if {![dict exists $parameters $key]} {
+                        error "device $name has no $key"
+                    }
+                }
+                set width [expr {[dict get $parameters w] * [dict get $parameters m]}]
+                set length [dict get $parameters l]
+                set gate_cap [expr {$oxide*$width*$length + 2*$overlap*$width}]
+                set area_cap [dict get $junction $kind]
+                set edge_cap [dict get $sidewall $kind]
+                set drain_cap [expr {$overlap*$width + $bias*($area_cap*[dict get $parameters ad] + $edge_cap*[dict get $parameters pd])*[dict get $parameters m]}]
+                set source_cap [expr {$overlap*$width + $bias*($area_cap*[dict get $parameters as] + $edge_cap*[dict get $parameters ps])*[dict get $parameters m]}]
+                foreach {net amount} [list $gate $gate_cap $drain $drain_cap $source $source_cap] {
+                    add caps [base $net] $amount
+                }
+                incr devices
+            }
+            default {
+                error "cannot read the line '$line'"
+            }
+        }
+    }
+    if {!$devices} {
+        error "the netlist holds no device"
+    }
+    return $caps
+}
+
+proc ::feltslicer::estimate::cap {caps net} {
+    if {![dict exists $caps $net]} {
+        error "the netlist has no net $net"
+    }
+    return [dict get $caps $net]
+}
+
+# Energy per decision, fJ, with the load on each output added
+proc ::feltslicer::estimate::energy {caps vdd load} {
+    variable activity
+    set total 0.0
+    dict for {net share} $activity {
+        set node [cap $caps $net]
+        if {$net in {out outb}} {
+            set node [expr {$node + $load}]
+        }
+        set total [expr {$total + $share*$node}]
+    }
+    return [expr {$total * $vdd * $vdd}]
+}
+
+# Decision delay at large overdrive, ps: the integration time (P falls by an
+# NMOS threshold, then P and X by a PMOS threshold, on half the tail current)
+# and three output stages (buffer, pull-down, keeper), each 0.69 R C
+proc ::feltslicer::estimate::delay {caps sizes current vdd load thresholds} {
+    variable resistance
+    lassign $thresholds nmos pmos
+    set half [expr {$current / 2.0}]
+    set integration [expr {([cap $caps p]*$nmos + ([cap $caps p] + [cap $caps x])*$pmos) / $half}]
+
+    set buffer [expr {[dict get $resistance pfet] / ([dict get $sizes buffer_p_w]*[dict get $sizes buffer_p_nf])}]
+    set pull [expr {[dict get $resistance nfet] / ([dict get $sizes pull_n_w]*[dict get $sizes pull_n_nf])}]
+    set keeper [expr {[dict get $resistance pfet] / ([dict get $sizes keeper_p_w]*[dict get $sizes keeper_p_nf])}]
+    set output [expr {[cap $caps outb] + $load}]
+    set stages [expr {0.69*($buffer*[cap $caps sx] + $pull*([cap $caps out] + $load) + $keeper*$output)}]
+
+    # fF * V / mA is ps, kOhm * fF is ps
+    return [dict create integration_ps $integration output_ps $stages total_ps [expr {$integration + $stages}]]
+}
+
+# A measured figure against its hand estimate
+proc ::feltslicer::estimate::agrees {measured estimate low high} {
+    foreach {name number} [list measured $measured estimate $estimate] {
+        if {![string is double -strict $number] || $number <= 0} {
+            error "the $name figure must be a positive number, got '$number'"
+        }
+    }
+    set ratio [expr {double($measured) / $estimate}]
+    return [expr {$ratio >= $low && $ratio <= $high}]
+}
+
+# Tail current at the start of evaluation (P and Q at VDD, gates at VCM, CLK
+# high) and the thresholds of a latch NMOS and PMOS, from one operating point
+proc ::feltslicer::estimate::bias {sizes corner folder {vcm 0.9}} {
+    set device ::feltslicer::netlist::device
+    set lines [list \
+        "* start of evaluation, tail current and thresholds" \
+        [::feltslicer::bench::header $corner] \
+        ".param vdd=[dict get $corner vdd]" \
+        "VDD vdd 0 {vdd}" \
+        "VCM cm 0 $vcm" \
+        "VSENSE vdd sense 0" \
+        [$device XMTAIL tail vdd 0 0 nfet $sizes tail] \
+        [$device XMINP sense cm tail 0 nfet $sizes input] \
+        [$device XMINN sense cm tail 0 nfet $sizes input] \
+        [$device XMLN half vdd 0 0 nfet $sizes latch_n] \
+        [$device XMLP half 0 vdd vdd pfet $sizes latch_p] \
+        ".control" \
+        "op" \
+        "let current_ma = 1000*i(vsense)" \
+        "let vtn = @m.xmln.msky130_fd_pr__nfet_01v8\[vth\]" \
+        "let vtp = abs(@m.xmlp.msky130_fd_pr__pfet_01v8\[vth\])" \
+        "echo \"current_ma = \$&current_ma\"" \
+        "echo \"vtn = \$&vtn\"" \
+        "echo \"vtp = \$&vtp\"" \
+        ".endc" \
+        ".end"]
+    set result [::feltslicer::runner::run $folder [join $lines \n] -figures {current_ma vtn vtp}]
+    set figures [dict get $result figures]
+    return [dict create current_ma [lindex [dict get $figures current_ma] 0] \
+        vtn [lindex [dict get $figures vtn] 0] vtp [lindex [dict get $figures vtp] 0]]
+}
