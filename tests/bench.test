@@ -1,0 +1,78 @@
+# Corners of the limits file and bench decks
+
+package require tcltest
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require feltslicer
+
+set root $::feltslicer::root
+set cases [file join $root tests cases bench]
+set limits [file join $root signoff strongarm_slicer.limits.toml]
+
+test corners-locked "the locked limits give four corners in order" -body {
+    lmap corner [::feltslicer::bench::corners $limits] {
+        list [dict get $corner name] [dict get $corner vdd] [dict get $corner res]
+    }
+} -result {{tt 1.8 typ} {ss_cold 1.62 high} {ss_hot 1.62 high} {ff_hot 1.98 low}}
+
+test corners-garbled "a line with no value is rejected" -body {
+    ::feltslicer::bench::corners [file join $cases garbled.toml]
+} -returnCodes error -match glob -result "*garbled.toml:6: cannot read 'temp ='"
+
+test corners-no-vdd "a corner without vdd is rejected" -body {
+    ::feltslicer::bench::corners [file join $cases novdd.toml]
+} -returnCodes error -match glob -result "*novdd.toml: a corner has no vdd"
+
+test corners-process "an unknown process is rejected" -body {
+    ::feltslicer::bench::corners [file join $cases process.toml]
+} -returnCodes error -match glob -result "*corner odd has process 'nokit', not one of tt ss ff sf fs"
+
+test corners-none "limits with no corner are rejected" -body {
+    ::feltslicer::bench::corners [file join $cases nocorner.toml]
+} -returnCodes error -match glob -result "*nocorner.toml: no \\\[\\\[corner\\\]\\\] table"
+
+test corners-missing-file "a missing limits file is rejected" -body {
+    ::feltslicer::bench::corners [file join $cases absent.toml]
+} -returnCodes error -match glob -result "couldn't open *absent.toml*"
+
+test corner-unknown "a corner name that is not in the limits is rejected" -body {
+    ::feltslicer::bench::corner [::feltslicer::bench::corners $limits] ss_warm
+} -returnCodes error -result "no corner 'ss_warm'; there are tt ss_cold ss_hot ff_hot"
+
+test header-passives "a high RC corner swaps the passive files of its section" -body {
+    set header [::feltslicer::bench::header [::feltslicer::bench::corner [::feltslicer::bench::corners $limits] ss_cold]]
+    list [regexp {parameters_res_high} $header] [regexp {res_nom|cap_nom} $header] [regexp {parameters_fet_ss} $header]
+} -result {1 0 1}
+
+test header-no-pdk "a header without PDK_ROOT is an error" -setup {
+    set saved $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+} -body {
+    ::feltslicer::bench::header [lindex [::feltslicer::bench::corners $limits] 0]
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -returnCodes error -result "PDK_ROOT is not set"
+
+# The deck's own .param vdd is a default for running it by hand. Once our
+# runner put the corner's before it, so every corner ran at 1.8 V.
+test deck-supply-last "the corner's supply is the last .param vdd of the deck" -body {
+    set corner [::feltslicer::bench::corner [::feltslicer::bench::corners $limits] ff_hot]
+    set deck [::feltslicer::bench::deck [file join $root benches strongarm_slicer energy.sp] $corner]
+    lindex [regexp -all -inline -line {^\.param vdd=\S+} $deck] end
+} -result {.param vdd=1.98}
+
+test deck-netlist "the block's schematic is swapped for the netlist given, and ROOT filled in" -body {
+    set corner [lindex [::feltslicer::bench::corners $limits] 0]
+    set deck [::feltslicer::bench::deck [file join $root benches strongarm_slicer delay.sp] $corner /tmp/other.spice]
+    list [regexp -line {^\.include /tmp/other\.spice$} $deck] [regexp {\$ROOT|build/cells} $deck]
+} -result {1 0}
+
+test deck-no-block "a bench that does not include the block cannot take another netlist" -body {
+    ::feltslicer::bench::deck [file join $cases noblock.sp] [lindex [::feltslicer::bench::corners $limits] 0] /tmp/other.spice
+} -returnCodes error -match glob -result "*noblock.sp does not include the schematic build/cells/strongarm_slicer.spice"
+
+test deck-no-end "a bench without .end is rejected" -body {
+    ::feltslicer::bench::deck [file join $cases noend.sp] [lindex [::feltslicer::bench::corners $limits] 0]
+} -returnCodes error -match glob -result "*noend.sp has no .end line"
+
+cleanupTests

@@ -1,0 +1,3 @@
+* a bench without the block
+V1 a 0 1
+.end

@@ -1,0 +1,5 @@
+# limits with no corner table
+kind = "analog"
+[[spec]]
+name = "delay"
+max = 500

@@ -1,0 +1,6 @@
+# a corner whose process is no transistor corner
+[[corner]]
+name = "odd"
+process = "nokit"
+vdd = 1.8
+temp = 27
