@@ -312,41 +312,11 @@ proc ::slicer_layout::label_ports {} {
     }
 }
 
-# Output latch pairs, each a pfet over an nfet with one gate, listed from the
-# centre outwards for the left half. A band entry names the net on that metal 2
-# band. A column joins bands in metal 3, either on the inner strip of the first
-# pair ("inner") or on the pair's centre.
-proc ::slicer_layout::latch_style {sizes} {
-    if {[dict exists $sizes nand_p_w]} {
-        return {
-            groups {nand_p nand_n}
-            pairs {
-                {key x p nand_p n nand_n gate X p_top OUT p_bottom VDD n_top OUT n_bottom SX}
-                {key b p nand_p n nand_n gate OUTB p_top OUT p_bottom VDD n_top VSS n_bottom SX}
-            }
-            columns {
-                {net OUT pair x at inner bands {p_top n_top}}
-            }
-            tracks {XY OUT OUTB}
-        }
-    }
-    if {[dict exists $sizes buffer_p_w] && [dict exists $sizes sr_p_w]} {
-        return {
-            groups {buffer_p buffer_n sr_p sr_n}
-            pairs {
-                {key buf p buffer_p n buffer_n gate X p_top SX p_bottom VDD n_top VSS n_bottom SX}
-                {key s p sr_p n sr_n gate SY p_top NO p_bottom VDD n_top VSS n_bottom OUT}
-                {key b p sr_p n sr_n gate OUTB p_top NO p_bottom OUT n_top VSS n_bottom OUT}
-            }
-            columns {
-                {net SX pair buf at inner bands {p_top n_bottom}}
-                {net OUT pair b at centre bands {p_bottom n_bottom}}
-            }
-            tracks {XY OUT OUTB SX SY}
-            crossed {SX SY}
-        }
-    }
-    error "sizes: no output latch groups (nand_p/nand_n or buffer_p/buffer_n/sr_p/sr_n)"
+# Output latch groups. For the left half, from the centre outwards, the buffer
+# (pfet over nfet, gate X, drains SX), the pull-down of OUTB gated by SX and the
+# keeper inverter from OUT to OUTB. The right half is the mirror image.
+namespace eval ::slicer_layout {
+    variable groups {input tail latch_n latch_p precharge buffer_p buffer_n pull_n keeper_p keeper_n}
 }
 
 # Net names of the right half
@@ -354,7 +324,7 @@ proc ::slicer_layout::mirror_net {net side} {
     if {$side < 0} {
         return $net
     }
-    set map {X Y Y X SX SY SY SX OUT OUTB OUTB OUT NO NB NB NO P Q Q P XY XY}
+    set map {X Y Y X SX SY SY SX OUT OUTB OUTB OUT P Q Q P}
     if {[dict exists $map $net]} {
         return [dict get $map $net]
     }
@@ -367,13 +337,12 @@ proc ::slicer_layout::build {sizes} {
     variable row_gap
     variable centre_gap
     variable track_pitch
+    variable groups
     variable m3
     variable ports
     set m3 {}
     set ports {}
 
-    set style [latch_style $sizes]
-    set groups [concat {input tail latch_n latch_p precharge} [dict get $style groups]]
     foreach group $groups {
         foreach part {w l nf} {
             dict set size $group $part [dict get $sizes ${group}_$part]
@@ -409,18 +378,15 @@ proc ::slicer_layout::build {sizes} {
     set pfet_top [expr {max($precharge_y + [above pfet {*}[dims $size precharge]], \
         $latch_p_y + [above pfet {*}[dims $size latch_p]])}]
 
-    set pairs [dict get $style pairs]
     set out_p_bar [expr {$pfet_top + 1.4}]
     set out_p_top $out_p_bar
-    foreach pair $pairs {
-        set group [dict get $pair p]
+    foreach group {buffer_p keeper_p} {
         set out_p_top [expr {max($out_p_top, $out_p_bar + [below pfet {*}[dims $size $group]] \
             + [above pfet {*}[dims $size $group]])}]
     }
-    set out_n_bar [expr {$out_p_top + ([llength [dict get $style tracks]] + 1) * $track_pitch}]
+    set out_n_bar [expr {$out_p_top + 3 * $track_pitch}]
     set out_n_top $out_n_bar
-    foreach pair $pairs {
-        set group [dict get $pair n]
+    foreach group {buffer_n pull_n keeper_n} {
         set out_n_top [expr {max($out_n_top, $out_n_bar + [below nfet {*}[dims $size $group]] \
             + [above nfet {*}[dims $size $group]])}]
     }
@@ -432,24 +398,14 @@ proc ::slicer_layout::build {sizes} {
     set prex_x [expr {$inner - $span_lp - 0.29 - $row_gap - $span_pre / 2.0}]
     set prep_x [expr {$prex_x - $span_pre - 0.29 - $row_gap}]
 
-    # Output latch pairs. The first column is kept 0.7 um clear of the X column,
-    # which rises beside it in metal 3.
-    set pin_x [expr {$inner - 0.7}]
-    set centres {}
-    set previous ""
-    foreach pair $pairs {
-        set span_p [span pfet {*}[dims $size [dict get $pair p]]]
-        set span_n [span nfet {*}[dims $size [dict get $pair n]]]
-        set wide [expr {max($span_p, $span_n)}]
-        if {$previous eq ""} {
-            set centre [expr {$pin_x - min($span_p, $span_n) / 2.0}]
-        } else {
-            lassign $previous last_centre last_wide
-            set centre [expr {$last_centre - $last_wide / 2.0 - 0.29 - $row_gap - $wide / 2.0}]
-        }
-        lappend centres [dict get $pair key] $centre
-        set previous [list $centre $wide]
-    }
+    # Output latch columns. The buffer gate link sits on the X column, and the
+    # gate links of the pull-down and the keeper sit midway between neighbours,
+    # 0.42 um from the strips on either side.
+    set buffer_inner [expr {$inner - 0.42}]
+    set span_buffer [expr {max([span pfet {*}[dims $size buffer_p]], [span nfet {*}[dims $size buffer_n]])}]
+    set pull_inner [expr {$buffer_inner - $span_buffer - 0.84}]
+    set span_pull [span nfet {*}[dims $size pull_n]]
+    set keeper_inner [expr {$pull_inner - $span_pull - 0.84}]
 
     set span_in [span nfet {*}[dims $size input]]
     set span_dummy [span nfet {*}[dims $size dummy]]
@@ -461,14 +417,17 @@ proc ::slicer_layout::build {sizes} {
         lp pfet latch_p $lp_x $latch_p_y \
         prex pfet precharge $prex_x $precharge_y \
         prep pfet precharge $prep_x $precharge_y]
-    foreach pair $pairs {
-        set key [dict get $pair key]
-        set group [dict get $pair p]
-        lappend places p$key pfet $group [dict get $centres $key] \
-            [expr {$out_p_bar + [below pfet {*}[dims $size $group]]}]
-        set group [dict get $pair n]
-        lappend places n$key nfet $group [dict get $centres $key] \
-            [expr {$out_n_bar + [below nfet {*}[dims $size $group]]}]
+    foreach {key model group start} {
+        bp pfet buffer_p buffer
+        bn nfet buffer_n buffer
+        pn nfet pull_n pull
+        kp pfet keeper_p keeper
+        kn nfet keeper_n keeper
+    } {
+        set bar [expr {$model eq "pfet" ? $out_p_bar : $out_n_bar}]
+        lappend places $key $model $group \
+            [expr {[set ${start}_inner] - [span $model {*}[dims $size $group]] / 2.0}] \
+            [expr {$bar + [below $model {*}[dims $size $group]]}]
     }
 
     set devices [dict create]
@@ -481,10 +440,10 @@ proc ::slicer_layout::build {sizes} {
     }
     set tail [place tail nfet {*}[dims $size tail] 0 0.0 $tail_y]
 
-    route $devices $tail $style [dict create inner $inner tail_top $tail_top input_bar $input_bar \
+    route $devices $tail [dict create inner $inner tail_top $tail_top input_bar $input_bar \
         input_top $input_top latch_bar $latch_bar latch_top $latch_top pfet_bar $pfet_bar \
         pfet_top $pfet_top out_p_bar $out_p_bar out_p_top $out_p_top out_n_bar $out_n_bar \
-        out_n_top $out_n_top pin_x $pin_x span_in $span_in span_ln $span_ln]
+        out_n_top $out_n_top span_in $span_in span_ln $span_ln]
 }
 
 proc ::slicer_layout::dims {size group} {
@@ -555,7 +514,8 @@ proc ::slicer_layout::cross_tracks {left_net right_net points lower upper} {
     wire m2 [expr {$gate - 0.18}] $upper [expr {$step + 0.13}] $upper 0.3
 }
 
-proc ::slicer_layout::route {devices tail style at} {
+
+proc ::slicer_layout::route {devices tail at} {
     variable track_pitch
     dict with at {}
     set d $devices
@@ -583,15 +543,22 @@ proc ::slicer_layout::route {devices tail style at} {
         tap p $edge_left [expr {$y - 0.17}] $edge_right [expr {$y + 0.17}]
         wire m1 [expr {$edge_left - 0.2}] $y [expr {$edge_right + 0.2}] $y 0.4
     }
-    set vdd_tap [expr {($pfet_top + $out_p_bar) / 2.0}]
-    tap n [expr {$well_left + 0.4}] [expr {$vdd_tap - 0.17}] [expr {$well_right - 0.4}] [expr {$vdd_tap + 0.17}]
 
-    # Source and drain straps
+    # The n-well tap and the VDD sheet stop short of the centre, where X and Y
+    # rise to the buffer gates in metal 1.
+    set vdd_tap [expr {($pfet_top + $out_p_bar) / 2.0}]
+    set vdd_gap [expr {-$inner + 0.4}]
+    tap n [expr {$well_left + 0.4}] [expr {$vdd_tap - 0.17}] [expr {-$vdd_gap - 0.05}] [expr {$vdd_tap + 0.17}]
+    tap n [expr {$vdd_gap + 0.05}] [expr {$vdd_tap - 0.17}] [expr {$well_right - 0.4}] [expr {$vdd_tap + 0.17}]
+
+    # Source and drain straps; the output nfets other than the keeper put
+    # their inner strip on the top band
     foreach device [concat [dict values $devices] [list $tail]] {
-        if {[string match dummy* [dict get $device name]]} {
+        set name [dict get $device name]
+        if {[string match dummy* $name]} {
             continue
         }
-        wire_device $device outer
+        wire_device $device [expr {[string match {[bp]n?} $name] ? "inner" : "outer"}]
     }
 
     # Tail, with VSS out to the edge taps and CLK up the centre column
@@ -618,16 +585,9 @@ proc ::slicer_layout::route {devices tail style at} {
     set lower_track [expr {$latch_top + 2 * $track_pitch}]
     set upper_track [expr {$latch_top + 3 * $track_pitch}]
     set p_track [expr {$input_top + $track_pitch}]
-    set level 1
-    foreach name [dict get $style tracks] {
-        dict set track_y $name [expr {$out_p_top + $level * $track_pitch}]
-        incr level
-    }
+    set out_lower [expr {$out_p_top + $track_pitch}]
+    set out_upper [expr {$out_p_top + 2 * $track_pitch}]
     set points [dict create]
-    set crossed {}
-    if {[dict exists $style crossed]} {
-        set crossed [dict get $style crossed]
-    }
 
     foreach side {-1 1} {
         set s [expr {$side < 0 ? "l" : "r"}]
@@ -658,12 +618,12 @@ proc ::slicer_layout::route {devices tail style at} {
         column $p_net $xq [list $pfet_bar $p_track]
         track $p_track $xp $xq
 
-        # Node X and the cross-coupled gates
+        # Node X, the cross-coupled gates and the buffer gate
         set latch_p [dict get $d lp$s]
         set precharge_x [dict get $d prex$s]
         bridge $precharge_x $latch_p bottom_bar
-        column $x_net $xi [list $latch_top $lower_track $pfet_bar [dict get $track_y XY]]
-        dict lappend points $x_net $xi
+        column $x_net $xi [list $latch_top $lower_track $pfet_bar $vdd_tap]
+        via1 $xi $vdd_tap
         set gate_x [expr {$side < 0 ? [dict get $latch_p gate_right] : [dict get $latch_p gate_left]}]
         reach $latch_n top_bar $gate_x
         gate_link $latch_n inner
@@ -682,97 +642,73 @@ proc ::slicer_layout::route {devices tail style at} {
             stub [dict get $device x] $pfet_bar $clock_track
         }
 
-        # Output latch
-        set previous ""
-        foreach pair [dict get $style pairs] {
-            set key [dict get $pair key]
-            set pfet [dict get $d p$key$s]
-            set nfet [dict get $d n$key$s]
-            foreach device [list $pfet $nfet] {
-                if {[interleaved $device]} {
-                    gate_link $device inner
-                }
-            }
-            if {$previous ne ""} {
-                foreach {band model bar} {p_top p top_bar p_bottom p bottom_bar n_top n top_bar n_bottom n bottom_bar} {
-                    set net [dict get $pair $band]
-                    if {$net ne "VDD" && $net ne "VSS" && $net eq [dict get $previous $band]} {
-                        bridge [dict get $d $model[dict get $previous key]$s] [dict get $d $model$key$s] $bar
-                    }
-                }
-            }
-            set previous $pair
-
-            # Shared gate in metal 1
-            set x [dict get $pfet x]
-            wire m1 $x [dict get $pfet top_bar] $x [dict get $nfet bottom_bar] 0.26
-            set gate [mirror_net [dict get $pair gate] $side]
-            set name [expr {$gate in {X Y} ? "XY" : $gate}]
-            if {$gate in $crossed} {
-                via1 $x [dict get $track_y [lindex $crossed 1]]
-            } else {
-                via1 $x [dict get $track_y $name]
-            }
-            dict lappend points $gate $x
-
-            # Supply fillers
-            if {[dict get $pair p_bottom] eq "VDD"} {
-                rect m2 [expr {[dict get $pfet left] - 0.2}] [expr {$out_p_bar - 0.35}] \
-                    [expr {[dict get $pfet right] + 0.2}] [dict get $pfet bottom_bar]
-            }
-            if {[dict get $pair n_top] eq "VSS"} {
-                rect m2 [expr {[dict get $nfet left] - 0.2}] [dict get $nfet top_bar] \
-                    [expr {[dict get $nfet right] + 0.2}] $top_tap
-            }
+        # Buffer, with one gate line for both devices across the channel
+        set buffer_p [dict get $d bp$s]
+        set buffer_n [dict get $d bn$s]
+        gate_link $buffer_p inner
+        wire m1 $xi [expr {$vdd_tap - 0.18}] $xi [dict get $buffer_p bottom_bar] 0.26
+        if {[interleaved $buffer_n]} {
+            gate_link $buffer_n inner
         }
-        foreach spec [dict get $style columns] {
-            set key [dict get $spec pair]
-            set net [mirror_net [dict get $spec net] $side]
-            if {[dict get $spec at] eq "inner"} {
-                set x [expr {-$side * $pin_x}]
-            } else {
-                set x [dict get $d p$key$s x]
-            }
-            if {$net in $crossed} {
-                set ys [list [dict get $track_y [lindex $crossed 0]]]
-            } else {
-                set ys [list [dict get $track_y $net]]
-            }
-            foreach band [dict get $spec bands] {
-                set model [string index $band 0]
-                set bar [expr {[string match *top $band] ? "top_bar" : "bottom_bar"}]
-                lappend ys [dict get $d $model$key$s $bar]
-            }
-            column $net $x $ys
-            dict lappend points $net $x
+        set x [dict get $buffer_p x]
+        wire m1 $x [dict get $buffer_p top_bar] $x [dict get $buffer_n bottom_bar] 0.26
+
+        # SX down the pull-down gate link, to the buffer pfet band and to the
+        # outer strip of the buffer nfet
+        set pull [dict get $d pn$s]
+        set sx [gate_link $pull inner]
+        set y [dict get $buffer_p top_bar]
+        wire m2 [dict get $buffer_p outer] $y $sx $y 0.3
+        via1 $sx $y
+        wire m1 $sx [expr {$y - 0.18}] $sx [dict get $pull bottom_bar] 0.26
+        set y [expr {min([dict get $buffer_n y], [dict get $pull y])}]
+        wire m1 $sx $y [dict get $buffer_n outer] $y 0.23
+
+        # Keeper, OUTB on the bands facing the channel
+        set keeper_p [dict get $d kp$s]
+        set keeper_n [dict get $d kn$s]
+        set kx [gate_link $keeper_p inner]
+        gate_link $keeper_n inner
+        wire m1 $kx [dict get $keeper_p top_bar] $kx [dict get $keeper_n bottom_bar] 0.26
+        bridge $pull $keeper_n bottom_bar
+        set vx [expr {$side * min($side * [dict get $keeper_p outer], $side * [dict get $keeper_n outer])}]
+        wire m2 $vx [dict get $keeper_p top_bar] $vx [dict get $keeper_n bottom_bar] 0.26
+        set out_net [mirror_net OUTB $side]
+        dict lappend points $out_net $vx
+        dict lappend points [mirror_net OUT $side] $kx
+        via1 $kx $out_upper
+
+        # Supply fillers
+        foreach device [list $buffer_p $keeper_p] {
+            rect m2 [expr {[dict get $device left] - 0.2}] [expr {$out_p_bar - 0.35}] \
+                [expr {[dict get $device right] + 0.2}] [dict get $device bottom_bar]
+        }
+        foreach device [list $buffer_n $pull $keeper_n] {
+            rect m2 [expr {[dict get $device left] - 0.2}] [dict get $device top_bar] \
+                [expr {[dict get $device right] + 0.2}] $top_tap
         }
     }
 
-    # Output latch tracks, each from its first to its last landing
-    if {[llength $crossed]} {
-        lassign $crossed left_net right_net
-        cross_tracks $left_net $right_net $points [dict get $track_y $left_net] [dict get $track_y $right_net]
-    }
-    dict for {net xs} $points {
-        if {$net in $crossed} {
-            continue
-        }
-        set name [expr {$net in {X Y} ? "XY" : $net}]
-        track [dict get $track_y $name] [::tcl::mathfunc::min {*}$xs] [::tcl::mathfunc::max {*}$xs]
-    }
+    # OUT and OUTB swap tracks at the centre
+    cross_tracks OUTB OUT $points $out_lower $out_upper
 
     # Clock track across the precharge gates
     track $clock_track [dict get $d prepl x] [dict get $d prepr x]
 
-    # VDD sheet over the n-well tap
-    foreach key {lpl lpr prexl prexr prepl prepr} {
+    # VDD sheet over the n-well tap. Its halves meet only over the latch pfets.
+    foreach key {prexl prexr prepl prepr} {
         set device [dict get $d $key]
         rect m2 [expr {[dict get $device left] - 0.2}] [dict get $device top_bar] \
             [expr {[dict get $device right] + 0.2}] $pfet_top
     }
-    rect m2 $well_left [expr {$pfet_top - 0.15}] $well_right [expr {$out_p_bar - 0.35}]
-    for {set x [expr {$well_left + 0.8}]} {$x < $well_right - 0.7} {set x [expr {$x + 1.0}]} {
-        via1 $x $vdd_tap
+    rect m2 [expr {[dict get $d lpl left] - 0.2}] [expr {[dict get $d lpl top_bar] - 0.15}] \
+        [expr {[dict get $d lpr right] + 0.2}] $pfet_top
+    foreach side {-1 1} {
+        rect m2 [expr {$side * $well_right}] [expr {$pfet_top - 0.15}] \
+            [expr {$side * $vdd_gap}] [expr {$out_p_bar - 0.35}]
+        for {set x [expr {$well_right - 0.8}]} {$x > $vdd_gap + 0.5} {set x [expr {$x - 1.0}]} {
+            via1 [expr {$side * $x}] $vdd_tap
+        }
     }
 
     # VSS rail over the top tap row
@@ -782,8 +718,9 @@ proc ::slicer_layout::route {devices tail style at} {
     }
     via1 $edge_right $top_tap
 
-    pin VDD m2 -0.1 [expr {$vdd_tap - 0.1}] 0.1 [expr {$vdd_tap + 0.1}]
+    set x [expr {-$vdd_gap - 0.5}]
+    pin VDD m2 [expr {$x - 0.1}] [expr {$vdd_tap - 0.1}] [expr {$x + 0.1}] [expr {$vdd_tap + 0.1}]
     pin VSS m1 [expr {$edge_left - 0.1}] [expr {$bottom_tap + 0.5}] [expr {$edge_left + 0.1}] [expr {$bottom_tap + 0.7}]
-    pin OUT m2 -0.1 [expr {[dict get $track_y OUT] - 0.1}] 0.1 [expr {[dict get $track_y OUT] + 0.1}]
-    pin OUTB m2 -0.1 [expr {[dict get $track_y OUTB] - 0.1}] 0.1 [expr {[dict get $track_y OUTB] + 0.1}]
+    pin OUT m2 0.9 [expr {$out_lower - 0.1}] 1.1 [expr {$out_lower + 0.1}]
+    pin OUTB m2 -1.1 [expr {$out_lower - 0.1}] -0.9 [expr {$out_lower + 0.1}]
 }
