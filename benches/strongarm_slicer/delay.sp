@@ -77,7 +77,7 @@ foreach sign 1 -1
   alterparam opposite = $&opposite_level
   alterparam back = $&back_level
   reset
-  tran 5p $&stop
+  tran 10p $&stop
   let cycle = 4
   while cycle < 68
     let edge_time = period/2 + cycle*period
@@ -115,7 +115,7 @@ foreach overdrive 10 100
   let amplitude = abs(trip) + $overdrive*1m
   alterparam amp = $&amplitude
   reset
-  tran 5p 20n
+  tran 10p 20n
   let worst = 0
   let cycle = 2
   while cycle < 10

@@ -62,7 +62,7 @@ let amplitude = abs(trip) + 1m
 alterparam amp = $&amplitude
 reset
 let stop = (decisions + 3)*period
-tran 5p $&stop
+tran 20p $&stop
 let start = 2.5*period - 0.1n
 let finish = start + decisions*period
 unlet charge

@@ -1,0 +1,217 @@
+Design review
+=============
+
+This table keeps every failing case found in the plan of the StrongARM slicer and in the
+block as it was built, with its fix and the test or run that covers it. R1 to R13 came
+with the plan. F1 to F6 were found while the first block was built. C1 to C5 are the
+cases of the second review of the plan. Severity is high where a binding row or a
+planted fault fails, or is measured wrongly, as written, and medium where a row is at
+risk. Where the part is not built yet, the rule is carried in its row of
+``signoff/pending``.
+
+Cases of the plan
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 30 29
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - A symmetric trim gave an odd imbalance, so code 16 was one unit off zero and
+       the -1 mV delay decisions never flipped at tt and ff_hot.
+     - high
+     - Offset-binary trim with an exact zero at 16. The delay and energy benches find
+       the trip point first and print ``trip_mv``.
+     - Both benches print ``trip_mv``. With no trim yet it reads -0.003 mV on the
+       schematic at tt (``bin/feltslicer bench delay --corner tt``) and +0.08 mV on
+       the extracted block at tt and ff_hot (layout commit 4ef192b). The decoder test
+       comes with the trim (``brief:block:trim``).
+   * - R2
+     - The coupling network passes no DC, so levels held at the pins drooped at the
+       gates and the noise and bisection figures read wrong.
+     - high
+     - Stimuli free of DC over each window.
+     - The delay bench repeats four levels that add up to zero, the energy bench uses
+       PRBS7 of ±(|trip| + 1 mV), and every bisection trial is one step from rest.
+       The printed gate differential and its 5% test come with the input network
+       (``brief:block:input_network``).
+   * - R3
+     - Trim fingers gated by the signal loaded the coupled gates and worked backwards.
+     - high
+     - Finger gates switch between VCM and VSS.
+     - Not built yet (``brief:block:trim``).
+   * - R4
+     - Calibration with the gates on VCM did not see the coupled nodes as they are in
+       operation.
+     - high
+     - Calibrate in the operating configuration after the coupled nodes settle.
+     - Not built yet (``brief:cal:fsm``, ``brief:bench:offset``).
+   * - R5
+     - A plain MSB-first search ends on one side of the trip point.
+     - high
+     - Half-weight finger on while CAL is high. C1 below moves it to the negative side.
+     - Not built yet (``brief:cal:fsm``).
+   * - R6
+     - Sizing at "the hottest corner" by file order picks ss_hot, and ff_hot is
+       noisier.
+     - medium
+     - Slowest and noisiest corners come from the tables.
+     - Not built yet (``brief:tool:characterise``, ``brief:tool:size``). Note that the
+       built block is slower at ss_hot than at ss_cold on the schematic, so the plan's
+       "cold is the slow corner" holds no longer either.
+   * - R7
+     - ngspice 45 keeps a failed measure's old value, prints errors on standard error
+       only and exits 0.
+     - medium
+     - The runner merges standard error and fails on ``Error:``, a failed measure, a
+       missing or garbled figure and fewer values than ``decisions = N``. Benches
+       ``unlet`` each measure before setting it.
+     - ``tests/runner.test`` on the logs in ``tests/cases/runner/``.
+   * - R8
+     - An on finger adds channel capacitance to its drain, so trim steps shrink or
+       change sign.
+     - high
+     - Trim weight per code from transients, monotonic steps required.
+     - Not built yet (``brief:block:trim``).
+   * - R9
+     - The energy estimate left out the tail, the finger junctions, the SR latch and
+       its loads.
+     - high
+     - Every node counted.
+     - ``tests/estimate.test`` case ``hand-energy``: the energy bench at tt on the
+       extracted block against C*VDD^2 of P, Q, X, Y, tail, buffers and output latch
+       with their loads, within 0.7 to 1.4.
+   * - R10
+     - The offset budget left out the latch pair and the attenuation.
+     - high
+     - Offset referred to the pins with the latch share.
+     - Not built yet (``brief:tool:predict``, ``brief:bench:offset``).
+   * - R11
+     - trnoise ignores the seed.
+     - high
+     - Seeded trrandom sized from ``.noise``.
+     - Not built yet (``brief:bench:noise``).
+   * - R12
+     - The time budget did not close.
+     - high
+     - Warm starts, budgets checked against measured run times.
+     - ``doc/runtime.rst`` and the run time that ``.ci/run`` prints.
+   * - R13
+     - Doubling the tail length adds little delay, so the tail_length fault is caught
+       only near the delay row.
+     - medium
+     - None in the design. The fault's result is reported either way.
+     - The ``tail_length`` fault entry. Its result is in ``doc/strongarm_slicer.rst``.
+
+Cases found while building the block
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 30 29
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix
+     - Test or run that covers it
+   * - F1
+     - A NAND SR latch driven straight from X and Y loads them by its own state (the
+       NMOS channel under the held output's input exists on one side only). On the
+       schematic at tt the trip point was +8.98 mV after a negative decision and
+       -8.98 mV after a positive one, an 18 mV hysteresis.
+     - high
+     - X and Y drive an inverter each, and the output latch sits behind them, so both
+       sides see the same load whatever the latch holds.
+     - The delay bench's ``trip_mv``, taken after the latch was set to a negative
+       decision, within 0.1 mV of zero on the schematic at tt.
+   * - F2
+     - A NOR SR latch behind the buffers needs its second output to rise through two
+       PMOS in series after the first has fallen: 290 ps of a 520 ps decision at
+       ss_hot.
+     - high
+     - Output latch of two pull-down NMOS (SX on OUTB, SY on OUT) and a cross-coupled
+       keeper pair. 443 ps against 520 ps at ss_hot on the same core.
+     - The delay row at every corner in the sign-off run.
+   * - F3
+     - The delay pattern ±(trip + 1 mV) alternates in decision only while the trip
+       point lies within 1 mV of zero. On the first extracted layout (trip -2.7 mV)
+       every decision went one way and no output edge was found.
+     - high
+     - Four levels a period (reported, opposite, back, opposite) that add up to zero,
+       with the reported level exactly 1 mV past the trip point and every other level
+       at least 1 mV past it on its own side.
+     - The delay row at every corner in the sign-off run.
+   * - F4
+     - The benches hold ``.param vdd=1.8`` as a default for running them by hand. Our
+       own decks put the corner's supply before it, so every corner of our runs was
+       simulated at 1.8 V while the sign-off, which puts it last, was not.
+     - high
+     - ``feltslicer bench`` writes the corner's supply after the deck body.
+     - ``tests/bench.test`` case ``deck-supply-last``.
+   * - F5
+     - X and Y crossed the centre on two different metal 2 tracks, so the extracted
+       block had a trip point of -2.7 mV at tt and -4.0 mV at ff_hot.
+     - high
+     - Mirrored crossings of X/Y and SX/SY, vias placed alike on both sides.
+     - ``trip_mv`` of the delay bench on the extracted block, +0.08 mV at tt and
+       ff_hot after layout commit 4ef192b.
+   * - F6
+     - The schematic had no diffusion areas, so it drew 141 fJ at ff_hot where the
+       same sizes drew 202 fJ once areas were given.
+     - medium
+     - The netlist writer gives every device its drain and source areas and
+       perimeters.
+     - ``tests/netlist.test`` case ``netlist-pair``.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 30 29
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix
+     - Test or run that covers it
+   * - C1
+     - The half-step finger on the positive side biases every comparison the wrong
+       way, so the search ends 0.5 to 1.5 units off instead of within half a unit.
+     - high
+     - The half-weight finger goes on the negative side.
+     - Rule in ``brief:block:trim`` and ``brief:cal:fsm``: zero offset and ±0.4 unit
+       must calibrate to code 16.
+   * - C2
+     - The offset bench calibrates without noise, so too few votes pass.
+     - high
+     - At least 15 votes a bit, seeded 1.0 mV rms noise at the pins during the search
+       and none during the residual bisection.
+     - Rule in ``brief:cal:fsm`` and ``brief:bench:offset``.
+   * - C3
+     - A delay timed on the output that rises first times the early edge of the SR
+       latch, and both outputs of a NAND latch can rise before a decision exists.
+     - high
+     - ``tdec_ps`` is the last VDD/2 crossing of OUT and OUTB, and both must hold the
+       right complementary values before the next edge. The output latch of F2 sits
+       behind buffers. In a one-decision probe of the schematic at 1 mV (sizes of
+       commit 5e8d3d8, not kept as a bench) the losing buffer output peaked at 0.35 V
+       at ff_hot, 18% of VDD, so no output moved before the decision.
+     - The delay bench, in every sign-off run.
+   * - C4
+     - Delay and energy are signed off at code 16, where no finger conducts.
+     - high
+     - Both benches also run at codes 0 and 31 once the trim exists.
+     - Rule in ``brief:block:trim``.
+   * - C5
+     - The trim range is required and tested only at tt.
+     - high
+     - Fifteen units must cover 3.5 sigma at every corner, and the calibrated offset
+       samples run at ss_cold and ff_hot as well.
+     - Rule in ``brief:block:trim`` and ``brief:bench:offset``.

@@ -1,0 +1,50 @@
+# feltslicer
+
+feltslicer sizes clocked comparators for the data slicer of a multi-Gb/s baseband chain on sky130 at 1.8 V. It is a Tcl package that drives ngspice in batch on the sky130A models and writes the SPICE netlist and the Magic layout of the block it sized. The first block is `strongarm_slicer`, a StrongARM core with buffered outputs and an output latch, laid out, DRC- and LVS-clean and simulated after extraction.
+
+## Two commands
+
+Both do all set-up on a fresh chip machine (`tools/setup` installs the Debian packages they use and checks the tools of the machine image).
+
+| Command | What it does |
+|---|---|
+| `make signoff` | builds the schematic and layout of the default block from `design/strongarm_slicer/sizes.txt` and runs `signoff run signoff/strongarm_slicer.toml` |
+| `make test` | builds the same views and runs every tcltest suite under `tests/`; the last line is `N passed, N failed` |
+
+`.ci/run` runs both with an empty HOME on a clean build, prints `signoff/pending` and its own run time.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the sign-off of the project: DRC, LVS, extraction and every row of the specification at every corner, and the planted faults. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. |
+| ngspice 45 | every simulation, always `ngspice -b` with one thread |
+| Magic 8.3, netgen, KLayout | layout generation, extraction, DRC and LVS (through `signoff`) |
+| sky130A in `$PDK_ROOT` | models through `libs.tech/combined/sky130.lib.spice`, Magic's device generators |
+| tclsh 8.6 with tcltest | the tool and its tests |
+
+The EDA tools and the PDK come with the chip machine image. `tools/setup` installs what comes from Debian and stops with a message when a tool of the image is missing.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `lib/feltslicer/` | the Tcl package: sizes files, netlist writer, bench decks at the locked corners, ngspice runner, hand estimates |
+| `bin/feltslicer` | command-line entry |
+| `design/strongarm_slicer/` | the sizes of the block, read by both the netlist writer and the layout generator |
+| `layout/` | Magic Tcl layout generator and its Makefile fragment |
+| `benches/strongarm_slicer/` | ngspice benches that `signoff` runs on the extracted block |
+| `signoff/` | sign-off configuration, locked limits (never edited) and the pending list |
+| `tests/` | tcltest suites, `tests/cases/` own inputs, `tests/faults/` planted faults |
+| `doc/` | block datasheet, design review, run times |
+
+## Using the tool
+
+```
+bin/feltslicer netlist --sizes design/strongarm_slicer/sizes.txt --out build/cells/strongarm_slicer.spice
+bin/feltslicer bench delay --corner ss_cold --netlist build/extracted/strongarm_slicer.spice
+```
+
+`bench` runs one bench at one corner of `signoff/strongarm_slicer.limits.toml` through the runner and prints its figures. Without `--netlist` it simulates the schematic. `signoff extract signoff/strongarm_slicer.toml` writes the extracted netlist in seconds.
+
+The runner is called from Tcl as `::feltslicer::runner::run folder deck ?-seed N? ?-figures names? ?-per_decision names? ?-may_fail names?`. It returns a dict `{figures {name {values in order}} failed {allowed measures that failed} folder F status ok}`. A batch of decks goes through `::feltslicer::runner::sweep jobs ?-threads N? ?-runs N? ?-undecided kinds? ...`, each job being `folder deck ?seed?`, with `-threads` defaulting to the core count and `-runs` to 256. Points listed in `-undecided` (for example `failed:tdec_ps missing:tdec_ps`) come back with `status infeasible`, and any other failure stops the sweep with an error that names the run folder. Every failure message starts with `run FOLDER:`.
