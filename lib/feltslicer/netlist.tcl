@@ -8,7 +8,7 @@ namespace eval ::feltslicer::netlist {
     }
 }
 
-# Diffusion strips are 0.29 um long (contact plus spacing to the gate). With
+# A group with <group>_lvt 1 takes the low-threshold device. Diffusion strips are 0.29 um long (contact plus spacing to the gate). With
 # nf fingers there are nf+1 strips; the drain takes the inner ones.
 proc ::feltslicer::netlist::device {name drain gate source bulk model sizes group} {
     set finger [dict get $sizes ${group}_w]
@@ -22,7 +22,12 @@ proc ::feltslicer::netlist::device {name drain gate source bulk model sizes grou
     set area_source [expr {$sources * $strip * $finger}]
     set perimeter_drain [expr {$drains * 2 * ($strip + $finger)}]
     set perimeter_source [expr {$sources * 2 * ($strip + $finger)}]
-    return [format "%s %s %s %s %s sky130_fd_pr__%s_01v8 W=%.4g L=%.4g nf=%d ad=%.4g as=%.4g pd=%.4g ps=%.4g" \
+    if {[dict exists $sizes ${group}_lvt] && [dict get $sizes ${group}_lvt] == 1} {
+        append model _01v8_lvt
+    } else {
+        append model _01v8
+    }
+    return [format "%s %s %s %s %s sky130_fd_pr__%s W=%.4g L=%.4g nf=%d ad=%.4g as=%.4g pd=%.4g ps=%.4g" \
         $name $drain $gate $source $bulk $model $width $length $fingers \
         $area_drain $area_source $perimeter_drain $perimeter_source]
 }
