@@ -126,11 +126,14 @@ proc ::slicer_layout::read_mag {path} {
     return $layers
 }
 
-# One generated cell for each model and size, with its contacts read back
-proc ::slicer_layout::generate {model w l nf} {
+# One generated cell for each model and size, with its contacts read back.
+# Strips are bare local interconnect unless full metal is asked for, because
+# full-length metal 1 strips add about 0.18 fF per um between neighbours. A
+# single-finger device can drop the gate contact it does not use.
+proc ::slicer_layout::generate {model w l nf {metal end} {contacts both}} {
     variable generated
     variable scratch
-    set key [list $model $w $l $nf]
+    set key [list $model $w $l $nf $metal $contacts]
     if {[dict exists $generated $key]} {
         return [dict get $generated $key]
     }
@@ -139,6 +142,14 @@ proc ::slicer_layout::generate {model w l nf} {
     dict set parameters l $l
     dict set parameters nf $nf
     dict set parameters guard 0
+    if {$metal ne "full"} {
+        dict set parameters viasrc 0
+        dict set parameters viadrn 0
+    }
+    if {$nf == 1 && $contacts ne "both"} {
+        dict set parameters topc [expr {$contacts eq "top"}]
+        dict set parameters botc [expr {$contacts eq "bottom"}]
+    }
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__${model}_01v8 generator_probe {*}$parameters
     set def [instance list celldef generator_probe]
@@ -167,17 +178,37 @@ proc ::slicer_layout::generate {model w l nf} {
             lappend bottom [list $x $y]
         }
     }
+
+    # A missing bar is put where the gencell would have drawn it, at the same
+    # distance from the strips as the bar that is there
+    set low [::tcl::mathfunc::min {*}[lmap strip $strips {lindex $strip 1}]]
+    set high [::tcl::mathfunc::max {*}[lmap strip $strips {lindex $strip 2}]]
+    set bars {}
+    if {[llength $top]} {
+        set top_y [lindex $top 0 1]
+        lappend bars top_bar
+    }
+    if {[llength $bottom]} {
+        set bottom_y [lindex $bottom 0 1]
+        lappend bars bottom_bar
+    }
+    if {![llength $top]} {
+        set top_y [expr {$high + ($low - $bottom_y)}]
+    }
+    if {![llength $bottom]} {
+        set bottom_y [expr {$low - ($top_y - $high)}]
+    }
     set info [dict create def $def model $model w $w l $l nf $nf strips $strips \
         top [lsort -real -index 0 $top] bottom [lsort -real -index 0 $bottom] \
-        top_y [lindex $top 0 1] bottom_y [lindex $bottom 0 1]]
+        top_y $top_y bottom_y $bottom_y bars $bars]
     dict set generated $key $info
     return $info
 }
 
 # Place a device with its centre at (x, y). Side -1 is the left half, +1 the
 # mirrored right half and 0 the centre line.
-proc ::slicer_layout::place {name model w l nf side x y} {
-    set info [generate $model $w $l $nf]
+proc ::slicer_layout::place {name model w l nf metal contacts side x y} {
+    set info [generate $model $w $l $nf $metal $contacts]
     set orientation [expr {$side > 0 ? "h" : "0"}]
     if {$orientation eq "0"} {
         getcell [dict get $info def] child 0 0 parent [grid $x] [grid $y]
@@ -218,44 +249,51 @@ proc ::slicer_layout::place {name model w l nf side x y} {
 }
 
 # Width of a device from its outer strip to its inner strip
-proc ::slicer_layout::span {model w l nf} {
-    set info [generate $model $w $l $nf]
+proc ::slicer_layout::span {model args} {
+    set info [generate $model {*}$args]
     set strips [dict get $info strips]
     return [expr {[lindex $strips end 0] - [lindex $strips 0 0]}]
 }
 
 # Offset from the device centre to its bottom gate contact
-proc ::slicer_layout::below {model w l nf} {
-    return [expr {-[dict get [generate $model $w $l $nf] bottom_y]}]
+proc ::slicer_layout::below {model args} {
+    return [expr {-[dict get [generate $model {*}$args] bottom_y]}]
 }
 
-proc ::slicer_layout::above {model w l nf} {
-    return [dict get [generate $model $w $l $nf] top_y]
+proc ::slicer_layout::above {model args} {
+    return [dict get [generate $model {*}$args] top_y]
 }
 
 # Strips of the outer group (0, 2, 4 ... from the outer end) rise in metal 2 to
-# the top band and the others fall to the bottom band. Both bands run over the
-# gate bars across the whole device. Each via sits at the strip end nearest its
-# band, so the drain and source risers never run side by side.
-proc ::slicer_layout::wire_device {device up} {
-    set y [dict get $device y]
+# the top band and the others fall to the bottom band. A band runs over its gate
+# bar unless it is moved off by rise or fall, which the wide devices need
+# because a band over the bar couples about 0.13 fF per um to the gate. Each via
+# sits at the strip end nearest its band, so the drain and source risers never
+# run side by side.
+proc ::slicer_layout::wire_device {device up {rise 0.0} {fall 0.0}} {
+    set top [expr {[dict get $device top_bar] + $rise}]
+    set bottom [expr {[dict get $device bottom_bar] - $fall}]
     set index 0
     foreach strip [dict get $device strips] {
         lassign $strip sx sy1 sy2
+        set y [expr {($sy1 + $sy2) / 2.0}]
         set group [expr {$index % 2 == 0 ? "outer" : "inner"}]
         if {$group eq $up} {
             set yv [expr {max($y, $sy2 - 0.18)}]
-            wire m2 $sx $yv $sx [dict get $device top_bar] 0.26
+            wire m2 $sx $yv $sx $top 0.26
         } else {
             set yv [expr {min($y, $sy1 + 0.18)}]
-            wire m2 $sx $yv $sx [dict get $device bottom_bar] 0.26
+            wire m2 $sx $yv $sx $bottom 0.26
         }
         via1 $sx $yv vertical
+        centred mcon $sx $yv 0.17 0.17
         incr index
     }
-    foreach bar {top_bar bottom_bar} {
-        set yb [dict get $device $bar]
+    foreach yb [list $top $bottom] {
         wire m2 [expr {[dict get $device left] - 0.2}] $yb [expr {[dict get $device right] + 0.2}] $yb 0.3
+    }
+    foreach bar [dict get $device bars] {
+        set yb [dict get $device $bar]
         set half [expr {max(0.145, 0.2 - ([dict get $device gate_right] - [dict get $device gate_left]) / 2.0)}]
         wire m1 [expr {[dict get $device gate_left] - $half}] $yb \
             [expr {[dict get $device gate_right] + $half}] $yb 0.23
@@ -280,6 +318,16 @@ proc ::slicer_layout::gate_link {device end} {
         wire m1 $x $yb [expr {[dict get $device gate_right] + 0.145}] $yb 0.23
     }
     return $x
+}
+
+# Gate of a device from a metal 1 line at x on its inner side: a link over both
+# bars for interleaved contacts, or else one bar stretched out to x
+proc ::slicer_layout::gate_from {device bar x} {
+    if {[interleaved $device]} {
+        gate_link $device inner
+    } else {
+        reach $device $bar $x
+    }
 }
 
 # Metal 1 stub from a gate bar to a metal 2 track, with its via
@@ -446,14 +494,28 @@ proc ::slicer_layout::build {sizes} {
         out_n_top $out_n_top span_in $span_in span_ln $span_ln]
 }
 
+# Gate contacts kept on single-finger devices, by the end their gate is wired from
+namespace eval ::slicer_layout {
+    variable contact_ends {
+        latch_n top latch_p bottom precharge bottom buffer_n bottom pull_n bottom
+        keeper_p top keeper_n bottom
+    }
+}
+
 proc ::slicer_layout::dims {size group} {
-    return [list [dict get $size $group w] [dict get $size $group l] [dict get $size $group nf]]
+    variable contact_ends
+    set contacts both
+    if {[dict exists $contact_ends $group]} {
+        set contacts [dict get $contact_ends $group]
+    }
+    return [list [dict get $size $group w] [dict get $size $group l] [dict get $size $group nf] \
+        [expr {$group eq "dummy" ? "full" : "end"}] $contacts]
 }
 
 proc ::slicer_layout::interleaved {device} {
     set top [lmap pad [dict get $device top] {lindex $pad 0}]
     set bottom [lmap pad [dict get $device bottom] {lindex $pad 0}]
-    return [expr {$top ne $bottom}]
+    return [expr {[llength $top] && [llength $bottom] && $top ne $bottom}]
 }
 
 # Metal 2 between the same band of two neighbours in a row
@@ -553,17 +615,21 @@ proc ::slicer_layout::route {devices tail at} {
 
     # Source and drain straps; the output nfets other than the keeper put
     # their inner strip on the top band
-    foreach device [concat [dict values $devices] [list $tail]] {
+    foreach device [dict values $devices] {
         set name [dict get $device name]
         if {[string match dummy* $name]} {
             continue
         }
-        wire_device $device [expr {[string match {[bp]n?} $name] ? "inner" : "outer"}]
+        if {[string match in? $name]} {
+            wire_device $device outer $track_pitch $track_pitch
+        } else {
+            wire_device $device [expr {[string match {[bp]n?} $name] ? "inner" : "outer"}]
+        }
     }
 
-    # Tail, with VSS out to the edge taps and CLK up the centre column
-    set y [dict get $tail top_bar]
-    wire m2 [expr {$inner - 0.25}] $y [expr {-$inner + 0.25}] $y 0.3
+    # Tail, with VSS out to the edge taps and CLK up the centre column. The
+    # tail and input TAIL bands meet in one line midway between the rows.
+    wire_device $tail outer $track_pitch
     set y [dict get $tail bottom_bar]
     wire m2 $edge_left $y $edge_right $y 0.3
     via1 $edge_left $y
@@ -577,9 +643,9 @@ proc ::slicer_layout::route {devices tail at} {
         }
     }
     set clock_pad [expr {$tail_top + $track_pitch}]
-    stub 0.0 $tail_top $clock_pad
     set clock_track [expr {$latch_top + $track_pitch}]
-    column CLK 0.0 [list $clock_pad $clock_track]
+    via1 0.0 $tail_top
+    column CLK 0.0 [list $tail_top $clock_track]
     pin CLK m3 -0.1 [expr {$clock_pad + 0.4}] 0.1 [expr {$clock_pad + 0.6}]
 
     set lower_track [expr {$latch_top + 2 * $track_pitch}]
@@ -598,7 +664,6 @@ proc ::slicer_layout::route {devices tail at} {
 
         # Input pair
         set input [dict get $d in$s]
-        column TAIL $xi [list [dict get $tail top_bar] [dict get $input bottom_bar]]
         set link [gate_link $input inner]
         pin $in_port m1 [expr {$link - 0.1}] [expr {[dict get $input y] - 0.1}] \
             [expr {$link + 0.1}] [expr {[dict get $input y] + 0.1}]
@@ -612,7 +677,7 @@ proc ::slicer_layout::route {devices tail at} {
         # Node P
         set latch_n [dict get $d ln$s]
         set xp [expr {-$side * ($inner - min($span_in, $span_ln) / 2.0)}]
-        column $p_net $xp [list $input_top $p_track $latch_bar]
+        column $p_net $xp [list $p_track $latch_bar]
         set precharge_p [dict get $d prep$s]
         set xq [dict get $precharge_p inner]
         column $p_net $xq [list $pfet_bar $p_track]
@@ -626,7 +691,9 @@ proc ::slicer_layout::route {devices tail at} {
         via1 $xi $vdd_tap
         set gate_x [expr {$side < 0 ? [dict get $latch_p gate_right] : [dict get $latch_p gate_left]}]
         reach $latch_n top_bar $gate_x
-        gate_link $latch_n inner
+        if {[interleaved $latch_n]} {
+            gate_link $latch_n inner
+        }
         wire m1 $gate_x $latch_top $gate_x $pfet_bar 0.26
         cross_over $side $xi $gate_x $lower_track $upper_track
 
@@ -645,7 +712,7 @@ proc ::slicer_layout::route {devices tail at} {
         # Buffer, with one gate line for both devices across the channel
         set buffer_p [dict get $d bp$s]
         set buffer_n [dict get $d bn$s]
-        gate_link $buffer_p inner
+        gate_from $buffer_p bottom_bar $xi
         wire m1 $xi [expr {$vdd_tap - 0.18}] $xi [dict get $buffer_p bottom_bar] 0.26
         if {[interleaved $buffer_n]} {
             gate_link $buffer_n inner
@@ -656,19 +723,24 @@ proc ::slicer_layout::route {devices tail at} {
         # SX down the pull-down gate link, to the buffer pfet band and to the
         # outer strip of the buffer nfet
         set pull [dict get $d pn$s]
-        set sx [gate_link $pull inner]
+        set sx [expr {[dict get $pull inner] - $side * 0.42}]
+        gate_from $pull bottom_bar $sx
         set y [dict get $buffer_p top_bar]
         wire m2 [dict get $buffer_p outer] $y $sx $y 0.3
         via1 $sx $y
-        wire m1 $sx [expr {$y - 0.18}] $sx [dict get $pull bottom_bar] 0.26
-        set y [expr {min([dict get $buffer_n y], [dict get $pull y])}]
-        wire m1 $sx $y [dict get $buffer_n outer] $y 0.23
+        lassign [lindex [dict get $buffer_n strips] 0] x y1 y2
+        set y [expr {($y1 + $y2) / 2.0}]
+        wire m1 $sx [expr {[dict get $buffer_p top_bar] - 0.18}] $sx [expr {$y + 0.115}] 0.26
+        wire m1 $sx $y $x $y 0.23
+        centred m1 $x $y 0.26 0.36
+        centred mcon $x $y 0.17 0.17
 
         # Keeper, OUTB on the bands facing the channel
         set keeper_p [dict get $d kp$s]
         set keeper_n [dict get $d kn$s]
-        set kx [gate_link $keeper_p inner]
-        gate_link $keeper_n inner
+        set kx [expr {[dict get $keeper_p inner] - $side * 0.42}]
+        gate_from $keeper_p top_bar $kx
+        gate_from $keeper_n bottom_bar $kx
         wire m1 $kx [dict get $keeper_p top_bar] $kx [dict get $keeper_n bottom_bar] 0.26
         bridge $pull $keeper_n bottom_bar
         set vx [expr {$side * min($side * [dict get $keeper_p outer], $side * [dict get $keeper_n outer])}]
