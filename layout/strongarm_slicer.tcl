@@ -130,14 +130,15 @@ proc ::slicer_layout::read_mag {path} {
 # Strips are bare local interconnect unless full metal is asked for, because
 # full-length metal 1 strips add about 0.18 fF per um between neighbours. A
 # single-finger device can drop the gate contact it does not use.
-proc ::slicer_layout::generate {model w l nf {metal end} {contacts both}} {
+proc ::slicer_layout::generate {model w l nf {metal end} {contacts both} {flavour 01v8}} {
     variable generated
     variable scratch
-    set key [list $model $w $l $nf $metal $contacts]
+    set key [list $model $w $l $nf $metal $contacts $flavour]
     if {[dict exists $generated $key]} {
         return [dict get $generated $key]
     }
-    set parameters [sky130::sky130_fd_pr__${model}_01v8_defaults]
+    set cell sky130_fd_pr__${model}_$flavour
+    set parameters [sky130::${cell}_defaults]
     dict set parameters w $w
     dict set parameters l $l
     dict set parameters nf $nf
@@ -151,7 +152,7 @@ proc ::slicer_layout::generate {model w l nf {metal end} {contacts both}} {
         dict set parameters botc [expr {$contacts eq "bottom"}]
     }
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__${model}_01v8 generator_probe {*}$parameters
+    magic::gencell sky130::$cell generator_probe {*}$parameters
     set def [instance list celldef generator_probe]
     select cell generator_probe
     delete
@@ -207,8 +208,8 @@ proc ::slicer_layout::generate {model w l nf {metal end} {contacts both}} {
 
 # Place a device with its centre at (x, y). Side -1 is the left half, +1 the
 # mirrored right half and 0 the centre line.
-proc ::slicer_layout::place {name model w l nf metal contacts side x y} {
-    set info [generate $model $w $l $nf $metal $contacts]
+proc ::slicer_layout::place {name model w l nf metal contacts flavour side x y} {
+    set info [generate $model $w $l $nf $metal $contacts $flavour]
     set orientation [expr {$side > 0 ? "h" : "0"}]
     if {$orientation eq "0"} {
         getcell [dict get $info def] child 0 0 parent [grid $x] [grid $y]
@@ -396,6 +397,8 @@ proc ::slicer_layout::build {sizes} {
             dict set size $group $part [dict get $sizes ${group}_$part]
         }
         dict set size $group nf [expr {int([dict get $size $group nf])}]
+        set lvt [expr {[dict exists $sizes ${group}_lvt] && [dict get $sizes ${group}_lvt] == 1}]
+        dict set size $group flavour [expr {$lvt ? "01v8_lvt" : "01v8"}]
     }
     set dummies 1
     if {[dict exists $sizes input_dummies]} {
@@ -509,7 +512,7 @@ proc ::slicer_layout::dims {size group} {
         set contacts [dict get $contact_ends $group]
     }
     return [list [dict get $size $group w] [dict get $size $group l] [dict get $size $group nf] \
-        [expr {$group eq "dummy" ? "full" : "end"}] $contacts]
+        [expr {$group eq "dummy" ? "full" : "end"}] $contacts [dict get $size $group flavour]]
 }
 
 proc ::slicer_layout::interleaved {device} {
@@ -537,19 +540,21 @@ proc ::slicer_layout::reach {device bar x} {
 
 # X and Y swap halves between the lower and the upper track at the centre.
 # The two footprints are mirror images, but a crossing cannot be mirrored
-# exactly, so X makes its swap in metal 1 under Y, which stays in metal 2, and
-# runs on in metal 1 to the gate line.
+# exactly, so Y makes its swap in metal 1 under X, which stays in metal 2, and
+# runs on in metal 1 to the gate line. Y takes the dip because the rest of the
+# block leaves the trip point about 0.2 mV positive at tt and the dip in X
+# added as much again; with the dip in Y it is within 0.1 mV at tt and ff_hot.
 proc ::slicer_layout::cross_over {side xi gate_x lower upper} {
     set step 0.23
     set near [expr {$side * $step}]
     wire m2 $xi $lower $near $lower 0.3
-    if {$side < 0} {
+    if {$side > 0} {
         via1 $near $lower
         wire m1 $near [expr {$lower - 0.18}] $near $upper 0.26
-        wire m1 [expr {$near - 0.13}] $upper [expr {-$gate_x}] $upper 0.23
+        wire m1 [expr {$near + $side * 0.13}] $upper [expr {-$gate_x}] $upper 0.23
     } else {
         wire m2 $near $lower $near $upper 0.26
-        wire m2 [expr {$near + 0.13}] $upper [expr {-$gate_x}] $upper 0.3
+        wire m2 [expr {$near + $side * 0.13}] $upper [expr {-$gate_x}] $upper 0.3
         via1 [expr {-$gate_x}] $upper
     }
 }
