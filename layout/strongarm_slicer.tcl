@@ -647,11 +647,12 @@ proc ::slicer_layout::route {devices tail at} {
             }
         }
     }
-    set clock_pad [expr {$tail_top + $track_pitch}]
+    # CLK leaves the tail in metal 1 under the TAIL line and climbs at the
+    # input gate bars, clear of the tail risers whatever the finger count
     set clock_track [expr {$latch_top + $track_pitch}]
-    via1 0.0 $tail_top
-    column CLK 0.0 [list $tail_top $clock_track]
-    pin CLK m3 -0.1 [expr {$clock_pad + 0.4}] 0.1 [expr {$clock_pad + 0.6}]
+    stub 0.0 $tail_top $input_bar
+    column CLK 0.0 [list $input_bar $clock_track]
+    pin CLK m3 -0.1 [expr {$input_bar + 0.4}] 0.1 [expr {$input_bar + 0.6}]
 
     set lower_track [expr {$latch_top + 2 * $track_pitch}]
     set upper_track [expr {$latch_top + 3 * $track_pitch}]
