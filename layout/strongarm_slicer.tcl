@@ -338,8 +338,8 @@ proc ::slicer_layout::stub {x from to} {
     via1 $x $to
 }
 
-proc ::slicer_layout::track {y x1 x2} {
-    wire m2 [expr {min($x1, $x2) - 0.25}] $y [expr {max($x1, $x2) + 0.25}] $y 0.3
+proc ::slicer_layout::track {y x1 x2 {width 0.3}} {
+    wire m2 [expr {min($x1, $x2) - 0.25}] $y [expr {max($x1, $x2) + 0.25}] $y $width
 }
 
 # Ports are labelled after the cell is flattened
@@ -567,18 +567,18 @@ proc ::slicer_layout::cross_tracks {left_net right_net points lower upper} {
     set far [expr {$step + 0.45}]
     set column [::tcl::mathfunc::min {*}[dict get $points $left_net]]
     set gate [::tcl::mathfunc::max {*}[dict get $points $left_net]]
-    wire m2 [expr {$column - 0.19}] $lower [expr {-$step}] $lower 0.3
+    wire m2 [expr {$column - 0.19}] $lower [expr {-$step}] $lower 0.14
     via1 [expr {-$step}] $lower
     wire m1 [expr {-$step}] [expr {$lower - 0.18}] [expr {-$step}] $upper 0.26
-    wire m1 [expr {-$step - 0.13}] $upper [expr {$far + 0.13}] $upper 0.26
+    wire m1 [expr {-$step - 0.13}] $upper [expr {$far + 0.13}] $upper 0.14
     via1 $far $upper
-    wire m2 $far $upper [expr {$gate + 0.18}] $upper 0.3
+    wire m2 $far $upper [expr {$gate + 0.18}] $upper 0.14
 
     set column [::tcl::mathfunc::max {*}[dict get $points $right_net]]
     set gate [::tcl::mathfunc::min {*}[dict get $points $right_net]]
-    wire m2 $step $lower [expr {$column + 0.19}] $lower 0.3
+    wire m2 $step $lower [expr {$column + 0.19}] $lower 0.14
     wire m2 $step $lower $step $upper 0.26
-    wire m2 [expr {$gate - 0.18}] $upper [expr {$step + 0.13}] $upper 0.3
+    wire m2 [expr {$gate - 0.18}] $upper [expr {$step + 0.13}] $upper 0.14
 }
 
 
@@ -771,7 +771,7 @@ proc ::slicer_layout::route {devices tail at} {
     cross_tracks OUTB OUT $points $out_lower $out_upper
 
     # Clock track across the precharge gates
-    track $clock_track [dict get $d prepl x] [dict get $d prepr x]
+    track $clock_track [dict get $d prepl x] [dict get $d prepr x] 0.14
 
     # VDD sheet over the n-well tap. Its halves meet only over the latch pfets.
     foreach key {prexl prexr prepl prepr} {
