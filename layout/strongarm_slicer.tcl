@@ -559,29 +559,6 @@ proc ::slicer_layout::cross_over {side xi gate_x lower upper} {
     }
 }
 
-# Output track pair in the same way: the net with its column on the left runs
-# on the lower track as far as the centre and on the upper track beyond it.
-# Its swap goes down to metal 1 under the other net for about 1 um.
-proc ::slicer_layout::cross_tracks {left_net right_net points lower upper} {
-    set step 0.23
-    set far [expr {$step + 0.45}]
-    set column [::tcl::mathfunc::min {*}[dict get $points $left_net]]
-    set gate [::tcl::mathfunc::max {*}[dict get $points $left_net]]
-    wire m2 [expr {$column - 0.19}] $lower [expr {-$step}] $lower 0.14
-    via1 [expr {-$step}] $lower
-    wire m1 [expr {-$step}] [expr {$lower - 0.18}] [expr {-$step}] $upper 0.26
-    wire m1 [expr {-$step - 0.13}] $upper [expr {$far + 0.13}] $upper 0.14
-    via1 $far $upper
-    wire m2 $far $upper [expr {$gate + 0.18}] $upper 0.14
-
-    set column [::tcl::mathfunc::max {*}[dict get $points $right_net]]
-    set gate [::tcl::mathfunc::min {*}[dict get $points $right_net]]
-    wire m2 $step $lower [expr {$column + 0.19}] $lower 0.14
-    wire m2 $step $lower $step $upper 0.26
-    wire m2 [expr {$gate - 0.18}] $upper [expr {$step + 0.13}] $upper 0.14
-}
-
-
 proc ::slicer_layout::route {devices tail at} {
     variable track_pitch
     dict with at {}
@@ -754,7 +731,7 @@ proc ::slicer_layout::route {devices tail at} {
         set out_net [mirror_net OUTB $side]
         dict lappend points $out_net $vx
         dict lappend points [mirror_net OUT $side] $kx
-        via1 $kx $out_upper
+        via1 $kx [expr {$side < 0 ? $out_upper : $out_lower}]
 
         # Supply fillers
         foreach device [list $buffer_p $keeper_p] {
@@ -767,8 +744,12 @@ proc ::slicer_layout::route {devices tail at} {
         }
     }
 
-    # OUT and OUTB swap tracks at the centre
-    cross_tracks OUTB OUT $points $out_lower $out_upper
+    # OUTB on the lower track and OUT on the upper, each from its own drains
+    # to the keeper gate on the far side, so they need not cross
+    set xs [dict get $points OUTB]
+    wire m2 [expr {[::tcl::mathfunc::min {*}$xs] - 0.13}] $out_lower [expr {[::tcl::mathfunc::max {*}$xs] + 0.18}] $out_lower 0.14
+    set xs [dict get $points OUT]
+    wire m2 [expr {[::tcl::mathfunc::min {*}$xs] - 0.18}] $out_upper [expr {[::tcl::mathfunc::max {*}$xs] + 0.13}] $out_upper 0.14
 
     # Clock track across the precharge gates
     track $clock_track [dict get $d prepl x] [dict get $d prepr x] 0.14
@@ -799,6 +780,6 @@ proc ::slicer_layout::route {devices tail at} {
     set x [expr {-$vdd_gap - 0.5}]
     pin VDD m2 [expr {$x - 0.1}] [expr {$vdd_tap - 0.1}] [expr {$x + 0.1}] [expr {$vdd_tap + 0.1}]
     pin VSS m1 [expr {$edge_left - 0.1}] [expr {$bottom_tap + 0.5}] [expr {$edge_left + 0.1}] [expr {$bottom_tap + 0.7}]
-    pin OUT m2 0.9 [expr {$out_lower - 0.1}] 1.1 [expr {$out_lower + 0.1}]
+    pin OUT m2 0.9 [expr {$out_upper - 0.1}] 1.1 [expr {$out_upper + 0.1}]
     pin OUTB m2 -1.1 [expr {$out_lower - 0.1}] -0.9 [expr {$out_lower + 0.1}]
 }
