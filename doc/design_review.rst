@@ -3,7 +3,7 @@ Design review
 
 This table keeps every failing case found in the plan of the StrongARM slicer and in the
 block as it was built, with its fix and the test or run that covers it. R1 to R13 came
-with the plan. F1 to F6 were found while the first block was built. C1 to C5 are the
+with the plan. F1 to F8 were found while the first block was built. C1 to C5 are the
 cases of the second review of the plan. Severity is high where a binding row or a
 planted fault fails, or is measured wrongly, as written, and medium where a row is at
 risk. Where the part is not built yet, the rule is carried in its row of
@@ -168,6 +168,27 @@ Cases found while building the block
      - The netlist writer gives every device its drain and source areas and
        perimeters.
      - ``tests/netlist.test`` case ``netlist-pair``.
+   * - F7
+     - The first layouts ran device strips in local interconnect with one contact at
+       the end, to save capacitance. The terminals of X and Y then sat up to 1.76 kOhm
+       from their nets, and P and Q up to 0.82 kOhm, inside the regeneration loop. The
+       extracted block (layout commit 01aa0c4, sizes of commit 5e8d3d8) took 363 ps at
+       100 mV at tt in the ``hand-delay`` test, against 190 ps from the delay bench on
+       the schematic of the same sizes.
+     - high
+     - Metal straps and contacts along every strip of the core and output latch.
+     - ``tests/estimate.test`` case ``hand-delay`` failed on that layout (ratio 2.2) and
+       is the check that covers it.
+   * - F8
+     - With 0.42 um precharge devices behind that resistance, the precharge did not
+       complete in the 1 ns reset at ss_cold. P and Q ended at 1.54 to 1.56 V, about
+       20 mV apart depending on the previous decision, so decisions 1 mV past the trip
+       point that followed an opposite one never flipped (delay bench on the extracted
+       layout of commit 01aa0c4).
+     - high
+     - Precharge widened to 0.6 um, and the layout of F7.
+     - The delay row at ss_cold in the sign-off run: every reported decision follows an
+       opposite one.
 
 Second review of the plan
 -------------------------
