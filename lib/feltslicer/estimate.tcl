@@ -172,6 +172,12 @@ proc ::feltslicer::estimate::agrees {measured estimate low high} {
 # high) and the thresholds of a latch NMOS and PMOS, from one operating point
 proc ::feltslicer::estimate::bias {sizes corner folder {vcm 0.9}} {
     set device ::feltslicer::netlist::device
+    set models {}
+    foreach {group kind} {latch_n nfet latch_p pfet} {
+        set flavour [expr {[dict exists $sizes ${group}_lvt] && [dict get $sizes ${group}_lvt] == 1 ? "_lvt" : ""}]
+        lappend models sky130_fd_pr__${kind}_01v8$flavour
+    }
+    lassign $models nmos pmos
     set lines [list \
         "* start of evaluation, tail current and thresholds" \
         [::feltslicer::bench::header $corner] \
@@ -187,8 +193,8 @@ proc ::feltslicer::estimate::bias {sizes corner folder {vcm 0.9}} {
         ".control" \
         "op" \
         "let current_ma = 1000*i(vsense)" \
-        "let vtn = @m.xmln.msky130_fd_pr__nfet_01v8\[vth\]" \
-        "let vtp = abs(@m.xmlp.msky130_fd_pr__pfet_01v8\[vth\])" \
+        "let vtn = @m.xmln.m$nmos\[vth\]" \
+        "let vtp = abs(@m.xmlp.m$pmos\[vth\])" \
         "echo \"current_ma = \$&current_ma\"" \
         "echo \"vtn = \$&vtn\"" \
         "echo \"vtp = \$&vtp\"" \
