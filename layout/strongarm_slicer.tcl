@@ -270,11 +270,12 @@ proc ::slicer_layout::above {model args} {
 # bar unless it is moved off by rise or fall, which the wide devices need
 # because a band over the bar couples about 0.13 fF per um to the gate. Each via
 # sits at the strip end nearest its band, so the drain and source risers never
-# run side by side.
-proc ::slicer_layout::wire_device {device up {rise 0.0} {fall 0.0}} {
+# run side by side. With trim, a band spans only its own strips.
+proc ::slicer_layout::wire_device {device up {rise 0.0} {fall 0.0} {trim 0}} {
     set top [expr {[dict get $device top_bar] + $rise}]
     set bottom [expr {[dict get $device bottom_bar] - $fall}]
     set index 0
+    set reach [dict create $top {} $bottom {}]
     foreach strip [dict get $device strips] {
         lassign $strip sx sy1 sy2
         set y [expr {($sy1 + $sy2) / 2.0}]
@@ -282,16 +283,22 @@ proc ::slicer_layout::wire_device {device up {rise 0.0} {fall 0.0}} {
         if {$group eq $up} {
             set yv [expr {max($y, $sy2 - 0.18)}]
             wire m2 $sx $yv $sx $top 0.26
+            dict lappend reach $top $sx
         } else {
             set yv [expr {min($y, $sy1 + 0.18)}]
             wire m2 $sx $yv $sx $bottom 0.26
+            dict lappend reach $bottom $sx
         }
         via1 $sx $yv vertical
         centred mcon $sx $yv 0.17 0.17
         incr index
     }
     foreach yb [list $top $bottom] {
-        wire m2 [expr {[dict get $device left] - 0.2}] $yb [expr {[dict get $device right] + 0.2}] $yb 0.3
+        set xs [dict get $reach $yb]
+        if {!$trim} {
+            set xs [list [dict get $device left] [dict get $device right]]
+        }
+        wire m2 [expr {[::tcl::mathfunc::min {*}$xs] - 0.2}] $yb [expr {[::tcl::mathfunc::max {*}$xs] + 0.2}] $yb 0.3
     }
     foreach bar [dict get $device bars] {
         set yb [dict get $device $bar]
@@ -545,16 +552,16 @@ proc ::slicer_layout::reach {device bar x} {
 # block leaves the trip point about 0.2 mV positive at tt and the dip in X
 # added as much again; with the dip in Y it is within 0.1 mV at tt and ff_hot.
 proc ::slicer_layout::cross_over {side xi gate_x lower upper} {
-    set step 0.23
+    set step 0.2
     set near [expr {$side * $step}]
-    wire m2 $xi $lower $near $lower 0.3
+    wire m2 $xi $lower [expr {$near + $side * 0.07}] $lower 0.14
     if {$side > 0} {
         via1 $near $lower
-        wire m1 $near [expr {$lower - 0.18}] $near $upper 0.26
-        wire m1 [expr {$near + $side * 0.13}] $upper [expr {-$gate_x}] $upper 0.23
+        wire m1 $near [expr {$lower - 0.18}] $near $upper 0.14
+        wire m1 [expr {$near + $side * 0.07}] $upper [expr {-$gate_x}] $upper 0.14
     } else {
-        wire m2 $near $lower $near $upper 0.26
-        wire m2 [expr {$near + $side * 0.13}] $upper [expr {-$gate_x}] $upper 0.3
+        wire m2 $near [expr {$lower - 0.07}] $near $upper 0.14
+        wire m2 [expr {$near + $side * 0.07}] $upper [expr {-$gate_x}] $upper 0.14
         via1 [expr {-$gate_x}] $upper
     }
 }
@@ -604,6 +611,11 @@ proc ::slicer_layout::route {devices tail at} {
         }
         if {[string match in? $name]} {
             wire_device $device outer $track_pitch $track_pitch
+        } elseif {[string match ln? $name]} {
+            # X takes the group that holds the inner strip, under the column
+            wire_device $device [expr {[dict get $device nf] % 2 ? "inner" : "outer"}] 0.0 0.0 1
+        } elseif {[string match bp? $name]} {
+            wire_device $device outer 0.0 0.0 1
         } else {
             wire_device $device [expr {[string match {[bp]n?} $name] ? "inner" : "outer"}]
         }
@@ -677,7 +689,7 @@ proc ::slicer_layout::route {devices tail at} {
         if {[interleaved $latch_n]} {
             gate_link $latch_n inner
         }
-        wire m1 $gate_x $latch_top $gate_x $pfet_bar 0.26
+        wire m1 $gate_x $latch_top $gate_x $pfet_bar 0.14
         cross_over $side $xi $gate_x $lower_track $upper_track
 
         # Precharge gates to the clock track
@@ -696,12 +708,12 @@ proc ::slicer_layout::route {devices tail at} {
         set buffer_p [dict get $d bp$s]
         set buffer_n [dict get $d bn$s]
         gate_from $buffer_p bottom_bar $xi
-        wire m1 $xi [expr {$vdd_tap - 0.18}] $xi [dict get $buffer_p bottom_bar] 0.26
+        wire m1 $xi [expr {$vdd_tap - 0.18}] $xi [expr {[dict get $buffer_p bottom_bar] + 0.115}] 0.14
         if {[interleaved $buffer_n]} {
             gate_link $buffer_n inner
         }
         set x [dict get $buffer_p x]
-        wire m1 $x [dict get $buffer_p top_bar] $x [dict get $buffer_n bottom_bar] 0.26
+        wire m1 $x [dict get $buffer_p top_bar] $x [dict get $buffer_n bottom_bar] 0.14
 
         # SX down the pull-down gate link, to the buffer pfet band and to the
         # outer strip of the buffer nfet
@@ -733,11 +745,18 @@ proc ::slicer_layout::route {devices tail at} {
         dict lappend points [mirror_net OUT $side] $kx
         via1 $kx [expr {$side < 0 ? $out_upper : $out_lower}]
 
-        # Supply fillers
-        foreach device [list $buffer_p $keeper_p] {
-            rect m2 [expr {[dict get $device left] - 0.2}] [expr {$out_p_bar - 0.35}] \
-                [expr {[dict get $device right] + 0.2}] [dict get $device bottom_bar]
+        # Supply fillers. The buffer pfet's filler covers its source strip
+        # only, to keep the VDD sheet off the X gate bar.
+        set xs {}
+        foreach {outer_strip inner_strip} [dict get $buffer_p strips] {
+            if {$inner_strip ne ""} {
+                lappend xs [lindex $inner_strip 0]
+            }
         }
+        rect m2 [expr {[::tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$out_p_bar - 0.35}] \
+            [expr {[::tcl::mathfunc::max {*}$xs] + 0.2}] [dict get $buffer_p bottom_bar]
+        rect m2 [expr {[dict get $keeper_p left] - 0.2}] [expr {$out_p_bar - 0.35}] \
+            [expr {[dict get $keeper_p right] + 0.2}] [dict get $keeper_p bottom_bar]
         foreach device [list $buffer_n $pull $keeper_n] {
             rect m2 [expr {[dict get $device left] - 0.2}] [dict get $device top_bar] \
                 [expr {[dict get $device right] + 0.2}] $top_tap
