@@ -111,6 +111,7 @@ proc figure {index name} {
 }
 
 test hand-energy "energy per decision at tt against C*VDD^2 of the extracted nodes" -body {
+    extracted_runs
     set caps [::feltslicer::estimate::caps [read_text $extracted]]
     set estimate [::feltslicer::estimate::energy $caps [dict get $typical vdd] $load]
     set measured [figure 0 decision_fj]
@@ -120,6 +121,7 @@ test hand-energy "energy per decision at tt against C*VDD^2 of the extracted nod
 } -result 1
 
 test hand-delay "delay at 100 mV at tt against integration time and output stages by hand" -body {
+    extracted_runs
     set caps [::feltslicer::estimate::caps [read_text $extracted]]
     set bias [::feltslicer::estimate::bias $sizes $typical [file join $::scratch bias-tt]]
     set estimate [::feltslicer::estimate::delay $caps $sizes [dict get $bias current_ma] \

@@ -41,9 +41,14 @@ test netlist-ports "the subcircuit has the block's ports in order" -body {
 } -result {{.subckt strongarm_slicer INP INN CLK OUT OUTB VDD VSS}}
 
 test netlist-pair "the input pair carries the total width and its fingers" -body {
-    set text [::feltslicer::netlist::strongarm_slicer [dict replace $sizes input_w 2 input_nf 4]]
+    set text [::feltslicer::netlist::strongarm_slicer [dict replace [dict remove $sizes input_lvt] input_w 2 input_nf 4]]
     regexp -inline -line {^XMINP .*$} $text
 } -result {{XMINP P INP TAIL VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74}}
+
+test netlist-lvt "a group with lvt 1 takes the low-threshold device, and only that group" -body {
+    set text [::feltslicer::netlist::strongarm_slicer [dict replace [dict remove $sizes input_lvt] latch_n_lvt 1]]
+    list [regexp -line {^XMLNX .*nfet_01v8_lvt } $text] [regexp -line {^XMINP .*nfet_01v8_lvt } $text]
+} -result {1 0}
 
 test netlist-devices "the block has 21 devices" -body {
     llength [regexp -all -inline -line {^XM\S+} [::feltslicer::netlist::strongarm_slicer $sizes]]
