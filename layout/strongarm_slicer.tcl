@@ -431,39 +431,44 @@ proc ::slicer_layout::build {sizes} {
     set latch_top [expr {$latch_y + [above nfet {*}[dims $size latch_n]]}]
 
     set pfet_bar [expr {$latch_top + 4 * $track_pitch}]
-    set precharge_y [expr {$pfet_bar + [below pfet {*}[dims $size precharge]]}]
-    set latch_p_y [expr {$pfet_bar + [below pfet {*}[dims $size latch_p]]}]
-    set pfet_top [expr {max($precharge_y + [above pfet {*}[dims $size precharge]], \
-        $latch_p_y + [above pfet {*}[dims $size latch_p]])}]
+    set pfet_top $pfet_bar
+    foreach group {precharge latch_p buffer_p} {
+        set ${group}_y [expr {$pfet_bar + [below pfet {*}[dims $size $group]]}]
+        set pfet_top [expr {max($pfet_top, [set ${group}_y] + [above pfet {*}[dims $size $group]])}]
+    }
+    set buffer_n_y [expr {$latch_bar + [below nfet {*}[dims $size buffer_n]]}]
 
     set out_p_bar [expr {$pfet_top + 1.4}]
     set out_p_top $out_p_bar
-    foreach group {buffer_p keeper_p} {
+    foreach group {keeper_p} {
         set out_p_top [expr {max($out_p_top, $out_p_bar + [below pfet {*}[dims $size $group]] \
             + [above pfet {*}[dims $size $group]])}]
     }
     set out_n_bar [expr {$out_p_top + 3 * $track_pitch}]
     set out_n_top $out_n_bar
-    foreach group {buffer_n pull_n keeper_n} {
+    foreach group {pull_n keeper_n} {
         set out_n_top [expr {max($out_n_top, $out_n_bar + [below nfet {*}[dims $size $group]] \
             + [above nfet {*}[dims $size $group]])}]
     }
 
-    # Pfet row, inner to outer: latch, precharge of X, precharge of P
+    # Pfet row, inner to outer: latch, precharge of X, buffer, precharge of
+    # P. The buffer nfet sits under the buffer pfet in the latch row, so X
+    # reaches both buffer gates from the end of its band.
     set span_lp [span pfet {*}[dims $size latch_p]]
     set span_pre [span pfet {*}[dims $size precharge]]
+    set span_buffer [span pfet {*}[dims $size buffer_p]]
+    if {abs($span_buffer - [span nfet {*}[dims $size buffer_n]]) > 1e-6} {
+        error "the buffer pfet and nfet need the same finger count and length"
+    }
     set lp_x [expr {$inner - $span_lp / 2.0}]
     set prex_x [expr {$inner - $span_lp - 0.29 - $row_gap - $span_pre / 2.0}]
-    set prep_x [expr {$prex_x - $span_pre - 0.29 - $row_gap}]
+    set buffer_x [expr {$prex_x - $span_pre / 2.0 - 0.29 - $row_gap - $span_buffer / 2.0}]
+    set prep_x [expr {$buffer_x - $span_buffer / 2.0 - 0.29 - $row_gap - $span_pre / 2.0}]
 
-    # Output latch columns. The buffer gate link sits on the X column, and the
-    # gate links of the pull-down and the keeper sit midway between neighbours,
-    # 0.42 um from the strips on either side.
-    set buffer_inner [expr {$inner - 0.42}]
-    set span_buffer [expr {max([span pfet {*}[dims $size buffer_p]], [span nfet {*}[dims $size buffer_n]])}]
-    set pull_inner [expr {$buffer_inner - $span_buffer - 0.84}]
-    set span_pull [span nfet {*}[dims $size pull_n]]
-    set keeper_inner [expr {$pull_inner - $span_pull - 0.84}]
+    # Output latch: the keeper next to the centre and the pull-down outside
+    # it, with the pull-down gate link under the SX column of the buffer.
+    set keeper_inner [expr {$inner - 0.42}]
+    set pull_inner [expr {[sx_strip $size $buffer_x] - 0.42}]
 
     set span_in [span nfet {*}[dims $size input]]
     set span_dummy [span nfet {*}[dims $size dummy]]
@@ -474,10 +479,10 @@ proc ::slicer_layout::build {sizes} {
         ln nfet latch_n [expr {$inner - $span_ln / 2.0}] $latch_y \
         lp pfet latch_p $lp_x $latch_p_y \
         prex pfet precharge $prex_x $precharge_y \
-        prep pfet precharge $prep_x $precharge_y]
+        prep pfet precharge $prep_x $precharge_y \
+        bp pfet buffer_p $buffer_x $buffer_p_y \
+        bn nfet buffer_n $buffer_x $buffer_n_y]
     foreach {key model group start} {
-        bp pfet buffer_p buffer
-        bn nfet buffer_n buffer
         pn nfet pull_n pull
         kp pfet keeper_p keeper
         kn nfet keeper_n keeper
@@ -507,9 +512,23 @@ proc ::slicer_layout::build {sizes} {
 # Gate contacts kept on single-finger devices, by the end their gate is wired from
 namespace eval ::slicer_layout {
     variable contact_ends {
-        latch_n top latch_p bottom precharge bottom buffer_n bottom pull_n bottom
+        latch_n top latch_p bottom precharge bottom buffer_p bottom buffer_n top pull_n bottom
         keeper_p top keeper_n bottom
     }
+}
+
+# The buffer drains (SX) are the group without the inner strip, so that the
+# strips that fall to the SX pad stay clear of the X via on the inner side.
+# sx_strip gives the x of the outer SX strip of a buffer centred at x.
+proc ::slicer_layout::sx_group {nf} {
+    return [expr {$nf % 2 ? "outer" : "inner"}]
+}
+
+proc ::slicer_layout::sx_strip {size x} {
+    set info [generate pfet {*}[dims $size buffer_p]]
+    set strips [lsort -real -index 0 [dict get $info strips]]
+    set index [expr {[sx_group [dict get $info nf]] eq "outer" ? 0 : 1}]
+    return [expr {$x + [lindex $strips $index 0]}]
 }
 
 proc ::slicer_layout::dims {size group} {
@@ -595,12 +614,8 @@ proc ::slicer_layout::route {devices tail at} {
         wire m1 [expr {$edge_left - 0.2}] $y [expr {$edge_right + 0.2}] $y 0.4
     }
 
-    # The n-well tap and the VDD sheet stop short of the centre, where X and Y
-    # rise to the buffer gates in metal 1.
     set vdd_tap [expr {($pfet_top + $out_p_bar) / 2.0}]
-    set vdd_gap [expr {-$inner + 0.4}]
-    tap n [expr {$well_left + 0.4}] [expr {$vdd_tap - 0.17}] [expr {-$vdd_gap - 0.05}] [expr {$vdd_tap + 0.17}]
-    tap n [expr {$vdd_gap + 0.05}] [expr {$vdd_tap - 0.17}] [expr {$well_right - 0.4}] [expr {$vdd_tap + 0.17}]
+    tap n [expr {$well_left + 0.4}] [expr {$vdd_tap - 0.17}] [expr {$well_right - 0.4}] [expr {$vdd_tap + 0.17}]
 
     # Source and drain straps; the output nfets other than the keeper put
     # their inner strip on the top band
@@ -614,8 +629,8 @@ proc ::slicer_layout::route {devices tail at} {
         } elseif {[string match ln? $name]} {
             # X takes the group that holds the inner strip, under the column
             wire_device $device [expr {[dict get $device nf] % 2 ? "inner" : "outer"}] 0.0 0.0 1
-        } elseif {[string match bp? $name]} {
-            wire_device $device outer 0.0 0.0 1
+        } elseif {[string match b?? $name]} {
+            continue
         } else {
             wire_device $device [expr {[string match {[bp]n?} $name] ? "inner" : "outer"}]
         }
@@ -682,8 +697,7 @@ proc ::slicer_layout::route {devices tail at} {
         set latch_p [dict get $d lp$s]
         set precharge_x [dict get $d prex$s]
         bridge $precharge_x $latch_p bottom_bar
-        column $x_net $xi [list $latch_top $lower_track $pfet_bar $vdd_tap]
-        via1 $xi $vdd_tap
+        column $x_net $xi [list $latch_top $lower_track $pfet_bar]
         set gate_x [expr {$side < 0 ? [dict get $latch_p gate_right] : [dict get $latch_p gate_left]}]
         reach $latch_n top_bar $gate_x
         if {[interleaved $latch_n]} {
@@ -704,31 +718,37 @@ proc ::slicer_layout::route {devices tail at} {
             stub [dict get $device x] $pfet_bar $clock_track
         }
 
-        # Buffer, with one gate line for both devices across the channel
+        # Buffer. X runs on from the end of its band to a gate line 0.42 um
+        # inside the buffer, which drops to the nfet in the latch row. The SX
+        # strips fall to a pad under the pfet and rise to one over the nfet,
+        # both on the SX column up to the pull-down gate link.
         set buffer_p [dict get $d bp$s]
         set buffer_n [dict get $d bn$s]
-        gate_from $buffer_p bottom_bar $xi
-        wire m1 $xi [expr {$vdd_tap - 0.18}] $xi [expr {[dict get $buffer_p bottom_bar] + 0.115}] 0.14
-        if {[interleaved $buffer_n]} {
-            gate_link $buffer_n inner
-        }
-        set x [dict get $buffer_p x]
-        wire m1 $x [dict get $buffer_p top_bar] $x [dict get $buffer_n bottom_bar] 0.14
+        set sx_group [sx_group [dict get $buffer_p nf]]
+        set vdd_group [expr {$sx_group eq "outer" ? "inner" : "outer"}]
+        set sx_fall 0.45
+        wire_device $buffer_p $vdd_group 0.0 $sx_fall 1
+        wire_device $buffer_n $sx_group 0.0 0.0 1
+        set xv [expr {[dict get $buffer_p inner] - $side * 0.42}]
+        wire m2 [dict get $precharge_x outer] $pfet_bar $xv $pfet_bar 0.3
+        via1 $xv $pfet_bar
+        gate_from $buffer_p bottom_bar $xv
+        gate_from $buffer_n top_bar $xv
+        wire m1 $xv [expr {[dict get $buffer_n top_bar] - 0.115}] $xv $pfet_bar 0.14
 
-        # SX down the pull-down gate link, to the buffer pfet band and to the
-        # outer strip of the buffer nfet
         set pull [dict get $d pn$s]
         set sx [expr {[dict get $pull inner] - $side * 0.42}]
+        column [mirror_net SX $side] $sx [list [dict get $buffer_n top_bar] \
+            [expr {$pfet_bar - $sx_fall}] $out_lower]
+        via1 $sx $out_lower
+        wire m1 $sx [expr {$out_lower - 0.18}] $sx [expr {[dict get $pull bottom_bar] + 0.115}] 0.14
         gate_from $pull bottom_bar $sx
-        set y [dict get $buffer_p top_bar]
-        wire m2 [dict get $buffer_p outer] $y $sx $y 0.3
-        via1 $sx $y
-        lassign [lindex [dict get $buffer_n strips] 0] x y1 y2
-        set y [expr {($y1 + $y2) / 2.0}]
-        wire m1 $sx [expr {[dict get $buffer_p top_bar] - 0.18}] $sx [expr {$y + 0.115}] 0.26
-        wire m1 $sx $y $x $y 0.23
-        centred m1 $x $y 0.26 0.36
-        centred mcon $x $y 0.17 0.17
+
+        # VSS of the buffer nfet along the latch row to the edge tap
+        set edge [expr {$side < 0 ? $edge_left : $edge_right}]
+        set y [dict get $buffer_n bottom_bar]
+        wire m2 [dict get $buffer_n inner] $y $edge $y 0.3
+        via1 $edge $y
 
         # Keeper, OUTB on the bands facing the channel
         set keeper_p [dict get $d kp$s]
@@ -745,19 +765,10 @@ proc ::slicer_layout::route {devices tail at} {
         dict lappend points [mirror_net OUT $side] $kx
         via1 $kx [expr {$side < 0 ? $out_upper : $out_lower}]
 
-        # Supply fillers. The buffer pfet's filler covers its source strip
-        # only, to keep the VDD sheet off the X gate bar.
-        set xs {}
-        foreach {outer_strip inner_strip} [dict get $buffer_p strips] {
-            if {$inner_strip ne ""} {
-                lappend xs [lindex $inner_strip 0]
-            }
-        }
-        rect m2 [expr {[::tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$out_p_bar - 0.35}] \
-            [expr {[::tcl::mathfunc::max {*}$xs] + 0.2}] [dict get $buffer_p bottom_bar]
+        # Supply fillers
         rect m2 [expr {[dict get $keeper_p left] - 0.2}] [expr {$out_p_bar - 0.35}] \
             [expr {[dict get $keeper_p right] + 0.2}] [dict get $keeper_p bottom_bar]
-        foreach device [list $buffer_n $pull $keeper_n] {
+        foreach device [list $pull $keeper_n] {
             rect m2 [expr {[dict get $device left] - 0.2}] [dict get $device top_bar] \
                 [expr {[dict get $device right] + 0.2}] $top_tap
         }
@@ -773,20 +784,17 @@ proc ::slicer_layout::route {devices tail at} {
     # Clock track across the precharge gates
     track $clock_track [dict get $d prepl x] [dict get $d prepr x] 0.14
 
-    # VDD sheet over the n-well tap. Its halves meet only over the latch pfets.
-    foreach key {prexl prexr prepl prepr} {
+    # VDD sheet over the n-well tap
+    foreach key {prexl prexr prepl prepr bpl bpr} {
         set device [dict get $d $key]
         rect m2 [expr {[dict get $device left] - 0.2}] [dict get $device top_bar] \
             [expr {[dict get $device right] + 0.2}] $pfet_top
     }
     rect m2 [expr {[dict get $d lpl left] - 0.2}] [expr {[dict get $d lpl top_bar] - 0.15}] \
         [expr {[dict get $d lpr right] + 0.2}] $pfet_top
-    foreach side {-1 1} {
-        rect m2 [expr {$side * $well_right}] [expr {$pfet_top - 0.15}] \
-            [expr {$side * $vdd_gap}] [expr {$out_p_bar - 0.35}]
-        for {set x [expr {$well_right - 0.8}]} {$x > $vdd_gap + 0.5} {set x [expr {$x - 1.0}]} {
-            via1 [expr {$side * $x}] $vdd_tap
-        }
+    rect m2 $well_left [expr {$pfet_top - 0.15}] $well_right [expr {$out_p_bar - 0.35}]
+    for {set x [expr {$well_left + 0.8}]} {$x < $well_right - 0.7} {set x [expr {$x + 1.0}]} {
+        via1 $x $vdd_tap
     }
 
     # VSS rail over the top tap row
@@ -796,7 +804,7 @@ proc ::slicer_layout::route {devices tail at} {
     }
     via1 $edge_right $top_tap
 
-    set x [expr {-$vdd_gap - 0.5}]
+    set x [expr {$inner - 0.9}]
     pin VDD m2 [expr {$x - 0.1}] [expr {$vdd_tap - 0.1}] [expr {$x + 0.1}] [expr {$vdd_tap + 0.1}]
     pin VSS m1 [expr {$edge_left - 0.1}] [expr {$bottom_tap + 0.5}] [expr {$edge_left + 0.1}] [expr {$bottom_tap + 0.7}]
     pin OUT m2 0.9 [expr {$out_upper - 0.1}] 1.1 [expr {$out_upper + 0.1}]
