@@ -438,15 +438,15 @@ proc ::slicer_layout::build {sizes} {
     }
     set buffer_n_y [expr {$latch_bar + [below nfet {*}[dims $size buffer_n]]}]
 
-    set out_p_bar [expr {$pfet_top + 1.4}]
+    set out_p_bar [expr {$pfet_top + 1.0}]
     set out_p_top $out_p_bar
-    foreach group {keeper_p} {
-        set out_p_top [expr {max($out_p_top, $out_p_bar + [below pfet {*}[dims $size $group]] \
-            + [above pfet {*}[dims $size $group]])}]
+    foreach {model group} {pfet keeper_p nfet pull_n} {
+        set out_p_top [expr {max($out_p_top, $out_p_bar + [below $model {*}[dims $size $group]] \
+            + [above $model {*}[dims $size $group]])}]
     }
     set out_n_bar [expr {$out_p_top + 3 * $track_pitch}]
     set out_n_top $out_n_bar
-    foreach group {pull_n keeper_n} {
+    foreach group {keeper_n} {
         set out_n_top [expr {max($out_n_top, $out_n_bar + [below nfet {*}[dims $size $group]] \
             + [above nfet {*}[dims $size $group]])}]
     }
@@ -466,7 +466,8 @@ proc ::slicer_layout::build {sizes} {
     set prep_x [expr {$buffer_x - $span_buffer / 2.0 - 0.29 - $row_gap - $span_pre / 2.0}]
 
     # Output latch: the keeper next to the centre and the pull-down outside
-    # it, with the pull-down gate link under the SX column of the buffer.
+    # it, level with the keeper pfet and out of the n-well, with its gate link
+    # under the SX column of the buffer.
     set keeper_inner [expr {$inner - 0.42}]
     set pull_inner [expr {[sx_strip $size $buffer_x] - 0.42}]
 
@@ -487,7 +488,7 @@ proc ::slicer_layout::build {sizes} {
         kp pfet keeper_p keeper
         kn nfet keeper_n keeper
     } {
-        set bar [expr {$model eq "pfet" ? $out_p_bar : $out_n_bar}]
+        set bar [expr {$model eq "pfet" || $group eq "pull_n" ? $out_p_bar : $out_n_bar}]
         lappend places $key $model $group \
             [expr {[set ${start}_inner] - [span $model {*}[dims $size $group]] / 2.0}] \
             [expr {$bar + [below $model {*}[dims $size $group]]}]
@@ -604,7 +605,9 @@ proc ::slicer_layout::route {devices tail at} {
     set bottom_tap [expr {[dict get $tail bottom_bar] - 0.7}]
     set top_tap [expr {$out_n_top + 0.7}]
 
-    rect nwell $well_left [expr {$pfet_bar - 0.2}] $well_right [expr {$out_p_top + 0.2}]
+    set vdd_tap [expr {($pfet_top + $out_p_bar) / 2.0}]
+    rect nwell $well_left [expr {$pfet_bar - 0.2}] $well_right [expr {$vdd_tap + 0.4}]
+    rect nwell [expr {[dict get $d kpl left] - 0.45}] $vdd_tap [expr {[dict get $d kpr right] + 0.45}] [expr {$out_p_top + 0.2}]
     foreach x [list $edge_left $edge_right] {
         tap p [expr {$x - 0.17}] [expr {$bottom_tap - 0.17}] [expr {$x + 0.17}] [expr {$top_tap + 0.17}]
         wire m1 $x [expr {$bottom_tap - 0.17}] $x [expr {$top_tap + 0.17}] 0.4
@@ -614,7 +617,6 @@ proc ::slicer_layout::route {devices tail at} {
         wire m1 [expr {$edge_left - 0.2}] $y [expr {$edge_right + 0.2}] $y 0.4
     }
 
-    set vdd_tap [expr {($pfet_top + $out_p_bar) / 2.0}]
     tap n [expr {$well_left + 0.4}] [expr {$vdd_tap - 0.17}] [expr {$well_right - 0.4}] [expr {$vdd_tap + 0.17}]
 
     # Source and drain straps; the output nfets other than the keeper put
@@ -629,7 +631,7 @@ proc ::slicer_layout::route {devices tail at} {
         } elseif {[string match ln? $name]} {
             # X takes the group that holds the inner strip, under the column
             wire_device $device [expr {[dict get $device nf] % 2 ? "inner" : "outer"}] 0.0 0.0 1
-        } elseif {[string match b?? $name]} {
+        } elseif {[string match {[bp]??} $name]} {
             continue
         } else {
             wire_device $device [expr {[string match {[bp]n?} $name] ? "inner" : "outer"}]
@@ -736,16 +738,23 @@ proc ::slicer_layout::route {devices tail at} {
         gate_from $buffer_n top_bar $xv
         wire m1 $xv [expr {[dict get $buffer_n top_bar] - 0.115}] $xv $pfet_bar 0.14
 
+        set edge [expr {$side < 0 ? $edge_left : $edge_right}]
         set pull [dict get $d pn$s]
         set sx [expr {[dict get $pull inner] - $side * 0.42}]
         column [mirror_net SX $side] $sx [list [dict get $buffer_n top_bar] \
-            [expr {$pfet_bar - $sx_fall}] $out_lower]
-        via1 $sx $out_lower
-        wire m1 $sx [expr {$out_lower - 0.18}] $sx [expr {[dict get $pull bottom_bar] + 0.115}] 0.14
+            [expr {$pfet_bar - $sx_fall}] $out_p_bar]
+        via1 $sx $out_p_bar
         gate_from $pull bottom_bar $sx
 
+        # Pull-down, OUTB up to the keeper pfet band from the group that holds
+        # the inner strip, and VSS out to the edge
+        set odd [expr {[dict get $pull nf] % 2}]
+        wire_device $pull [expr {$odd ? "inner" : "outer"}] 0.0 0.0 1
+        set y [dict get $pull bottom_bar]
+        wire m2 [lindex [dict get $pull strips] [expr {$odd ? 0 : 1}] 0] $y $edge $y 0.3
+        via1 $edge $y
+
         # VSS of the buffer nfet along the latch row to the edge tap
-        set edge [expr {$side < 0 ? $edge_left : $edge_right}]
         set y [dict get $buffer_n bottom_bar]
         wire m2 [dict get $buffer_n inner] $y $edge $y 0.3
         via1 $edge $y
@@ -757,9 +766,11 @@ proc ::slicer_layout::route {devices tail at} {
         gate_from $keeper_p top_bar $kx
         gate_from $keeper_n bottom_bar $kx
         wire m1 $kx [dict get $keeper_p top_bar] $kx [dict get $keeper_n bottom_bar] 0.26
-        bridge $pull $keeper_n bottom_bar
         set vx [expr {$side * min($side * [dict get $keeper_p outer], $side * [dict get $keeper_n outer])}]
         wire m2 $vx [dict get $keeper_p top_bar] $vx [dict get $keeper_n bottom_bar] 0.26
+        set y [dict get $pull top_bar]
+        wire m2 [dict get $pull inner] $y $vx $y 0.3
+        wire m2 $vx $y $vx [dict get $keeper_p top_bar] 0.26
         set out_net [mirror_net OUTB $side]
         dict lappend points $out_net $vx
         dict lappend points [mirror_net OUT $side] $kx
@@ -768,10 +779,8 @@ proc ::slicer_layout::route {devices tail at} {
         # Supply fillers
         rect m2 [expr {[dict get $keeper_p left] - 0.2}] [expr {$out_p_bar - 0.35}] \
             [expr {[dict get $keeper_p right] + 0.2}] [dict get $keeper_p bottom_bar]
-        foreach device [list $pull $keeper_n] {
-            rect m2 [expr {[dict get $device left] - 0.2}] [dict get $device top_bar] \
-                [expr {[dict get $device right] + 0.2}] $top_tap
-        }
+        rect m2 [expr {[dict get $keeper_n left] - 0.2}] [dict get $keeper_n top_bar] \
+            [expr {[dict get $keeper_n right] + 0.2}] $top_tap
     }
 
     # OUTB on the lower track and OUT on the upper, each from its own drains
