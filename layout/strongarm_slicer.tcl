@@ -271,7 +271,7 @@ proc ::slicer_layout::above {model args} {
 # because a band over the bar couples about 0.13 fF per um to the gate. Each via
 # sits at the strip end nearest its band, so the drain and source risers never
 # run side by side. With trim, a band spans only its own strips.
-proc ::slicer_layout::wire_device {device up {rise 0.0} {fall 0.0} {trim 0}} {
+proc ::slicer_layout::wire_device {device up {rise 0.0} {fall 0.0} {trim 0} {width 0.3}} {
     set top [expr {[dict get $device top_bar] + $rise}]
     set bottom [expr {[dict get $device bottom_bar] - $fall}]
     set index 0
@@ -298,7 +298,7 @@ proc ::slicer_layout::wire_device {device up {rise 0.0} {fall 0.0} {trim 0}} {
         if {!$trim} {
             set xs [list [dict get $device left] [dict get $device right]]
         }
-        wire m2 [expr {[::tcl::mathfunc::min {*}$xs] - 0.2}] $yb [expr {[::tcl::mathfunc::max {*}$xs] + 0.2}] $yb 0.3
+        wire m2 [expr {[::tcl::mathfunc::min {*}$xs] - 0.2}] $yb [expr {[::tcl::mathfunc::max {*}$xs] + 0.2}] $yb $width
     }
     foreach bar [dict get $device bars] {
         set yb [dict get $device $bar]
@@ -430,13 +430,15 @@ proc ::slicer_layout::build {sizes} {
     set latch_y [expr {$latch_bar + [below nfet {*}[dims $size latch_n]]}]
     set latch_top [expr {$latch_y + [above nfet {*}[dims $size latch_n]]}]
 
-    set pfet_bar [expr {$latch_top + 4 * $track_pitch}]
+    # The clock track and the X/Y crossing tracks are packed closer than the
+    # track pitch, as close as their via pads allow
+    set pfet_bar [expr {$latch_top + 1.8}]
     set pfet_top $pfet_bar
     foreach group {precharge latch_p buffer_p} {
         set ${group}_y [expr {$pfet_bar + [below pfet {*}[dims $size $group]]}]
         set pfet_top [expr {max($pfet_top, [set ${group}_y] + [above pfet {*}[dims $size $group]])}]
     }
-    set buffer_n_y [expr {$latch_bar + [below nfet {*}[dims $size buffer_n]]}]
+    set buffer_n_y [expr {$latch_top - [above nfet {*}[dims $size buffer_n]]}]
 
     set out_p_bar [expr {$pfet_top + 1.0}]
     set out_p_top $out_p_bar
@@ -549,14 +551,14 @@ proc ::slicer_layout::interleaved {device} {
 }
 
 # Metal 2 between the same band of two neighbours in a row
-proc ::slicer_layout::bridge {first second bar} {
+proc ::slicer_layout::bridge {first second bar {width 0.3}} {
     set y [dict get $first $bar]
     if {abs($y - [dict get $second $bar]) > 1e-6} {
         error "[dict get $first name] and [dict get $second name] have their $bar at different heights"
     }
     set x1 [expr {min([dict get $first right], [dict get $second right])}]
     set x2 [expr {max([dict get $first left], [dict get $second left])}]
-    wire m2 $x1 $y $x2 $y 0.3
+    wire m2 $x1 $y $x2 $y $width
 }
 
 # Extend a gate bar in metal 1 so that a stub at x lands on it
@@ -631,6 +633,9 @@ proc ::slicer_layout::route {devices tail at} {
         } elseif {[string match ln? $name]} {
             # X takes the group that holds the inner strip, under the column
             wire_device $device [expr {[dict get $device nf] % 2 ? "inner" : "outer"}] 0.0 0.0 1
+        } elseif {[string match {lp?} $name] || [string match {prex?} $name]} {
+            # Minimum-width X band over the gate bars; the VDD sheet covers the top band
+            wire_device $device outer 0.0 0.0 0 0.14
         } elseif {[string match {[bp]??} $name]} {
             continue
         } else {
@@ -655,13 +660,13 @@ proc ::slicer_layout::route {devices tail at} {
     }
     # CLK leaves the tail in metal 1 under the TAIL line and climbs at the
     # input gate bars, clear of the tail risers whatever the finger count
-    set clock_track [expr {$latch_top + $track_pitch}]
+    set clock_track [expr {$latch_top + 0.4}]
     stub 0.0 $tail_top $input_bar
     column CLK 0.0 [list $input_bar $clock_track]
     pin CLK m3 -0.1 [expr {$input_bar + 0.4}] 0.1 [expr {$input_bar + 0.6}]
 
-    set lower_track [expr {$latch_top + 2 * $track_pitch}]
-    set upper_track [expr {$latch_top + 3 * $track_pitch}]
+    set lower_track [expr {$latch_top + 0.85}]
+    set upper_track [expr {$latch_top + 1.3}]
     set p_track [expr {$input_top + $track_pitch}]
     set out_lower [expr {$out_p_top + $track_pitch}]
     set out_upper [expr {$out_p_top + 2 * $track_pitch}]
@@ -698,7 +703,7 @@ proc ::slicer_layout::route {devices tail at} {
         # Node X, the cross-coupled gates and the buffer gate
         set latch_p [dict get $d lp$s]
         set precharge_x [dict get $d prex$s]
-        bridge $precharge_x $latch_p bottom_bar
+        bridge $precharge_x $latch_p bottom_bar 0.14
         column $x_net $xi [list $latch_top $lower_track $pfet_bar]
         set gate_x [expr {$side < 0 ? [dict get $latch_p gate_right] : [dict get $latch_p gate_left]}]
         reach $latch_n top_bar $gate_x
@@ -732,7 +737,7 @@ proc ::slicer_layout::route {devices tail at} {
         wire_device $buffer_p $vdd_group 0.0 $sx_fall 1
         wire_device $buffer_n $sx_group 0.0 0.0 1
         set xv [expr {[dict get $buffer_p inner] - $side * 0.42}]
-        wire m2 [dict get $precharge_x outer] $pfet_bar $xv $pfet_bar 0.3
+        wire m2 [dict get $precharge_x outer] $pfet_bar $xv $pfet_bar 0.14
         via1 $xv $pfet_bar
         gate_from $buffer_p bottom_bar $xv
         gate_from $buffer_n top_bar $xv
