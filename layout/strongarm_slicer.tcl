@@ -271,7 +271,7 @@ proc ::slicer_layout::above {model args} {
 # because a band over the bar couples about 0.13 fF per um to the gate. Each via
 # sits at the strip end nearest its band, so the drain and source risers never
 # run side by side. With trim, a band spans only its own strips.
-proc ::slicer_layout::wire_device {device up {rise 0.0} {fall 0.0} {trim 0} {width 0.3}} {
+proc ::slicer_layout::wire_device {device up {rise 0.0} {fall 0.0} {trim 0}} {
     set top [expr {[dict get $device top_bar] + $rise}]
     set bottom [expr {[dict get $device bottom_bar] - $fall}]
     set index 0
@@ -298,7 +298,7 @@ proc ::slicer_layout::wire_device {device up {rise 0.0} {fall 0.0} {trim 0} {wid
         if {!$trim} {
             set xs [list [dict get $device left] [dict get $device right]]
         }
-        wire m2 [expr {[::tcl::mathfunc::min {*}$xs] - 0.2}] $yb [expr {[::tcl::mathfunc::max {*}$xs] + 0.2}] $yb $width
+        wire m2 [expr {[::tcl::mathfunc::min {*}$xs] - 0.2}] $yb [expr {[::tcl::mathfunc::max {*}$xs] + 0.2}] $yb 0.3
     }
     foreach bar [dict get $device bars] {
         set yb [dict get $device $bar]
@@ -551,14 +551,14 @@ proc ::slicer_layout::interleaved {device} {
 }
 
 # Metal 2 between the same band of two neighbours in a row
-proc ::slicer_layout::bridge {first second bar {width 0.3}} {
+proc ::slicer_layout::bridge {first second bar} {
     set y [dict get $first $bar]
     if {abs($y - [dict get $second $bar]) > 1e-6} {
         error "[dict get $first name] and [dict get $second name] have their $bar at different heights"
     }
     set x1 [expr {min([dict get $first right], [dict get $second right])}]
     set x2 [expr {max([dict get $first left], [dict get $second left])}]
-    wire m2 $x1 $y $x2 $y $width
+    wire m2 $x1 $y $x2 $y 0.3
 }
 
 # Extend a gate bar in metal 1 so that a stub at x lands on it
@@ -633,9 +633,6 @@ proc ::slicer_layout::route {devices tail at} {
         } elseif {[string match ln? $name]} {
             # X takes the group that holds the inner strip, under the column
             wire_device $device [expr {[dict get $device nf] % 2 ? "inner" : "outer"}] 0.0 0.0 1
-        } elseif {[string match {lp?} $name] || [string match {prex?} $name]} {
-            # Minimum-width X band over the gate bars; the VDD sheet covers the top band
-            wire_device $device outer 0.0 0.0 0 0.14
         } elseif {[string match {[bp]??} $name]} {
             continue
         } else {
@@ -703,7 +700,7 @@ proc ::slicer_layout::route {devices tail at} {
         # Node X, the cross-coupled gates and the buffer gate
         set latch_p [dict get $d lp$s]
         set precharge_x [dict get $d prex$s]
-        bridge $precharge_x $latch_p bottom_bar 0.14
+        bridge $precharge_x $latch_p bottom_bar
         column $x_net $xi [list $latch_top $lower_track $pfet_bar]
         set gate_x [expr {$side < 0 ? [dict get $latch_p gate_right] : [dict get $latch_p gate_left]}]
         reach $latch_n top_bar $gate_x
@@ -725,7 +722,7 @@ proc ::slicer_layout::route {devices tail at} {
             stub [dict get $device x] $pfet_bar $clock_track
         }
 
-        # Buffer. X runs on from the end of its band to a gate line 0.42 um
+        # Buffer. X runs on from the end of its band to a gate line just
         # inside the buffer, which drops to the nfet in the latch row. The SX
         # strips fall to a pad under the pfet and rise to one over the nfet,
         # both on the SX column up to the pull-down gate link.
@@ -736,7 +733,10 @@ proc ::slicer_layout::route {devices tail at} {
         set sx_fall 0.45
         wire_device $buffer_p $vdd_group 0.0 $sx_fall 1
         wire_device $buffer_n $sx_group 0.0 0.0 1
-        set xv [expr {[dict get $buffer_p inner] - $side * 0.42}]
+        set xv [expr {[dict get $buffer_p inner] - $side * 0.1}]
+        if {[interleaved $buffer_p] || [interleaved $buffer_n]} {
+            set xv [expr {$xv - $side * 0.32}]
+        }
         wire m2 [dict get $precharge_x outer] $pfet_bar $xv $pfet_bar 0.14
         via1 $xv $pfet_bar
         gate_from $buffer_p bottom_bar $xv
