@@ -733,11 +733,8 @@ proc ::slicer_layout::route {devices tail at} {
         set sx_fall 0.45
         wire_device $buffer_p $vdd_group 0.0 $sx_fall 1
         wire_device $buffer_n $sx_group 0.0 0.0 1
-        set xv [expr {[dict get $buffer_p inner] - $side * 0.1}]
-        if {[interleaved $buffer_p] || [interleaved $buffer_n]} {
-            set xv [expr {$xv - $side * 0.32}]
-        }
-        wire m2 [dict get $precharge_x outer] $pfet_bar $xv $pfet_bar 0.14
+        set xv [expr {[dict get $buffer_p inner] - $side * ([dict get $buffer_p nf] == 1 ? 0.1 : 0.42)}]
+        wire m2 [dict get $precharge_x outer] $pfet_bar [expr {$xv + $side * 0.18}] $pfet_bar 0.3
         via1 $xv $pfet_bar
         gate_from $buffer_p bottom_bar $xv
         gate_from $buffer_n top_bar $xv
