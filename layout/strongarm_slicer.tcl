@@ -368,9 +368,10 @@ proc ::slicer_layout::label_ports {} {
     }
 }
 
-# Output latch groups. For the left half, from the centre outwards, the buffer
-# (pfet over nfet, gate X, drains SX), the pull-down of OUTB gated by SX and the
-# keeper inverter from OUT to OUTB. The right half is the mirror image.
+# Device groups. The left half drives X, OUTB and SX: the buffer of X sits
+# in the pfet and latch rows, and above the pfet row the keeper inverter
+# from OUT to OUTB is placed next to the centre, with the pull-down of OUTB
+# gated by SX outside it. The right half is the mirror image.
 namespace eval ::slicer_layout {
     variable groups {input tail latch_n latch_p precharge buffer_p buffer_n pull_n keeper_p keeper_n}
 }
@@ -621,8 +622,8 @@ proc ::slicer_layout::route {devices tail at} {
 
     tap n [expr {$well_left + 0.4}] [expr {$vdd_tap - 0.17}] [expr {$well_right - 0.4}] [expr {$vdd_tap + 0.17}]
 
-    # Source and drain straps; the output nfets other than the keeper put
-    # their inner strip on the top band
+    # Source and drain straps; the buffers and the pull-down are wired with
+    # their own routes
     foreach device [dict values $devices] {
         set name [dict get $device name]
         if {[string match dummy* $name]} {
@@ -636,7 +637,7 @@ proc ::slicer_layout::route {devices tail at} {
         } elseif {[string match {[bp]??} $name]} {
             continue
         } else {
-            wire_device $device [expr {[string match {[bp]n?} $name] ? "inner" : "outer"}]
+            wire_device $device outer
         }
     }
 
