@@ -694,7 +694,7 @@ proc ::slicer_layout::route {devices tail at} {
         set xp [expr {-$side * ($inner - min($span_in, $span_ln) / 2.0)}]
         column $p_net $xp [list $p_track $latch_bar]
         set precharge_p [dict get $d prep$s]
-        set xq [dict get $precharge_p inner]
+        set xq [dict get $precharge_p outer]
         column $p_net $xq [list $pfet_bar $p_track]
         track $p_track $xp $xq
 
