@@ -41,6 +41,11 @@ test caps-other-class "a device that is not a 1.8 V one is rejected" -body {
     case_caps otherclass
 } -returnCodes error -match glob -result "no 1.8 V device in *"
 
+test caps-low-threshold "a low-threshold 1.8 V device counts like a standard one" -body {
+    # gate 8.3*0.15 + 2*0.245, one net each side
+    format %.3f [dict get [case_caps lowthreshold] a]
+} -result 1.735
+
 test caps-empty "a netlist with no device is rejected" -body {
     ::feltslicer::estimate::caps "* nothing\nC0 a 0 1f\n"
 } -returnCodes error -result "the netlist holds no device"

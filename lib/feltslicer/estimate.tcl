@@ -79,7 +79,7 @@ proc ::feltslicer::estimate::caps {text} {
                 }
             }
             x {
-                if {![regexp {sky130_fd_pr__([np]fet)_01v8\M} $line -> kind]} {
+                if {![regexp {sky130_fd_pr__([np]fet)_01v8(_lvt)?\M} $line -> kind]} {
                     error "no 1.8 V device in '$line'"
                 }
                 lassign $words name drain gate source bulk
