@@ -56,6 +56,10 @@ test energy-missing-net "the energy estimate needs every switched net" -body {
 
 # agreement bands
 
+test delay-bias-missing "the delay estimate needs every bias figure" -body {
+    ::feltslicer::estimate::delay {} {} {current_ma 1 vtn 0.5 vtp 0.5 gm_input_ms 1} 1.8 5 0.1
+} -returnCodes error -result "the bias figures have no gm_latch_ms"
+
 test agrees-inside "a ratio inside the band agrees" -body {
     ::feltslicer::estimate::agrees 100 100 0.7 1.4
 } -result 1
@@ -129,11 +133,11 @@ test hand-delay "delay at 100 mV at tt against integration time and output stage
     extracted_runs
     set caps [::feltslicer::estimate::caps [read_text $extracted]]
     set bias [::feltslicer::estimate::bias $sizes $typical [file join $::scratch bias-tt]]
-    set estimate [::feltslicer::estimate::delay $caps $sizes [dict get $bias current_ma] \
-        [dict get $typical vdd] $load [list [dict get $bias vtn] [dict get $bias vtp]]]
+    set estimate [::feltslicer::estimate::delay $caps $sizes $bias [dict get $typical vdd] $load 0.1]
     set measured [figure 1 tdec_100mv_ps]
     puts "    delay at 100 mV at tt: $measured ps simulated, [format %.1f [dict get $estimate total_ps]] ps by hand\
-        ([format %.1f [dict get $estimate integration_ps]] ps integration, [format %.1f [dict get $estimate output_ps]] ps output stages)"
+        ([format %.1f [dict get $estimate integration_ps]] ps integration, [format %.1f [dict get $estimate regeneration_ps]] ps\
+        regeneration, [format %.1f [dict get $estimate output_ps]] ps output stages)"
     ::feltslicer::estimate::agrees $measured [dict get $estimate total_ps] 0.7 1.4
 } -result 1
 

@@ -138,23 +138,37 @@ proc ::feltslicer::estimate::energy {caps vdd load} {
     return [expr {$total * $vdd * $vdd}]
 }
 
-# Decision delay at large overdrive, ps: the integration time (P falls by an
-# NMOS threshold, then P and X by a PMOS threshold, on half the tail current)
-# and three output stages (buffer, pull-down, keeper), each 0.69 R C
-proc ::feltslicer::estimate::delay {caps sizes current vdd load thresholds} {
+# Decision delay at large overdrive, ps. Integration: P falls by an NMOS
+# threshold, then P and X by a PMOS threshold, on half the tail current. The
+# input pair's current difference over that time sets the start of
+# regeneration, which grows with tau = C(X)/(gm of the latch at its trip
+# point) up to VDD/2. Then three output stages (buffer, pull-down, keeper),
+# each 0.69 R C plus half the 10-90% ramp of the stage before it.
+proc ::feltslicer::estimate::delay {caps sizes bias vdd load overdrive} {
     variable resistance
-    lassign $thresholds nmos pmos
-    set half [expr {$current / 2.0}]
-    set integration [expr {([cap $caps p]*$nmos + ([cap $caps p] + [cap $caps x])*$pmos) / $half}]
+    foreach key {current_ma vtn vtp gm_input_ms gm_latch_ms} {
+        if {![dict exists $bias $key]} {
+            error "the bias figures have no $key"
+        }
+    }
+    set half [expr {[dict get $bias current_ma] / 2.0}]
+    set p [cap $caps p]
+    set x [cap $caps x]
+    set integration [expr {($p*[dict get $bias vtn] + ($p + $x)*[dict get $bias vtp]) / $half}]
 
-    set buffer [expr {[dict get $resistance pfet] / ([dict get $sizes buffer_p_w]*[dict get $sizes buffer_p_nf])}]
-    set pull [expr {[dict get $resistance nfet] / ([dict get $sizes pull_n_w]*[dict get $sizes pull_n_nf])}]
-    set keeper [expr {[dict get $resistance pfet] / ([dict get $sizes keeper_p_w]*[dict get $sizes keeper_p_nf])}]
-    set output [expr {[cap $caps outb] + $load}]
-    set stages [expr {0.69*($buffer*[cap $caps sx] + $pull*([cap $caps out] + $load) + $keeper*$output)}]
+    # mS * V * ps / fF is V
+    set start [expr {[dict get $bias gm_input_ms]*$overdrive*$integration / ($p + $x)}]
+    set tau [expr {$x / [dict get $bias gm_latch_ms]}]
+    set regeneration [expr {$start < $vdd/2.0 ? $tau*log($vdd/2.0/$start) : 0.0}]
+
+    set buffer [expr {[dict get $resistance pfet] / ([dict get $sizes buffer_p_w]*[dict get $sizes buffer_p_nf]) * [cap $caps sx]}]
+    set pull [expr {[dict get $resistance nfet] / ([dict get $sizes pull_n_w]*[dict get $sizes pull_n_nf]) * ([cap $caps out] + $load)}]
+    set keeper [expr {[dict get $resistance pfet] / ([dict get $sizes keeper_p_w]*[dict get $sizes keeper_p_nf]) * ([cap $caps outb] + $load)}]
+    set stages [expr {0.69*($buffer + $pull + $keeper) + 1.1*($buffer + $pull)}]
 
     # fF * V / mA is ps, kOhm * fF is ps
-    return [dict create integration_ps $integration output_ps $stages total_ps [expr {$integration + $stages}]]
+    return [dict create integration_ps $integration regeneration_ps $regeneration output_ps $stages \
+        total_ps [expr {$integration + $regeneration + $stages}]]
 }
 
 # A measured figure against its hand estimate
@@ -168,16 +182,17 @@ proc ::feltslicer::estimate::agrees {measured estimate low high} {
     return [expr {$ratio >= $low && $ratio <= $high}]
 }
 
-# Tail current at the start of evaluation (P and Q at VDD, gates at VCM, CLK
-# high) and the thresholds of a latch NMOS and PMOS, from one operating point
+# Tail current and input pair gm at the start of evaluation (P and Q at VDD,
+# gates at VCM, CLK high), the thresholds of a latch NMOS and PMOS, and the
+# gm of a latch half at its trip point, from one operating point
 proc ::feltslicer::estimate::bias {sizes corner folder {vcm 0.9}} {
     set device ::feltslicer::netlist::device
     set models {}
-    foreach {group kind} {latch_n nfet latch_p pfet} {
+    foreach {group kind} {latch_n nfet latch_p pfet input nfet} {
         set flavour [expr {[dict exists $sizes ${group}_lvt] && [dict get $sizes ${group}_lvt] == 1 ? "_lvt" : ""}]
         lappend models sky130_fd_pr__${kind}_01v8$flavour
     }
-    lassign $models nmos pmos
+    lassign $models nmos pmos input
     set lines [list \
         "* start of evaluation, tail current and thresholds" \
         [::feltslicer::bench::header $corner] \
@@ -190,18 +205,28 @@ proc ::feltslicer::estimate::bias {sizes corner folder {vcm 0.9}} {
         [$device XMINN sense cm tail 0 nfet $sizes input] \
         [$device XMLN half vdd 0 0 nfet $sizes latch_n] \
         [$device XMLP half 0 vdd vdd pfet $sizes latch_p] \
+        [$device XMTN trip trip 0 0 nfet $sizes latch_n] \
+        [$device XMTP trip trip vdd vdd pfet $sizes latch_p] \
         ".control" \
         "op" \
         "let current_ma = 1000*i(vsense)" \
         "let vtn = @m.xmln.m$nmos\[vth\]" \
         "let vtp = abs(@m.xmlp.m$pmos\[vth\])" \
+        "let gm_input_ms = 1000*@m.xminp.m$input\[gm\]" \
+        "let gm_latch_ms = 1000*(@m.xmtn.m$nmos\[gm\] + @m.xmtp.m$pmos\[gm\])" \
         "echo \"current_ma = \$&current_ma\"" \
+        "echo \"gm_input_ms = \$&gm_input_ms\"" \
+        "echo \"gm_latch_ms = \$&gm_latch_ms\"" \
         "echo \"vtn = \$&vtn\"" \
         "echo \"vtp = \$&vtp\"" \
         ".endc" \
         ".end"]
-    set result [::feltslicer::runner::run $folder [join $lines \n] -figures {current_ma vtn vtp}]
+    set names {current_ma vtn vtp gm_input_ms gm_latch_ms}
+    set result [::feltslicer::runner::run $folder [join $lines \n] -figures $names]
     set figures [dict get $result figures]
-    return [dict create current_ma [lindex [dict get $figures current_ma] 0] \
-        vtn [lindex [dict get $figures vtn] 0] vtp [lindex [dict get $figures vtp] 0]]
+    set bias [dict create]
+    foreach name $names {
+        dict set bias $name [lindex [dict get $figures $name] 0]
+    }
+    return $bias
 }
