@@ -431,9 +431,9 @@ proc ::slicer_layout::build {sizes} {
     set latch_y [expr {$latch_bar + [below nfet {*}[dims $size latch_n]]}]
     set latch_top [expr {$latch_y + [above nfet {*}[dims $size latch_n]]}]
 
-    # The clock track and the X/Y crossing tracks are packed closer than the
-    # track pitch, as close as their via pads allow
-    set pfet_bar [expr {$latch_top + 1.8}]
+    # The gap between the latch and pfet rows holds the X crossing, the
+    # clock track and the Y crossing, each 0.7 um or more from the gate bars
+    set pfet_bar [expr {$latch_top + 2.3}]
     set pfet_top $pfet_bar
     foreach group {precharge latch_p buffer_p} {
         set ${group}_y [expr {$pfet_bar + [below pfet {*}[dims $size $group]]}]
@@ -551,42 +551,22 @@ proc ::slicer_layout::interleaved {device} {
     return [expr {[llength $top] && [llength $bottom] && $top ne $bottom}]
 }
 
-# Metal 2 between the same band of two neighbours in a row
-proc ::slicer_layout::bridge {first second bar} {
-    set y [dict get $first $bar]
-    if {abs($y - [dict get $second $bar]) > 1e-6} {
-        error "[dict get $first name] and [dict get $second name] have their $bar at different heights"
-    }
-    set x1 [expr {min([dict get $first right], [dict get $second right])}]
-    set x2 [expr {max([dict get $first left], [dict get $second left])}]
-    wire m2 $x1 $y $x2 $y 0.3
+# The X strips of a latch device are the group without the inner strip, so
+# that the inner strip (P or VDD) separates them from the gate line
+proc ::slicer_layout::x_group {device} {
+    return [expr {[dict get $device nf] % 2 ? "outer" : "inner"}]
+}
+
+# x of the outermost X strip, where the X column runs
+proc ::slicer_layout::x_column {device} {
+    set index [expr {[x_group $device] eq "outer" ? 0 : 1}]
+    return [lindex [dict get $device strips] $index 0]
 }
 
 # Extend a gate bar in metal 1 so that a stub at x lands on it
 proc ::slicer_layout::reach {device bar x} {
     set y [dict get $device $bar]
     wire m1 $x $y [expr {([dict get $device gate_left] + [dict get $device gate_right]) / 2.0}] $y 0.23
-}
-
-# X and Y swap halves between the lower and the upper track at the centre.
-# The two footprints are mirror images, but a crossing cannot be mirrored
-# exactly, so Y makes its swap in metal 1 under X, which stays in metal 2, and
-# runs on in metal 1 to the gate line. Y takes the dip because the rest of the
-# block leaves the trip point about 0.2 mV positive at tt and the dip in X
-# added as much again; with the dip in Y it is within 0.1 mV at tt and ff_hot.
-proc ::slicer_layout::cross_over {side xi gate_x lower upper} {
-    set step 0.2
-    set near [expr {$side * $step}]
-    wire m2 $xi $lower [expr {$near + $side * 0.07}] $lower 0.14
-    if {$side > 0} {
-        via1 $near $lower
-        wire m1 $near [expr {$lower - 0.18}] $near $upper 0.14
-        wire m1 [expr {$near + $side * 0.07}] $upper [expr {-$gate_x}] $upper 0.14
-    } else {
-        wire m2 $near [expr {$lower - 0.07}] $near $upper 0.14
-        wire m2 [expr {$near + $side * 0.07}] $upper [expr {-$gate_x}] $upper 0.14
-        via1 [expr {-$gate_x}] $upper
-    }
 }
 
 proc ::slicer_layout::route {devices tail at} {
@@ -622,6 +602,13 @@ proc ::slicer_layout::route {devices tail at} {
 
     tap n [expr {$well_left + 0.4}] [expr {$vdd_tap - 0.17}] [expr {$well_right - 0.4}] [expr {$vdd_tap + 0.17}]
 
+    # The X bands sit off the gate bars: over the latch nfets at the X
+    # crossing track, under the pfet row at the band shared with the
+    # precharge and buffer gates.
+    set x_rise 0.7
+    set x_fall 0.75
+    set clock_reach 0.8
+
     # Source and drain straps; the buffers and the pull-down are wired with
     # their own routes
     foreach device [dict values $devices] {
@@ -632,8 +619,11 @@ proc ::slicer_layout::route {devices tail at} {
         if {[string match in? $name]} {
             wire_device $device outer $track_pitch $track_pitch
         } elseif {[string match ln? $name]} {
-            # X takes the group that holds the inner strip, under the column
-            wire_device $device [expr {[dict get $device nf] % 2 ? "inner" : "outer"}] 0.0 0.0 1
+            wire_device $device [x_group $device] $x_rise 0.0 1
+        } elseif {[string match lp? $name]} {
+            wire_device $device [expr {[x_group $device] eq "outer" ? "inner" : "outer"}] 0.0 $x_fall 1
+        } elseif {[string match prex? $name]} {
+            wire_device $device outer 0.0 $x_fall
         } elseif {[string match {[bp]??} $name]} {
             continue
         } else {
@@ -658,13 +648,17 @@ proc ::slicer_layout::route {devices tail at} {
     }
     # CLK leaves the tail in metal 1 under the TAIL line and climbs at the
     # input gate bars, clear of the tail risers whatever the finger count
-    set clock_track [expr {$latch_top + 0.4}]
+    set clock_track [expr {$latch_top + 1.12}]
     stub 0.0 $tail_top $input_bar
+    # The clock column runs on past the clock track, so that the X and Y
+    # crossings both pass under it. The clock edge couples into X and Y
+    # there, and a few aF of imbalance moves the trip point by about 1 mV.
     column CLK 0.0 [list $input_bar $clock_track]
+    wire m3 0.0 $clock_track 0.0 [expr {$clock_track + $clock_reach}] 0.38
     pin CLK m3 -0.1 [expr {$input_bar + 0.4}] 0.1 [expr {$input_bar + 0.6}]
 
-    set lower_track [expr {$latch_top + 0.85}]
-    set upper_track [expr {$latch_top + 1.3}]
+    set x_track [expr {$latch_top + $x_rise}]
+    set x_band [expr {$pfet_bar - $x_fall}]
     set p_track [expr {$input_top + $track_pitch}]
     set out_lower [expr {$out_p_top + $track_pitch}]
     set out_upper [expr {$out_p_top + 2 * $track_pitch}]
@@ -698,18 +692,31 @@ proc ::slicer_layout::route {devices tail at} {
         column $p_net $xq [list $pfet_bar $p_track]
         track $p_track $xp $xq
 
-        # Node X, the cross-coupled gates and the buffer gate
+        # Node X and the cross-coupled gates. The gate line of each half
+        # runs on the centre side of the latch, and X leaves from the outer
+        # strips, so X never runs beside the gate line fed by Y. X crosses
+        # to the far gate line on the track over the latch nfets, and Y on
+        # its band under the pfet row, with the clock track between them.
         set latch_p [dict get $d lp$s]
-        set precharge_x [dict get $d prex$s]
-        bridge $precharge_x $latch_p bottom_bar
-        column $x_net $xi [list $latch_top $lower_track $pfet_bar]
-        set gate_x [expr {$side < 0 ? [dict get $latch_p gate_right] : [dict get $latch_p gate_left]}]
-        reach $latch_n top_bar $gate_x
-        if {[interleaved $latch_n]} {
-            gate_link $latch_n inner
+        set xo [x_column $latch_n]
+        set gate_x [expr {-$side * ($inner + 0.42)}]
+        set far_x [expr {-$gate_x}]
+        column $x_net $xo [list $x_track $x_band]
+        if {$side < 0} {
+            wire m2 [expr {$xo - 0.2}] $x_track [expr {$far_x + 0.18}] $x_track 0.14
+            via1 $far_x $x_track
+        } else {
+            wire m2 [expr {$far_x - 0.18}] $x_band [expr {$xo + 0.2}] $x_band 0.14
+            via1 $far_x $x_band
         }
-        wire m1 $gate_x $latch_top $gate_x $pfet_bar 0.14
-        cross_over $side $xi $gate_x $lower_track $upper_track
+        foreach {device bar} [list $latch_n top_bar $latch_p bottom_bar] {
+            if {[interleaved $device]} {
+                gate_link $device inner
+            } else {
+                reach $device $bar [expr {$gate_x - $side * 0.07}]
+            }
+        }
+        wire m1 $gate_x [expr {$latch_top - 0.115}] $gate_x [expr {$pfet_bar + 0.115}] 0.14
 
         # Precharge gates to the clock track
         foreach key {prep prex lp} {
@@ -735,11 +742,11 @@ proc ::slicer_layout::route {devices tail at} {
         wire_device $buffer_p $vdd_group 0.0 $sx_fall 1
         wire_device $buffer_n $sx_group 0.0 0.0 1
         set xv [expr {[dict get $buffer_p inner] - $side * ([dict get $buffer_p nf] == 1 ? 0.1 : 0.42)}]
-        wire m2 [dict get $precharge_x outer] $pfet_bar [expr {$xv + $side * 0.18}] $pfet_bar 0.3
-        via1 $xv $pfet_bar
+        wire m2 $xo $x_band [expr {$xv + $side * 0.18}] $x_band 0.3
+        via1 $xv $x_band
         gate_from $buffer_p bottom_bar $xv
         gate_from $buffer_n top_bar $xv
-        wire m1 $xv [expr {[dict get $buffer_n top_bar] - 0.115}] $xv $pfet_bar 0.14
+        wire m1 $xv [expr {[dict get $buffer_n top_bar] - 0.115}] $xv [expr {$pfet_bar + 0.115}] 0.14
 
         set edge [expr {$side < 0 ? $edge_left : $edge_right}]
         set pull [dict get $d pn$s]
@@ -792,6 +799,11 @@ proc ::slicer_layout::route {devices tail at} {
     wire m2 [expr {[::tcl::mathfunc::min {*}$xs] - 0.13}] $out_lower [expr {[::tcl::mathfunc::max {*}$xs] + 0.18}] $out_lower 0.14
     set xs [dict get $points OUT]
     wire m2 [expr {[::tcl::mathfunc::min {*}$xs] - 0.18}] $out_upper [expr {[::tcl::mathfunc::max {*}$xs] + 0.13}] $out_upper 0.14
+
+    # VDD line between the two gate lines
+    set y [dict get $d lpl top_bar]
+    wire m1 0.0 $latch_top 0.0 $y 0.14
+    via1 0.0 $y
 
     # Clock track across the precharge gates
     track $clock_track [dict get $d prepl x] [dict get $d prepr x] 0.14
