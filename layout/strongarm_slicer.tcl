@@ -432,8 +432,8 @@ proc ::slicer_layout::build {sizes} {
     set latch_top [expr {$latch_y + [above nfet {*}[dims $size latch_n]]}]
 
     # The gap between the latch and pfet rows holds the X crossing, the
-    # clock track and the Y crossing, each 0.7 um or more from the gate bars
-    set pfet_bar [expr {$latch_top + 2.3}]
+    # clock track and the Y crossing, about 0.45 um apart
+    set pfet_bar [expr {$latch_top + 1.9}]
     set pfet_top $pfet_bar
     foreach group {precharge latch_p buffer_p} {
         set ${group}_y [expr {$pfet_bar + [below pfet {*}[dims $size $group]]}]
@@ -604,10 +604,12 @@ proc ::slicer_layout::route {devices tail at} {
 
     # The X bands sit off the gate bars: over the latch nfets at the X
     # crossing track, under the pfet row at the band shared with the
-    # precharge and buffer gates.
-    set x_rise 0.7
-    set x_fall 0.75
-    set clock_reach 0.8
+    # precharge and buffer gates. These offsets, the clock track height and
+    # the clock column reach balance the trip point, so they are moved
+    # together and the trip point is checked at tt and ff_hot afterwards.
+    set x_rise 0.55
+    set x_fall 0.49
+    set clock_reach 1.0
 
     # Source and drain straps; the buffers and the pull-down are wired with
     # their own routes
@@ -648,7 +650,7 @@ proc ::slicer_layout::route {devices tail at} {
     }
     # CLK leaves the tail in metal 1 under the TAIL line and climbs at the
     # input gate bars, clear of the tail risers whatever the finger count
-    set clock_track [expr {$latch_top + 1.12}]
+    set clock_track [expr {$latch_top + 0.99}]
     stub 0.0 $tail_top $input_bar
     # The clock column runs on past the clock track, so that the X and Y
     # crossings both pass under it. The clock edge couples into X and Y
