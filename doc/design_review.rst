@@ -176,9 +176,12 @@ Cases found while building the block
        100 mV at tt in the ``hand-delay`` test, against 190 ps from the delay bench on
        the schematic of the same sizes.
      - high
-     - Metal straps and contacts along every strip of the core and output latch.
-     - ``tests/estimate.test`` case ``hand-delay`` failed on that layout (ratio 2.2) and
-       is the check that covers it.
+     - Contacts along every strip, the buffers beside the latch, X-Y coupling cut from
+       0.83 to 0.46 fF (layout commits 4754283 to d4d7971). The single cuts of the
+       0.42 and 0.6 um pfets remain at 585 Ohm each. Still open: 607 ps at ss_cold.
+     - ``tests/estimate.test`` case ``hand-delay`` holds the extracted delay at 100 mV
+       to a hand estimate from the node capacitances, which leaves resistance out. The
+       delay row, still open, is the final check.
    * - F8
      - With 0.42 um precharge devices behind that resistance, the precharge did not
        complete in the 1 ns reset at ss_cold. P and Q ended at 1.54 to 1.56 V, about

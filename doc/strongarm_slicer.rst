@@ -109,4 +109,102 @@ on metal in the top cell.
 Results
 -------
 
-Figures are filled in from the sign-off run named below.
+The figures below come from ``signoff run signoff/strongarm_slicer.toml`` on the
+layout, sizes and benches of commit d4d7971, made by ``tools/runtimes``. The verdict was
+SIGNOFF OPEN: DRC, LVS and extraction pass, and the delay and energy rows miss after
+extraction. Both are listed in ``signoff/pending``.
+
+.. list-table:: Extracted block, worst value at each corner
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - delay, tdec_ps (1 mV past the trip point)
+     - at most 500 ps
+     - 410
+     - 608
+     - 576
+     - 314
+   * - energy, decision_fj (PRBS7)
+     - at most 250 fJ
+     - 189
+     - 145
+     - 164
+     - 262
+   * - tdec_10mv_ps
+     -
+     - 349
+     - 503
+     - 477
+     - 273
+   * - tdec_100mv_ps
+     -
+     - 310
+     - 449
+     - 423
+     - 241
+   * - trip_mv
+     -
+     - -0.06
+     - -0.00
+     - -0.16
+     - +0.08
+
+The area is 255.5 um2 (12.85 x 19.40 um) against 2500 um2 for the whole block with its
+coupling network and trim.
+
+The schematic of the same sizes, with no wiring, gives 342 ps at ss_cold, 332 ps at
+ss_hot and 168 fJ at ff_hot (``bin/feltslicer bench`` without ``--netlist``). The
+extracted block adds 265 ps at ss_cold. Taking parts out of the extracted netlist at
+ss_cold showed where it goes: the SX/SY wiring costs 66 ps, the remaining 0.46 fF of X-Y
+coupling 44 ps, and the wiring resistance about 74 ps. The largest terminal resistances
+are the single diffusion cuts of the 0.42 and 0.6 um PMOS strips, 585 Ohm each. A
+floorplan with the output stage inside the core rows is the next step.
+
+Hand checks
+-----------
+
+``tests/estimate.test`` holds two figures of the extracted block at tt to a hand
+calculation from the node capacitances in the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Simulated
+     - By hand
+     - Ratio (0.7 to 1.4)
+   * - energy per decision
+     - 189.0 fJ
+     - 167.5 fJ
+     - 1.13
+   * - delay at 100 mV
+     - 310 ps
+     - 209 ps
+     - 1.48, a listed miss
+
+The delay estimate leaves out resistance and the coupling between X and Y, which the
+layout adds. On the schematic the same estimate gives 142 ps against 168 ps.
+
+Planted faults
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Must fail
+     - Result
+   * - output_short
+     - ``tests/faults/output_short.patch``, a metal 2 strap from OUT to OUTB
+     - lvs
+     - caught
+   * - tail_length
+     - ``tests/faults/tail_length.patch``, tail length 0.15 to 0.30 um
+     - spec:delay
+     - not caught yet, because the delay row already fails without it
