@@ -36,7 +36,8 @@ The EDA tools and the PDK come with the chip machine image. `tools/setup` instal
 | `benches/strongarm_slicer/` | ngspice benches that `signoff` runs on the extracted block |
 | `signoff/` | sign-off configuration, locked limits (never edited) and the pending list |
 | `tests/` | tcltest suites, `tests/cases/` own inputs, `tests/faults/` planted faults |
-| `doc/` | block datasheet, design review, run times |
+| `doc/` | block document, design review, run times (`doc/runtime.rst`, written by `tools/runtimes`) |
+| `tools/` | `setup` (Debian packages and tool checks), `runtimes` (times the build, extraction, benches and one sign-off run) |
 
 ## Using the tool
 
