@@ -28,9 +28,9 @@ Cases of the plan
      - Offset-binary trim with an exact zero at 16. The delay and energy benches find
        the trip point first and print ``trip_mv``.
      - Both benches print ``trip_mv``. With no trim yet it reads -0.003 mV on the
-       schematic at tt (``bin/feltslicer bench delay --corner tt``) and +0.08 mV on
-       the extracted block at tt and ff_hot (layout commit 4ef192b). The decoder test
-       comes with the trim (``brief:block:trim``).
+       schematic at tt (``bin/feltslicer bench delay --corner tt``) and -0.39 to -0.66
+       mV on the extracted block of commit f0f1e87, and both benches step from it.
+       The decoder test comes with the trim (``brief:block:trim``).
    * - R2
      - The coupling network passes no DC, so levels held at the pins drooped at the
        gates and the noise and bisection figures read wrong.
@@ -178,7 +178,8 @@ Cases found while building the block
      - high
      - Contacts along every strip, the buffers beside the latch, X-Y coupling cut from
        0.83 to 0.46 fF (layout commits 4754283 to d4d7971). The single cuts of the
-       0.42 and 0.6 um pfets remain at 585 Ohm each. Still open: 607 ps at ss_cold.
+       0.42 and 0.6 um pfets remain at 585 Ohm each. Still open: 615 ps at ss_cold
+       (sizes of commit f0f1e87).
      - ``tests/estimate.test`` case ``hand-delay`` holds the extracted delay at 100 mV
        to a hand estimate from the node capacitances, which leaves resistance out. The
        delay row, still open, is the final check.

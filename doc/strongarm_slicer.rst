@@ -44,9 +44,9 @@ after a decision with INP above INN.
 
 The sizes live in ``design/strongarm_slicer/sizes.txt``, which both the netlist writer
 (``bin/feltslicer netlist``) and the Magic layout generator (``layout/``) read. Widths are
-per finger. Groups marked lvt use ``sky130_fd_pr__nfet_01v8_lvt``, because at ss_cold
-the sum of the standard NMOS and PMOS thresholds is above the 1.62 V supply and the
-latch regenerates in weak inversion.
+per finger. Groups marked lvt use ``sky130_fd_pr__nfet_01v8_lvt``. At ss_cold the
+standard NMOS and PMOS thresholds add up to 1.73 V (``estimate::bias``), above the
+1.62 V supply, so a standard latch regenerates in weak inversion.
 
 .. list-table:: Sizes
    :header-rows: 1
@@ -83,19 +83,19 @@ latch regenerates in weak inversion.
      - standard
    * - buffer_n, buffer_p
      - X and Y inverters
-     - 0.42, 0.8
+     - 0.42, 0.7
      - 0.15
      - lvt NMOS
    * - pull_n
      - output pull-downs
-     - 1.5
+     - 1.2
      - 0.15
-     - standard
+     - lvt
    * - keeper_n, keeper_p
      - output keeper
-     - 0.42, 1.5
+     - 0.42, 1.0
      - 0.15
-     - standard
+     - lvt NMOS
 
 Layout
 ------
@@ -109,10 +109,11 @@ on metal in the top cell.
 Results
 -------
 
-The figures below come from ``signoff run signoff/strongarm_slicer.toml`` on the
-layout, sizes and benches of commit d4d7971, made by ``tools/runtimes``. The verdict was
-SIGNOFF OPEN: DRC, LVS and extraction pass, and the delay and energy rows miss after
-extraction. Both are listed in ``signoff/pending``.
+The figures below come from ``signoff run signoff/strongarm_slicer.toml`` on the sizes
+of commit f0f1e87 and the layout generator of commit d4d7971, made by
+``tools/runtimes``. The verdict was SIGNOFF OPEN: DRC, LVS and extraction pass, the
+energy row holds at every corner, and the delay row misses at ss_cold and ss_hot after
+extraction. The delay row is listed in ``signoff/pending``.
 
 .. list-table:: Extracted block, worst value at each corner
    :header-rows: 1
@@ -125,51 +126,54 @@ extraction. Both are listed in ``signoff/pending``.
      - ff_hot
    * - delay, tdec_ps (1 mV past the trip point)
      - at most 500 ps
-     - 410
-     - 608
-     - 576
-     - 314
+     - 411
+     - 615
+     - 575
+     - 312
    * - energy, decision_fj (PRBS7)
      - at most 250 fJ
-     - 189
-     - 145
-     - 164
-     - 262
+     - 177
+     - 136
+     - 154
+     - 243
    * - tdec_10mv_ps
      -
-     - 349
-     - 503
-     - 477
+     - 350
+     - 513
+     - 478
      - 273
    * - tdec_100mv_ps
      -
-     - 310
-     - 449
-     - 423
+     - 312
+     - 459
+     - 425
      - 241
    * - trip_mv
      -
-     - -0.06
-     - -0.00
-     - -0.16
-     - +0.08
+     - -0.39
+     - -0.17
+     - -0.39
+     - -0.66
 
-The area is 255.5 um2 (12.85 x 19.40 um) against 2500 um2 for the whole block with its
-coupling network and trim.
+The area is 249.1 um2 against 2500 um2 for the whole block with its coupling network
+and trim. The trip points were within 0.16 mV on the sizes of commit d4d7971, and the
+narrower output stage of f0f1e87 moved them by up to 0.7 mV, because the layout's
+balance of clock coupling between X and Y was tuned on the earlier sizes.
 
-The schematic of the same sizes, with no wiring, gives 342 ps at ss_cold, 332 ps at
-ss_hot and 168 fJ at ff_hot (``bin/feltslicer bench`` without ``--netlist``). The
-extracted block adds 265 ps at ss_cold. Taking parts out of the extracted netlist at
-ss_cold showed where it goes: the SX/SY wiring costs 66 ps, the remaining 0.46 fF of X-Y
-coupling 44 ps, and the wiring resistance about 74 ps. The largest terminal resistances
-are the single diffusion cuts of the 0.42 and 0.6 um PMOS strips, 585 Ohm each. A
-floorplan with the output stage inside the core rows is the next step.
+The schematic of the same sizes, with no wiring, gives 346 ps at ss_cold and 156 fJ at
+ff_hot (``bin/feltslicer bench`` without ``--netlist``). The extracted block adds about
+270 ps at ss_cold. Scratch runs at ss_cold that took parts out of the extracted netlist,
+not kept as benches, showed where it goes: on layout d4d7971 with the sizes before
+f0f1e87, the SX/SY wiring cost 66 ps and the remaining 0.46 fF of X-Y coupling 44 ps,
+and on layout 4754283 all wiring resistance cost 74 ps. The largest terminal
+resistances are the single diffusion cuts of the 0.42 and 0.6 um PMOS strips, 585 Ohm
+each. A floorplan with the output stage inside the core rows is the next step.
 
 Hand checks
 -----------
 
 ``tests/estimate.test`` holds two figures of the extracted block at tt to a hand
-calculation from the node capacitances in the extracted netlist.
+calculation from the node capacitances in the extracted netlist (run of commit f0f1e87).
 
 .. list-table::
    :header-rows: 1
@@ -179,16 +183,16 @@ calculation from the node capacitances in the extracted netlist.
      - By hand
      - Ratio (0.7 to 1.4)
    * - energy per decision
-     - 189.0 fJ
-     - 167.5 fJ
-     - 1.13
+     - 177.4 fJ
+     - 160.5 fJ
+     - 1.11
    * - delay at 100 mV
-     - 310 ps
-     - 209 ps
-     - 1.48, a listed miss
+     - 312 ps
+     - 228 ps
+     - 1.37
 
 The delay estimate leaves out resistance and the coupling between X and Y, which the
-layout adds. On the schematic the same estimate gives 142 ps against 168 ps.
+layout adds. On the schematic the same estimate gives 151 ps against 170 ps.
 
 Planted faults
 --------------
