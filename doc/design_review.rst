@@ -136,7 +136,9 @@ Cases found while building the block
        ss_hot.
      - high
      - Output latch of two pull-down NMOS (SX on OUTB, SY on OUT) and a cross-coupled
-       keeper pair. 443 ps against 520 ps at ss_hot on the same core.
+       keeper pair. 443 ps against 520 ps at ss_hot on the same core (scratch
+       ``feltslicer bench delay`` runs on the schematic with diffusion areas, sizes of
+       commit a10feb7, not kept).
      - The delay row at every corner in the sign-off run.
    * - F3
      - The delay pattern ±(trip + 1 mV) alternates in decision only while the trip
@@ -163,7 +165,8 @@ Cases found while building the block
        ff_hot after layout commit 4ef192b.
    * - F6
      - The schematic had no diffusion areas, so it drew 141 fJ at ff_hot where the
-       same sizes drew 202 fJ once areas were given.
+       same sizes drew 202 fJ once areas were given (scratch ``feltslicer bench
+       energy`` runs, sizes of commit a10feb7, not kept).
      - medium
      - The netlist writer gives every device its drain and source areas and
        perimeters.

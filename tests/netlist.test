@@ -54,4 +54,8 @@ test netlist-devices "the block has 21 devices" -body {
     llength [regexp -all -inline -line {^XM\S+} [::feltslicer::netlist::strongarm_slicer $sizes]]
 } -result 21
 
+test netlist-lvt-value "a low-threshold flag other than 1 is rejected" -body {
+    ::feltslicer::netlist::strongarm_slicer [dict replace $sizes latch_n_lvt 2]
+} -returnCodes error -result "sizes: latch_n_lvt takes 1, got 2"
+
 cleanupTests

@@ -187,12 +187,9 @@ proc ::feltslicer::estimate::agrees {measured estimate low high} {
 # gm of a latch half at its trip point, from one operating point
 proc ::feltslicer::estimate::bias {sizes corner folder {vcm 0.9}} {
     set device ::feltslicer::netlist::device
-    set models {}
-    foreach {group kind} {latch_n nfet latch_p pfet input nfet} {
-        set flavour [expr {[dict exists $sizes ${group}_lvt] && [dict get $sizes ${group}_lvt] == 1 ? "_lvt" : ""}]
-        lappend models sky130_fd_pr__${kind}_01v8$flavour
-    }
-    lassign $models nmos pmos input
+    set nmos [::feltslicer::netlist::model $sizes latch_n nfet]
+    set pmos [::feltslicer::netlist::model $sizes latch_p pfet]
+    set input [::feltslicer::netlist::model $sizes input nfet]
     set lines [list \
         "* start of evaluation, tail current and thresholds" \
         [::feltslicer::bench::header $corner] \
