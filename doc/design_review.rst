@@ -124,7 +124,8 @@ Cases found while building the block
      - A NAND SR latch driven straight from X and Y loads them by its own state (the
        NMOS channel under the held output's input exists on one side only). On the
        schematic at tt the trip point was +8.98 mV after a negative decision and
-       -8.98 mV after a positive one, an 18 mV hysteresis.
+       -8.98 mV after a positive one, an 18 mV hysteresis (scratch bisection runs of
+       the delay bench on the schematic of commit 9b87294, not kept).
      - high
      - X and Y drive an inverter each, and the output latch sits behind them, so both
        sides see the same load whatever the latch holds.
