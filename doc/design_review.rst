@@ -4,7 +4,9 @@ Design review
 This table keeps every failing case found in the plan of the StrongARM slicer and in the
 block as it was built, with its fix and the test or run that covers it. R1 to R13 came
 with the plan. F1 to F8 were found while the first block was built. C1 to C5 are the
-cases of the second review of the plan. Severity is high where a binding row or a
+cases of the second review of the plan, and R14 to R18 those of the review of the plan
+as revised after the first block (allocation, sizing in the build, codes 0 and 31, trim
+range at every corner). Severity is high where a binding row or a
 planted fault fails, or is measured wrongly, as written, and medium where a row is at
 risk. Where the part is not built yet, the rule is carried in its row of
 ``signoff/pending``.
@@ -37,7 +39,7 @@ Cases of the plan
      - high
      - Stimuli free of DC over each window.
      - The delay bench repeats four levels that add up to zero, the energy bench uses
-       PRBS7 of ±(|trip| + 1 mV), and every bisection trial is one step from rest.
+       PRBS7 of ±(\|trip\| + 1 mV), and every bisection trial is one step from rest.
        The printed gate differential and its 5% test come with the input network
        (``brief:block:input_network``).
    * - R3
@@ -244,3 +246,104 @@ Second review of the plan
      - Fifteen units must cover 3.5 sigma at every corner, and the calibrated offset
        samples run at ss_cold and ff_hot as well.
      - Rule in ``brief:block:trim`` and ``brief:bench:offset``.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 30 29
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix
+     - Test or run that covers it
+   * - R14
+     - At codes 0 and 31 the trip point lies 15 or 16 units (about 29 mV) from zero.
+       No pattern free of DC can step 1 mV either side of it, and a pattern that
+       carries DC loses about 0.45 mV of its mean at the gates on every decision
+       through the 130 ns coupling, so the 1 mV overdrive is gone by the third
+       decision.
+     - high
+     - At those codes the delay is taken as single steps from a settled state, each
+       reported decision following an opposite one inside the same step, and the trip
+       point is found with the same steps. The energy run uses PRBS7 at ±(\|trip\| +
+       1 mV). Four decisions a sign are enough there.
+     - Not built yet (``brief:block:trim``). The delay and energy runs at codes 0 and
+       31 print the gate differential of one reported decision, which must equal 1 mV
+       times the coupling gain within 5% once the coupling network exists
+       (``brief:block:input_network``).
+   * - R15
+     - The trim range is now required at every corner and the finger gates sit at a
+       fixed VCM, so the unit is smallest at ss_cold and largest at ff_hot, by a ratio
+       k of 1.5 to 2. A unit limit of 1.8 mV then holds the untrimmed sigma to 4 to
+       5 mV instead of 8 mV, and the pair and latch need 2.5 to 4 times the area
+       allocated from the first block.
+     - high
+     - The unit limit comes from the residual row. Half a unit plus 0.9 mV must stay
+       within 2.0 mV, which allows 2.2 mV at every corner. The tool takes k from the
+       characterised unit at each corner, and the sigma bound 15 × 2.2 mV / (3.5 k)
+       comes to about 5 to 6 mV.
+     - Not built yet. The 32-code bench prints the unit and the range at every corner
+       (``brief:block:trim``, ``brief:bench:offset``), and the tool's offset sigma is
+       compared with the Monte Carlo at tt (``brief:tool:characterise``,
+       ``brief:tool:predict``).
+   * - R16
+     - The allocation of delay and energy added up exactly to the rows (425 + 75 ps,
+       200 + 50 fJ), although the prediction rows allow an error of a quarter. It also
+       lost the rule that the tail sets the integration current, which the tail_length
+       fault relies on.
+     - high
+     - The whole block aims at 450 ps at every corner and 225 fJ at ff_hot after
+       extraction, and the core without trim at 400 ps and 185 fJ. The energy model
+       counts the X/Y inverters, their crowbar current and the finger charge. The core
+       moves to a tail that sets the integration current, chosen for the common-mode
+       range and the corners, not for the fault.
+     - The delay and energy rows of every sign-off run measure the block at every
+       corner. It has no trim yet, so its figures compare directly with the core's
+       400 ps and 185 fJ. No check holds the block to the allocation yet, because that
+       is the target of step 3 (``brief:tool:size``), and the tail_length fault stays
+       in ``signoff/pending`` (``strongarm_slicer:faults:tail_length``) while the delay
+       row fails without it.
+       **To be completed from this issue's sign-off run:** ``signoff run
+       signoff/strongarm_slicer.toml`` at commit [commit] gave [..] ps at tt, [..] ps
+       at ss_cold, [..] ps at ss_hot and [..] ps at ff_hot against 400 ps, [..] fJ at
+       ff_hot against 185 fJ, and the tail_length fault [caught, or the delay it
+       reached at ss_cold].
+   * - R17
+     - Once the build runs the sizing step, a patch to the committed sizes file is
+       overwritten by the rebuilt sizes, so input_shrink and tail_length are caught
+       only by the comparison of committed and built sizes. A tool that predicts every
+       row before it accepts the sizes also stops the build under fastest_corner,
+       which signoff counts as a crash and not as a catch.
+     - high
+     - input_shrink and tail_length patch the sizes reader that the netlist writer and
+       the layout generator share, so they act after the tool's choice.
+       fastest_corner is caught by the acceptance of step 3: its fault entry runs the
+       step as its command and expects the message of the failing row.
+     - ``tests/faults/tail_length.patch`` doubles ``tail_l`` in
+       ``::feltslicer::sizes::read``. Applied with ``patch -p1`` to a copy of the
+       tracked tree of commit dec0dd9, ``bin/feltslicer netlist`` wrote the tail at
+       L=0.3 against 0.15 um, and ``make layout`` built a tail device with l 0.3.
+       ``tests/faults.test`` checks that every patch is marked as a test bug and
+       applies without fuzz to a copy of the tracked tree. input_shrink comes with the
+       trim and calibration (``strongarm_slicer:faults:input_shrink``) and
+       fastest_corner with step 3 (``strongarm_slicer:faults:fastest_corner``).
+       **To be completed from this issue's sign-off run:** at commit [commit] the
+       tail_length fault was [caught by spec:delay, or not caught with [..] ps at
+       ss_cold], and output_short was [caught by lvs, or not caught].
+   * - R18
+     - Thirty calibrated samples at each of three corners take 90 sample-minutes, 45
+       minutes on two cores, before the delay runs at three codes, the faults and the
+       second block are counted.
+     - high
+     - Thirty samples at tt and at least ten at each of ss_cold and ff_hot, with four
+       decisions a sign at codes 0 and 31. Should the total still pass 45 minutes, the
+       samples at ss_cold and ff_hot are cut first, and the cut is written down.
+     - ``doc/runtime.rst``, measured again whenever a bench grows, and the run time
+       that ``.ci/run`` prints. The locked rows ``offset_residual_ss_cold`` and
+       ``offset_residual_ff_hot`` take ten samples each. The offset bench is not
+       built yet (``brief:bench:offset``,
+       ``strongarm_slicer:spec:offset_residual_ss_cold``,
+       ``strongarm_slicer:spec:offset_residual_ff_hot``).

@@ -209,6 +209,6 @@ Planted faults
      - lvs
      - caught
    * - tail_length
-     - ``tests/faults/tail_length.patch``, tail length 0.15 to 0.30 um
+     - ``tests/faults/tail_length.patch``, the sizes reader doubles ``tail_l``
      - spec:delay
      - not caught yet, because the delay row already fails without it
