@@ -48,6 +48,16 @@ test check-missing "a figure the caller asked for is missing" -body {
     check_case good 0 {figures {vmax energy} per_decision tdec}
 } -returnCodes error -match glob -result "run */cases/runner/good: figure energy is missing from the log"
 
+test check-delay-stage-missing "a delay log without one stage figure fails the delay bench" -body {
+    check_case stages 0 [dict get $::feltslicer::bench::benches delay]
+} -returnCodes error -match glob -result "run */cases/runner/stages: figure t_buffer_ps is missing from the log"
+
+test check-delay-stage-others "the same log holds every other figure of the delay bench" -body {
+    set expect [dict get $::feltslicer::bench::benches delay]
+    dict set expect figures [lsearch -all -inline -not -exact [dict get $expect figures] t_buffer_ps]
+    dict get [check_case stages 0 $expect] failed
+} -result {}
+
 test check-fewer "fewer values than decisions = N" -body {
     check_case fewer 0 {per_decision tdec}
 } -returnCodes error -match glob -result "run */cases/runner/fewer: figure tdec is printed 2 times, decisions = 3"

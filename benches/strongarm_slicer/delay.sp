@@ -68,6 +68,11 @@ alterparam vstep = 0
 * point and follow an opposite one; the four levels add up to zero, so the
 * pattern carries no DC into coupling capacitors.
 let stop = 66*period
+let slowest_ps = -1
+let slowest_first_ps = -1
+let t_pq_ps = -1
+let t_xy_ps = -1
+let t_buffer_ps = -1
 foreach sign 1 -1
   let level = trip + $sign*1m
   let away = $sign*(1m + 2*abs(trip))
@@ -78,6 +83,12 @@ foreach sign 1 -1
   alterparam back = $&back_level
   reset
   tran 10p $&stop
+
+  * lower of P and Q, of X and Y, higher of SX and SY, point by point
+  let pq_low = (v(xdut.p) + v(xdut.q) - abs(v(xdut.p) - v(xdut.q)))/2
+  let xy_low = (v(xdut.x) + v(xdut.y) - abs(v(xdut.x) - v(xdut.y)))/2
+  let buffer_high = (v(xdut.sx) + v(xdut.sy) + abs(v(xdut.sx) - v(xdut.sy)))/2
+  let slowest_here = 0
   let cycle = 4
   while cycle < 68
     let edge_time = period/2 + cycle*period
@@ -97,12 +108,57 @@ foreach sign 1 -1
     let tdec_ps = 1e12*(max(rise_time, fall_time) - edge_time)
     if out_end > 0.8*supply and outb_end < 0.2*supply
       echo "tdec_ps = $&tdec_ps"
+      if tdec_ps > slowest_ps
+        let slowest_ps = tdec_ps
+        let slowest_first_ps = 1e12*(min(rise_time, fall_time) - edge_time)
+        let slowest_edge = edge_time
+        let slowest_here = 1
+      end
     else
       echo "tdec_ps = failed"
     end
     let cycle = cycle + 4
   end
+
+  * stage crossings of the slowest decision so far. A failed measure keeps
+  * the vector's old value, so each is set to zero first and a crossing that
+  * is not after the clock edge counts as failed.
+  if slowest_here > 0
+    let pq_fall = 0
+    let xy_fall = 0
+    let buffer_rise = 0
+    meas tran pq_fall when pq_low=$&half fall=1 td=$&slowest_edge
+    meas tran xy_fall when xy_low=$&half fall=1 td=$&slowest_edge
+    meas tran buffer_rise when buffer_high=$&half rise=1 td=$&slowest_edge
+    let t_pq_ps = 1e12*(pq_fall - slowest_edge)
+    let t_xy_ps = 1e12*(xy_fall - slowest_edge)
+    let t_buffer_ps = 1e12*(buffer_rise - slowest_edge)
+  end
   destroy $curplot
+end
+
+* where the time of the slowest reported decision goes
+if t_pq_ps > 0
+  echo "t_pq_ps = $&t_pq_ps"
+else
+  echo "t_pq_ps = failed"
+end
+if t_xy_ps > 0
+  echo "t_xy_ps = $&t_xy_ps"
+else
+  echo "t_xy_ps = failed"
+end
+if t_buffer_ps > 0
+  echo "t_buffer_ps = $&t_buffer_ps"
+else
+  echo "t_buffer_ps = failed"
+end
+if slowest_ps > 0
+  echo "t_first_ps = $&slowest_first_ps"
+  echo "t_last_ps = $&slowest_ps"
+else
+  echo "t_first_ps = failed"
+  echo "t_last_ps = failed"
 end
 alterparam reported = 0
 alterparam opposite = 0
