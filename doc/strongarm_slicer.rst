@@ -169,6 +169,57 @@ and on layout 4754283 all wiring resistance cost 74 ps. The largest terminal
 resistances are the single diffusion cuts of the 0.42 and 0.6 um PMOS strips, 585 Ohm
 each. A floorplan with the output stage inside the core rows is the next step.
 
+Delay by stage
+--------------
+
+The delay bench also prints where the time of its slowest reported decision goes. It
+takes the 1 mV decision with the largest ``tdec_ps`` over both signs and times each
+stage from the CLK rising VDD/2 crossing that starts it, so ``t_last_ps`` is that
+decision's ``tdec_ps``. On the extracted netlist each net is probed at the node that
+carries its name (``v(xdut.p)`` and so on), which is one point of its RC network.
+
+The figures below come from ``bin/feltslicer bench delay --corner tt`` and ``--corner
+ss_cold`` on the schematic and ``bin/feltslicer bench delay --corner ss_cold --netlist
+build/extracted/strongarm_slicer.spice`` on the layout, all at commit 30bf150.
+
+.. list-table:: First VDD/2 crossing after CLK rises, slowest 1 mV decision (ps)
+   :header-rows: 1
+
+   * - Figure
+     - Crossing
+     - Schematic, tt
+     - Schematic, ss_cold
+     - Extracted, ss_cold
+   * - t_pq_ps
+     - P or Q falls
+     - 29.9
+     - 35.7
+     - 87.1
+   * - t_xy_ps
+     - X or Y falls
+     - 63.0
+     - 83.5
+     - 213.6
+   * - t_buffer_ps
+     - SX or SY rises
+     - 119.8
+     - 197.4
+     - 384.1
+   * - t_first_ps
+     - first of OUT and OUTB (the falling one)
+     - 151.5
+     - 240.7
+     - 451.8
+   * - t_last_ps
+     - last of OUT and OUTB, equal to tdec_ps
+     - 219.6
+     - 346.4
+     - 614.7
+
+At ss_cold the extracted block is 268 ps slower than the schematic, and every stage
+takes part: 51 ps up to P and Q, 79 ps from P and Q to X and Y, 57 ps in the buffers,
+24 ps in the pull-down and 57 ps in the keeper that flips the second output.
+
 Hand checks
 -----------
 
