@@ -22,8 +22,9 @@ proc read_text {path} {
     return $text
 }
 
-# Every width 1.5 times, rounded to the 5 nm grid, and one more finger in every
-# group; the input pair gets two so that its finger count keeps its parity.
+# Every width 1.5 times, rounded to the 5 nm grid, and two more input fingers
+# so that the count stays odd; the floorplan draws every other group as one
+# finger a side.
 proc wider_sizes {sizes} {
     set result {}
     dict for {name value} $sizes {
@@ -31,8 +32,6 @@ proc wider_sizes {sizes} {
             set value [format %.3f [expr {round($value * 1.5 * 200) / 200.0}]]
         } elseif {$name eq "input_nf"} {
             set value [expr {int($value) + 2}]
-        } elseif {[string match *_nf $name]} {
-            set value [expr {int($value) + 1}]
         }
         append result "$name $value\n"
     }
@@ -80,5 +79,31 @@ test wider-drc-lvs "wider devices and more fingers still pass drc and lvs" -setu
 } -cleanup {
     file delete -force $scratch
 } -result {0 1 1 0 1}
+
+test input-fingers-even "an even input finger count is rejected by the floorplan" -setup {
+    file delete -force $scratch
+    set sizes [::feltslicer::sizes::read [file join $root design strongarm_slicer sizes.txt]]
+    dict set sizes input_nf 4
+    write_text [file join $scratch sizes.txt] [join [lmap {name value} $sizes {list $name $value}] \n]\n
+} -body {
+    catch {exec make -C $root -f layout/layout.mk layout \
+        SIZES=[file join $scratch sizes.txt] LAYOUT_DIR=[file join $scratch build] 2>@1} output
+    regexp {the stacked floorplan needs an odd input finger count, got 4} $output
+} -cleanup {
+    file delete -force $scratch
+} -result 1
+
+test tail-wider-than-input "a tail finger wider than the input fingers is rejected" -setup {
+    file delete -force $scratch
+    set sizes [::feltslicer::sizes::read [file join $root design strongarm_slicer sizes.txt]]
+    dict set sizes tail_w [expr {[dict get $sizes input_w] + 0.005}]
+    write_text [file join $scratch sizes.txt] [join [lmap {name value} $sizes {list $name $value}] \n]\n
+} -body {
+    catch {exec make -C $root -f layout/layout.mk layout \
+        SIZES=[file join $scratch sizes.txt] LAYOUT_DIR=[file join $scratch build] 2>@1} output
+    regexp {the tail finger sits in the input row and can be at most input_w wide} $output
+} -cleanup {
+    file delete -force $scratch
+} -result 1
 
 cleanupTests

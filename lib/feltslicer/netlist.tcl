@@ -17,11 +17,13 @@ proc ::feltslicer::netlist::model {sizes group kind} {
 }
 
 # Diffusion strips are 0.29 um long (contact plus spacing to the gate). With
-# nf fingers there are nf+1 strips, and the drain takes the inner ones.
+# nf fingers there are nf+1 strips, and the drain takes the inner ones. Each
+# finger is one instance (W a finger, m the count), as the layout extracts,
+# because the models pick their size bin from W; the strip areas are shared
+# out evenly between the fingers.
 proc ::feltslicer::netlist::device {name drain gate source bulk kind sizes group} {
     set finger [dict get $sizes ${group}_w]
     set fingers [expr {int([dict get $sizes ${group}_nf])}]
-    set width [expr {$finger * $fingers}]
     set length [dict get $sizes ${group}_l]
     set drains [expr {$fingers / 2 + ($fingers % 2)}]
     set sources [expr {$fingers + 1 - $drains}]
@@ -30,9 +32,10 @@ proc ::feltslicer::netlist::device {name drain gate source bulk kind sizes group
     set area_source [expr {$sources * $strip * $finger}]
     set perimeter_drain [expr {$drains * 2 * ($strip + $finger)}]
     set perimeter_source [expr {$sources * 2 * ($strip + $finger)}]
-    return [format "%s %s %s %s %s %s W=%.4g L=%.4g nf=%d ad=%.4g as=%.4g pd=%.4g ps=%.4g" \
-        $name $drain $gate $source $bulk [model $sizes $group $kind] $width $length $fingers \
-        $area_drain $area_source $perimeter_drain $perimeter_source]
+    return [format "%s %s %s %s %s %s W=%.4g L=%.4g m=%d ad=%.4g as=%.4g pd=%.4g ps=%.4g" \
+        $name $drain $gate $source $bulk [model $sizes $group $kind] $finger $length $fingers \
+        [expr {$area_drain / $fingers}] [expr {$area_source / $fingers}] \
+        [expr {$perimeter_drain / $fingers}] [expr {$perimeter_source / $fingers}]]
 }
 
 # StrongARM core, inverters on X and Y, and the output latch. X falls when INP
