@@ -75,4 +75,61 @@ test deck-no-end "a bench without .end is rejected" -body {
     ::feltslicer::bench::deck [file join $cases noend.sp] [lindex [::feltslicer::bench::corners $limits] 0]
 } -returnCodes error -match glob -result "*noend.sp has no .end line"
 
+# parameters from the command line
+
+test param-good "a name=value pair with a plain number is taken" -body {
+    ::feltslicer::bench::parameter vcm=0.6
+} -result {vcm 0.6}
+
+test param-no-value "a parameter without =value is rejected" -body {
+    ::feltslicer::bench::parameter vcm
+} -returnCodes error -result "--param takes name=value, got 'vcm'"
+
+test param-garbled "a parameter whose value is not a number is rejected" -body {
+    ::feltslicer::bench::parameter vcm=abc
+} -returnCodes error -result "--param vcm needs a plain number, got 'abc'"
+
+test param-empty "a parameter with an empty value is rejected" -body {
+    ::feltslicer::bench::parameter vcm=
+} -returnCodes error -result "--param vcm needs a plain number, got ''"
+
+test deck-param-last "a parameter given goes after the deck's own default" -body {
+    set corner [::feltslicer::bench::corner [::feltslicer::bench::corners $limits] tt]
+    set deck [::feltslicer::bench::deck [file join $root benches strongarm_slicer delay.sp] $corner "" {vcm 0.6}]
+    list [lindex [regexp -all -inline -line {^\.param vcm=\S+} $deck] end] \
+        [expr {[string first ".param vcm=0.6" $deck] > [string first ".param vcm=0.9" $deck]}]
+} -result {{.param vcm=0.6} 1}
+
+test deck-param-unknown "a parameter the deck does not define is rejected" -body {
+    set corner [::feltslicer::bench::corner [::feltslicer::bench::corners $limits] tt]
+    ::feltslicer::bench::deck [file join $root benches strongarm_slicer delay.sp] $corner "" {vmc 0.6}
+} -returnCodes error -match glob -result "*delay.sp has no .param vmc to set"
+
+test deck-param-vdd "the supply is left to the corner" -body {
+    set corner [::feltslicer::bench::corner [::feltslicer::bench::corners $limits] tt]
+    ::feltslicer::bench::deck [file join $root benches strongarm_slicer delay.sp] $corner "" {vdd 1.5}
+} -returnCodes error -result "vdd is set by the corner, not by --param"
+
+test command-param-garbled "the command fails on a garbled --param before any run" -body {
+    ::feltslicer::main {bench delay --corner tt --param vcm=abc}
+} -result 1 -errorOutput "feltslicer: --param vcm needs a plain number, got 'abc'\n"
+
+test command-param-no-value "the command fails on --param without =value" -body {
+    ::feltslicer::main {bench delay --param vcm}
+} -result 1 -errorOutput "feltslicer: --param takes name=value, got 'vcm'\n"
+
+test command-param-repeated "--param may be given more than once and keeps its order" -body {
+    ::feltslicer::options {--param vcm=0.6 --corner ss_cold --param vcm=0.7} \
+        {corner tt param {}} param
+} -result {corner ss_cold param {vcm=0.6 vcm=0.7}}
+
+test run-param "ngspice takes the parameter given over the deck's default" -body {
+    set corner [::feltslicer::bench::corner [::feltslicer::bench::corners $limits] tt]
+    set deck [::feltslicer::bench::deck [file join $cases param.sp] $corner "" {level 0.6}]
+    set folder [file join $root build tests bench-[pid] param]
+    set result [::feltslicer::runner::run $folder $deck -figures level_v]
+    file delete -force [file dirname $folder]
+    format %.3f [dict get $result figures level_v]
+} -result 0.600
+
 cleanupTests

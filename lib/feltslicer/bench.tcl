@@ -149,9 +149,21 @@ proc ::feltslicer::bench::section {path name} {
     return $lines
 }
 
+# A bench parameter from the command line, name=value with a plain number
+proc ::feltslicer::bench::parameter {text} {
+    if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.*)$} $text -> name value]} {
+        error "--param takes name=value, got '$text'"
+    }
+    if {![::feltslicer::runner::number $value]} {
+        error "--param $name needs a plain number, got '$value'"
+    }
+    return [list $name $value]
+}
+
 # A bench deck ready for the runner: its title, the corner's models, the deck
-# with $ROOT filled in and the block's netlist swapped for the one given
-proc ::feltslicer::bench::deck {path corner {netlist ""}} {
+# with $ROOT filled in, the block's netlist swapped for the one given and the
+# parameters given set
+proc ::feltslicer::bench::deck {path corner {netlist ""} {parameters {}}} {
     variable ::feltslicer::root
     set channel [open $path r]
     set text [read $channel]
@@ -170,23 +182,34 @@ proc ::feltslicer::bench::deck {path corner {netlist ""}} {
         regsub $pattern $body ".include [file normalize $netlist]" body
     }
 
-    # the deck's own .param vdd is a default for running it by hand, and the
-    # last definition wins, so the corner's goes after it
-    if {![regsub {(?n)^\.end\s*$} $body ".param vdd=[dict get $corner vdd]\n.end" body]} {
+    # the deck's own .param lines are defaults for running it by hand, and the
+    # last definition wins, so the corner's supply and the parameters given go
+    # after them
+    set lines [list ".param vdd=[dict get $corner vdd]"]
+    dict for {name value} $parameters {
+        if {$name eq "vdd"} {
+            error "vdd is set by the corner, not by --param"
+        }
+        if {![regexp -line -- "^\\.param\\s+$name\\s*=" $body]} {
+            error "$path has no .param $name to set"
+        }
+        lappend lines ".param $name=$value"
+    }
+    if {![regsub {(?n)^\.end\s*$} $body "[join $lines \n]\n.end" body]} {
         error "$path has no .end line"
     }
     return "$title\n[header $corner]\n$body"
 }
 
 # One bench at one corner through the runner; returns the runner's result
-proc ::feltslicer::bench::run {name corner folder {netlist ""}} {
+proc ::feltslicer::bench::run {name corner folder {netlist ""} {parameters {}}} {
     variable benches
     variable ::feltslicer::root
     if {![dict exists $benches $name]} {
         error "no bench '$name'; there are [dict keys $benches]"
     }
     set path [file join $root benches strongarm_slicer $name.sp]
-    set text [deck $path $corner $netlist]
+    set text [deck $path $corner $netlist $parameters]
     return [::feltslicer::runner::run $folder $text \
         -figures [dict get $benches $name figures] \
         -per_decision [dict get $benches $name per_decision]]

@@ -4,19 +4,26 @@ proc ::feltslicer::usage {} {
     return [join {
         "usage: feltslicer netlist ?--sizes FILE? ?--out FILE?"
         "       feltslicer bench NAME ?--corner CORNER? ?--netlist FILE? ?--folder DIR?"
+        "                        ?--param NAME=VALUE ...?"
     } \n]
 }
 
-proc ::feltslicer::options {arguments defaults} {
+# Options listed in repeated may be given more than once and collect a list
+proc ::feltslicer::options {arguments defaults {repeated {}}} {
     set options $defaults
     foreach {name value} $arguments {
-        if {![string match --* $name] || ![dict exists $defaults [string range $name 2 end]]} {
+        set key [string range $name 2 end]
+        if {![string match --* $name] || ![dict exists $defaults $key]} {
             error "unknown option '$name'\n[usage]"
         }
         if {$value eq ""} {
             error "option $name needs a value"
         }
-        dict set options [string range $name 2 end] $value
+        if {$key in $repeated} {
+            dict lappend options $key $value
+        } else {
+            dict set options $key $value
+        }
     }
     return $options
 }
@@ -44,14 +51,18 @@ proc ::feltslicer::main {arguments} {
             bench {
                 set name [lindex $arguments 1]
                 set options [options [lrange $arguments 2 end] [dict create \
-                    corner tt netlist "" folder ""]]
+                    corner tt netlist "" folder "" param {}] param]
+                set parameters [dict create]
+                foreach text [dict get $options param] {
+                    dict set parameters {*}[bench::parameter $text]
+                }
                 set corners [bench::corners [file join $root signoff strongarm_slicer.limits.toml]]
                 set corner [bench::corner $corners [dict get $options corner]]
                 set folder [dict get $options folder]
                 if {$folder eq ""} {
                     set folder [file join $root build runs $name-[dict get $corner name]]
                 }
-                set result [bench::run $name $corner $folder [dict get $options netlist]]
+                set result [bench::run $name $corner $folder [dict get $options netlist] $parameters]
                 dict for {figure values} [dict get $result figures] {
                     foreach value $values {
                         puts "$figure = $value"
