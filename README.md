@@ -37,7 +37,7 @@ The EDA tools and the PDK come with the chip machine image. `tools/setup` instal
 | `signoff/` | sign-off configuration, locked limits (never edited) and the pending list |
 | `tests/` | tcltest suites, `tests/cases/` own inputs, `tests/faults/` planted faults |
 | `doc/` | block document, design review, run times (`doc/runtime.rst`, written by `tools/runtimes`) |
-| `tools/` | `setup` (Debian packages and tool checks), `runtimes` (times the build, extraction, benches and one sign-off run) |
+| `tools/` | `setup` (Debian packages and tool checks), `runtimes` (times the build, extraction, benches and one sign-off run), `cmsweep` (delay bench against input common mode) |
 
 ## Using the tool
 
@@ -45,8 +45,9 @@ The EDA tools and the PDK come with the chip machine image. `tools/setup` instal
 bin/feltslicer netlist --sizes design/strongarm_slicer/sizes.txt --out build/cells/strongarm_slicer.spice
 bin/feltslicer bench delay --corner ss_cold --netlist build/extracted/strongarm_slicer.spice
 bin/feltslicer bench delay --corner tt --param vcm=0.6
+tools/cmsweep --netlist build/extracted/strongarm_slicer.spice --corner tt
 ```
 
-`bench` runs one bench at one corner of `signoff/strongarm_slicer.limits.toml` through the runner and prints its figures. Without `--netlist` it simulates the schematic. `signoff extract signoff/strongarm_slicer.toml` writes the extracted netlist in seconds. Each `--param name=value` replaces the default of a `.param` line of the bench deck for that run, and can be repeated. The supply stays with the corner.
+`bench` runs one bench at one corner of `signoff/strongarm_slicer.limits.toml` through the runner and prints its figures. Without `--netlist` it simulates the schematic. `signoff extract signoff/strongarm_slicer.toml` writes the extracted netlist in seconds. Each `--param name=value` replaces the default of a `.param` line of the bench deck for that run, and can be repeated. The supply stays with the corner. `tools/cmsweep` runs the delay bench at input common modes from 0.6 to 1.5 V in 0.1 V steps (`--from`, `--to`, `--step`), four at a time unless `--threads` says otherwise, and prints the worst `tdec_ps` of each point, or `failed` where the slicer did not decide.
 
 The runner is called from Tcl as `::feltslicer::runner::run folder deck ?-seed N? ?-figures names? ?-per_decision names? ?-may_fail names?`. It returns a dict `{figures {name {values in order}} failed {allowed measures that failed} folder F status ok}`. A batch of decks goes through `::feltslicer::runner::sweep jobs ?-threads N? ?-runs N? ?-undecided kinds? ...`, each job being `folder deck ?seed?`, with `-threads` defaulting to the core count and `-runs` to 256. Points listed in `-undecided` (for example `failed:tdec_ps missing:tdec_ps`) come back with `status infeasible`, and any other failure stops the sweep with an error that names the run folder. Every failure message starts with `run FOLDER:`.
