@@ -9,9 +9,7 @@ set root $::feltslicer::root
 set scratch [file join $root build tests faults-[pid]]
 set cases [file join $root tests cases faults]
 
-# output_short.patch is left out of the apply check while the layout generator
-# it patches is being rewritten. Its first line is still checked.
-set apply_skipped {output_short.patch}
+set apply_skipped {}
 
 proc patches {} {
     set found [lsort [glob -nocomplain -directory [file join $::root tests faults] *.patch]]
