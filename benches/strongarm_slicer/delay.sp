@@ -93,7 +93,10 @@ foreach sign 1 -1
   while cycle < 68
     let edge_time = period/2 + cycle*period
     let check_time = edge_time + period - 0.1n
-    unlet rise_time fall_time out_end outb_end
+    let rise_time = 0
+    let fall_time = 0
+    let out_end = 0
+    let outb_end = 0
     if $sign > 0
       meas tran rise_time when v(out)=$&half rise=1 td=$&edge_time
       meas tran fall_time when v(outb)=$&half fall=1 td=$&edge_time
@@ -106,7 +109,7 @@ foreach sign 1 -1
       meas tran outb_end find v(out) at=$&check_time
     end
     let tdec_ps = 1e12*(max(rise_time, fall_time) - edge_time)
-    if out_end > 0.8*supply and outb_end < 0.2*supply
+    if rise_time > edge_time and fall_time > edge_time and out_end > 0.8*supply and outb_end < 0.2*supply
       echo "tdec_ps = $&tdec_ps"
       if tdec_ps > slowest_ps
         let slowest_ps = tdec_ps
@@ -173,17 +176,27 @@ foreach overdrive 10 100
   reset
   tran 10p 20n
   let worst = 0
+  let missed = 0
   let cycle = 2
   while cycle < 10
     let edge_time = period/2 + cycle*period
-    unlet out_time outb_time
+    let out_time = 0
+    let outb_time = 0
     meas tran out_time when v(out)=$&half cross=1 td=$&edge_time
     meas tran outb_time when v(outb)=$&half cross=1 td=$&edge_time
-    let worst = max(worst, max(out_time, outb_time) - edge_time)
+    if out_time > edge_time and outb_time > edge_time
+      let worst = max(worst, max(out_time, outb_time) - edge_time)
+    else
+      let missed = 1
+    end
     let cycle = cycle + 1
   end
   let worst = 1e12*worst
-  echo "tdec_$overdrive$suffix = $&worst"
+  if missed > 0
+    echo "tdec_$overdrive$suffix = failed"
+  else
+    echo "tdec_$overdrive$suffix = $&worst"
+  end
   destroy $curplot
 end
 .endc
