@@ -54,11 +54,34 @@ test energy-missing-net "the energy estimate needs every switched net" -body {
     ::feltslicer::estimate::energy [case_caps small] 1.8 5
 } -returnCodes error -result "the netlist has no net p"
 
-# agreement bands
+# delay and output stages
 
 test delay-bias-missing "the delay estimate needs every bias figure" -body {
-    ::feltslicer::estimate::delay {} {} {current_ma 1 vtn 0.5 vtp 0.5 gm_input_ms 1} 1.8 5 0.1
+    ::feltslicer::estimate::delay {} {current_ma 1 vtn 0.5 vtp 0.5 gm_input_ms 1} 1.8 5 0.1
 } -returnCodes error -result "the bias figures have no gm_latch_ms"
+
+set stage_caps {sx 2 outb 3 out 5}
+set stage_bias {buffer_p_ma 0.1 pull_n_ma 0.5 keeper_p_ma 0.25}
+
+test output-small "output stages add up by hand" -body {
+    # buffer 2 fF * 1 V / 0.1 mA; pull-down 5 fF * 1 V / (0.5 - 0.25) mA plus
+    # 0.825 * 2 fF * 2 V / 0.1 mA; keeper 7 fF * 1 V / 0.25 mA plus
+    # 0.825 * 5 fF * 2 V / 0.25 mA
+    set stages [::feltslicer::estimate::output $stage_caps $stage_bias 2.0 2.0]
+    lmap name {buffer_ps pulldown_ps keeper_ps} {format %.3f [dict get $stages $name]}
+} -result {20.000 53.000 61.000}
+
+test output-bias-missing "the output stages need the keeper pfet current" -body {
+    ::feltslicer::estimate::output $stage_caps [dict remove $stage_bias keeper_p_ma] 2.0 2.0
+} -returnCodes error -result "the bias figures have no keeper_p_ma"
+
+test output-bias-garbled "a bias figure that is not a number is rejected" -body {
+    ::feltslicer::estimate::output $stage_caps [dict replace $stage_bias pull_n_ma failed] 2.0 2.0
+} -returnCodes error -result "the bias figure pull_n_ma must be a positive number, got 'failed'"
+
+test output-keeper-wins "a pull-down no stronger than the keeper is rejected" -body {
+    ::feltslicer::estimate::output $stage_caps [dict replace $stage_bias pull_n_ma 0.25] 2.0 2.0
+} -returnCodes error -result "pull_n (0.25 mA) cannot overcome the keeper pfet (0.25 mA)"
 
 test agrees-inside "a ratio inside the band agrees" -body {
     ::feltslicer::estimate::agrees 100 100 0.7 1.4
@@ -90,21 +113,46 @@ set typical [::feltslicer::bench::corner $corners tt]
 set sizes [::feltslicer::sizes::read [file join $root design strongarm_slicer sizes.txt]]
 set load 5.0
 
-proc extracted_runs {} {
-    if {[info exists ::bench_runs]} {
-        return $::bench_runs
-    }
+# The figures each bench must print, and one run of both for every hand
+# check. A failed run is kept as well, so the cases after it do not run the
+# benches again.
+set required {energy {decision_fj} delay {tdec_100mv_ps t_buffer_ps t_first_ps t_last_ps}}
+
+proc bench_runs {} {
     if {[catch {exec signoff extract [file join $::root signoff strongarm_slicer.toml] 2>@1} message]} {
         error "signoff extract failed: $message"
     }
     set jobs {}
-    foreach name {energy delay} {
+    foreach name [dict keys $::required] {
         set deck [::feltslicer::bench::deck [file join $::root benches strongarm_slicer $name.sp] $::typical $::extracted]
         lappend jobs [list [file join $::scratch $name-tt] $deck]
     }
-    set ::bench_runs [::feltslicer::runner::sweep $jobs -threads 2 -runs 2 \
+    set runs [::feltslicer::runner::sweep $jobs -threads 2 -runs 2 \
         -figures {trip_mv} -per_decision {}]
-    return $::bench_runs
+    foreach result $runs names [dict values $::required] {
+        foreach name $names {
+            if {![dict exists $result figures $name]} {
+                error "bench run [dict get $result folder] printed no $name"
+            }
+        }
+    }
+    return $runs
+}
+
+proc extracted_runs {} {
+    if {![info exists ::bench_outcome]} {
+        set code [catch bench_runs result]
+        set ::bench_outcome [list $code $result]
+    }
+    lassign $::bench_outcome code result
+    return -code $code $result
+}
+
+proc typical_bias {} {
+    if {![info exists ::typical_bias]} {
+        set ::typical_bias [::feltslicer::estimate::bias $::sizes $::typical [file join $::scratch bias-tt]]
+    }
+    return $::typical_bias
 }
 
 proc figure {index name} {
@@ -132,13 +180,31 @@ test hand-energy "energy per decision at tt against C*VDD^2 of the extracted nod
 test hand-delay "delay at 100 mV at tt against integration time and output stages by hand" -body {
     extracted_runs
     set caps [::feltslicer::estimate::caps [read_text $extracted]]
-    set bias [::feltslicer::estimate::bias $sizes $typical [file join $::scratch bias-tt]]
-    set estimate [::feltslicer::estimate::delay $caps $sizes $bias [dict get $typical vdd] $load 0.1]
+    set estimate [::feltslicer::estimate::delay $caps [typical_bias] [dict get $typical vdd] $load 0.1]
     set measured [figure 1 tdec_100mv_ps]
-    puts "    delay at 100 mV at tt: $measured ps simulated, [format %.1f [dict get $estimate total_ps]] ps by hand\
+    set ratio [format %.2f [expr {$measured / [dict get $estimate total_ps]}]]
+    puts "    delay at 100 mV at tt: $measured ps simulated, [format %.1f [dict get $estimate total_ps]] ps by hand, ratio $ratio\
         ([format %.1f [dict get $estimate integration_ps]] ps integration, [format %.1f [dict get $estimate regeneration_ps]] ps\
         regeneration, [format %.1f [dict get $estimate output_ps]] ps output stages)"
     ::feltslicer::estimate::agrees $measured [dict get $estimate total_ps] 0.7 1.4
+} -result 1
+
+test hand-output "output stage at tt, buffer output to the rising output, against pull-down and keeper by hand" -body {
+    extracted_runs
+    set caps [::feltslicer::estimate::caps [read_text $extracted]]
+    set stages [::feltslicer::estimate::output $caps [typical_bias] [dict get $typical vdd] $load]
+    set pulldown [dict get $stages pulldown_ps]
+    set keeper [dict get $stages keeper_ps]
+    set estimate [expr {$pulldown + $keeper}]
+    set buffer [figure 1 t_buffer_ps]
+    set first [figure 1 t_first_ps]
+    set last [figure 1 t_last_ps]
+    set measured [expr {$last - $buffer}]
+    set ratio [format %.2f [expr {$measured / $estimate}]]
+    puts "    output stage at tt: [format %.1f $measured] ps simulated, [format %.1f $estimate] ps by hand, ratio $ratio\
+        (pull-down [format %.1f [expr {$first - $buffer}]] against [format %.1f $pulldown] ps,\
+        keeper [format %.1f [expr {$last - $first}]] against [format %.1f $keeper] ps)"
+    ::feltslicer::estimate::agrees $measured $estimate 0.7 1.4
 } -result 1
 
 cleanupTests

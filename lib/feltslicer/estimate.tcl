@@ -10,9 +10,6 @@ namespace eval ::feltslicer::estimate {
     # junction capacitance averaged over a 0 to VDD swing
     variable bias 0.7
 
-    # switching resistance, kOhm um, about 3/4 VDD over Idsat at tt
-    variable resistance {nfet 2.7 pfet 6.75}
-
     # energy per decision: the share of C*VDD^2 each node draws from the
     # supply. P and Q discharge fully, one of X and Y does and the other dips
     # about half way, the tail recharges to VCM less a threshold, one buffer
@@ -138,19 +135,64 @@ proc ::feltslicer::estimate::energy {caps vdd load} {
     return [expr {$total * $vdd * $vdd}]
 }
 
+proc ::feltslicer::estimate::require {bias names} {
+    foreach name $names {
+        if {![dict exists $bias $name]} {
+            error "the bias figures have no $name"
+        }
+        set number [dict get $bias $name]
+        if {![string is double -strict $number] || $number <= 0} {
+            error "the bias figure $name must be a positive number, got '$number'"
+        }
+    }
+}
+
+# Time to move a node by VDD/2 at a constant current, and the node's 10-90%
+# ramp. The ramp is taken as 2.2 RC with R = 3/4 VDD over the current, because
+# the driver leaves saturation over the last part of the swing.
+proc ::feltslicer::estimate::swing {cap vdd current} {
+    # fF * V / mA is ps
+    return [expr {$cap * $vdd / 2.0 / $current}]
+}
+
+proc ::feltslicer::estimate::ramp {cap vdd current} {
+    return [expr {2.2 * 0.75 * $cap * $vdd / $current}]
+}
+
+# Output stages at the saturation currents of the operating-point run, ps,
+# for X falling (SX rises, OUTB falls, OUT rises). Each stage is the swing of
+# its node to VDD/2 plus half the ramp of the node that drives it, since the
+# driving gate is only fully on once that ramp is over. The pull-down is a
+# ratioed fight: pull_n discharges OUTB against the keeper pfet, whose gate
+# stays at OUT = 0 until the keeper stage, so it counts at the difference of
+# the two currents. The keeper pfet then charges OUT alone, OUTB having fallen.
+# OUTB stays a little above ground while the fight lasts, which slows the
+# keeper pfet and is not counted.
+proc ::feltslicer::estimate::output {caps bias vdd load} {
+    require $bias {buffer_p_ma pull_n_ma keeper_p_ma}
+    set buffer_current [dict get $bias buffer_p_ma]
+    set keeper_current [dict get $bias keeper_p_ma]
+    set fight [expr {[dict get $bias pull_n_ma] - $keeper_current}]
+    if {$fight <= 0} {
+        error "pull_n ([dict get $bias pull_n_ma] mA) cannot overcome the keeper pfet ($keeper_current mA)"
+    }
+    set sx [cap $caps sx]
+    set falling [expr {[cap $caps outb] + $load}]
+    set rising [expr {[cap $caps out] + $load}]
+
+    set buffer [swing $sx $vdd $buffer_current]
+    set pulldown [expr {[swing $falling $vdd $fight] + [ramp $sx $vdd $buffer_current] / 2.0}]
+    set keeper [expr {[swing $rising $vdd $keeper_current] + [ramp $falling $vdd $fight] / 2.0}]
+    return [dict create buffer_ps $buffer pulldown_ps $pulldown keeper_ps $keeper]
+}
+
 # Decision delay at large overdrive, ps. Integration: P falls by an NMOS
 # threshold, then P and X by a PMOS threshold, on half the tail current. The
 # input pair's current difference over that time sets the start of
 # regeneration, which grows with tau = C(X)/(gm of the latch at its trip
-# point) up to VDD/2. Then three output stages (buffer, pull-down, keeper),
-# each 0.69 R C plus half the 10-90% ramp of the stage before it.
-proc ::feltslicer::estimate::delay {caps sizes bias vdd load overdrive} {
-    variable resistance
-    foreach key {current_ma vtn vtp gm_input_ms gm_latch_ms} {
-        if {![dict exists $bias $key]} {
-            error "the bias figures have no $key"
-        }
-    }
+# point) up to VDD/2. Then the buffer, pull-down and keeper stages.
+proc ::feltslicer::estimate::delay {caps bias vdd load overdrive} {
+    require $bias {current_ma vtn vtp gm_input_ms gm_latch_ms}
     set half [expr {[dict get $bias current_ma] / 2.0}]
     set p [cap $caps p]
     set x [cap $caps x]
@@ -161,14 +203,10 @@ proc ::feltslicer::estimate::delay {caps sizes bias vdd load overdrive} {
     set tau [expr {$x / [dict get $bias gm_latch_ms]}]
     set regeneration [expr {$start < $vdd/2.0 ? $tau*log($vdd/2.0/$start) : 0.0}]
 
-    set buffer [expr {[dict get $resistance pfet] / ([dict get $sizes buffer_p_w]*[dict get $sizes buffer_p_nf]) * [cap $caps sx]}]
-    set pull [expr {[dict get $resistance nfet] / ([dict get $sizes pull_n_w]*[dict get $sizes pull_n_nf]) * ([cap $caps out] + $load)}]
-    set keeper [expr {[dict get $resistance pfet] / ([dict get $sizes keeper_p_w]*[dict get $sizes keeper_p_nf]) * ([cap $caps outb] + $load)}]
-    set stages [expr {0.69*($buffer + $pull + $keeper) + 1.1*($buffer + $pull)}]
-
-    # fF * V / mA is ps, kOhm * fF is ps
-    return [dict create integration_ps $integration regeneration_ps $regeneration output_ps $stages \
-        total_ps [expr {$integration + $regeneration + $stages}]]
+    set stages [output $caps $bias $vdd $load]
+    set output [expr {[dict get $stages buffer_ps] + [dict get $stages pulldown_ps] + [dict get $stages keeper_ps]}]
+    return [dict merge $stages [dict create integration_ps $integration regeneration_ps $regeneration \
+        output_ps $output total_ps [expr {$integration + $regeneration + $output}]]]
 }
 
 # A measured figure against its hand estimate
@@ -183,15 +221,17 @@ proc ::feltslicer::estimate::agrees {measured estimate low high} {
 }
 
 # Tail current and input pair gm at the start of evaluation (P and Q at VDD,
-# gates at VCM, CLK high), the thresholds of a latch NMOS and PMOS, and the
-# gm of a latch half at its trip point, from one operating point
+# gates at VCM, CLK high), the thresholds of a latch NMOS and PMOS, the gm of
+# a latch half at its trip point, and the saturation currents of the output
+# stage devices (gate and drain a full VDD from the source), from one
+# operating point
 proc ::feltslicer::estimate::bias {sizes corner folder {vcm 0.9}} {
     set device ::feltslicer::netlist::device
     set nmos [::feltslicer::netlist::model $sizes latch_n nfet]
     set pmos [::feltslicer::netlist::model $sizes latch_p pfet]
     set input [::feltslicer::netlist::model $sizes input nfet]
     set lines [list \
-        "* start of evaluation, tail current and thresholds" \
+        "* start of evaluation, tail current, thresholds and output stage currents" \
         [::feltslicer::bench::header $corner] \
         ".param vdd=[dict get $corner vdd]" \
         "VDD vdd 0 {vdd}" \
@@ -204,6 +244,12 @@ proc ::feltslicer::estimate::bias {sizes corner folder {vcm 0.9}} {
         [$device XMLP half 0 vdd vdd pfet $sizes latch_p] \
         [$device XMTN trip trip 0 0 nfet $sizes latch_n] \
         [$device XMTP trip trip vdd vdd pfet $sizes latch_p] \
+        "VPULL vdd pull 0" \
+        [$device XMPULL pull vdd 0 0 nfet $sizes pull_n] \
+        "VKEEPER keeper 0 0" \
+        [$device XMKEEPER keeper 0 vdd vdd pfet $sizes keeper_p] \
+        "VBUFFER buffer 0 0" \
+        [$device XMBUFFER buffer 0 vdd vdd pfet $sizes buffer_p] \
         ".control" \
         "op" \
         "let current_ma = 1000*i(vsense)" \
@@ -211,14 +257,14 @@ proc ::feltslicer::estimate::bias {sizes corner folder {vcm 0.9}} {
         "let vtp = abs(@m.xmlp.m$pmos\[vth\])" \
         "let gm_input_ms = 1000*@m.xminp.m$input\[gm\]" \
         "let gm_latch_ms = 1000*(@m.xmtn.m$nmos\[gm\] + @m.xmtp.m$pmos\[gm\])" \
-        "echo \"current_ma = \$&current_ma\"" \
-        "echo \"gm_input_ms = \$&gm_input_ms\"" \
-        "echo \"gm_latch_ms = \$&gm_latch_ms\"" \
-        "echo \"vtn = \$&vtn\"" \
-        "echo \"vtp = \$&vtp\"" \
-        ".endc" \
-        ".end"]
-    set names {current_ma vtn vtp gm_input_ms gm_latch_ms}
+        "let pull_n_ma = 1000*i(vpull)" \
+        "let keeper_p_ma = 1000*i(vkeeper)" \
+        "let buffer_p_ma = 1000*i(vbuffer)"]
+    set names {current_ma vtn vtp gm_input_ms gm_latch_ms pull_n_ma keeper_p_ma buffer_p_ma}
+    foreach name $names {
+        lappend lines "echo \"$name = \$&$name\""
+    }
+    lappend lines ".endc" ".end"
     set result [::feltslicer::runner::run $folder [join $lines \n] -figures $names]
     set figures [dict get $result figures]
     set bias [dict create]
