@@ -531,15 +531,11 @@ proc ::slicer_layout::route {size rows y at} {
         pin [{*}$name INP] m1 [expr {$x_input - 0.1}] [expr {[dict get $y input_contact] - 0.1}] \
             [expr {$x_input + 0.1}] [expr {[dict get $y input_contact] + 0.1}]
 
-        # P strips up in local interconnect to a metal 1 bar over the core,
-        # and on to the precharge. They carry little current along their
-        # length, and metal 1 straps beside the TAIL straps coupled P to TAIL
-        # by about 1.4 fF.
+        # P strips strapped up to a metal 1 bar over the core, and on to the
+        # precharge
         set ps [strips $core P]
         foreach strip $ps {
-            rect li [expr {[dict get $strip x] - 0.085}] [dict get $strip top] \
-                [expr {[dict get $strip x] + 0.085}] [dict get $y p_bar]
-            mcon [dict get $strip x] [dict get $y p_bar]
+            strap $strip "" [dict get $y p_bar]
         }
         set x_p [dict get [lindex [strips $pfet P] 0] x]
         set pfet_p [lindex [strips $pfet P] 0]
