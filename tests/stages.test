@@ -55,5 +55,22 @@ test stages-failed "a stage that never crosses prints failed and fails the run" 
         [regexp -all -line {^t_pq_ps = [-+0-9.]} $log] [regexp -all -line {^t_xy_ps = [0-9.]+$} $log]
 } -match glob -result {1 {run */stuck: measure pq_fall failed} 1 0 1}
 
+# Outputs that never cross VDD/2 once were an ngspice error (a removed vector
+# read after its measure failed), which stopped a common-mode sweep instead of
+# marking the point as undecided.
+test stages-undecided "a block that never decides gives failed decisions, not an error" -body {
+    set deck [::feltslicer::bench::deck [file join $root benches strongarm_slicer delay.sp] $typical \
+        [file join $cases silent.spice]]
+    set bench [dict get $::feltslicer::bench::benches delay]
+    set result [lindex [::feltslicer::runner::sweep [list [list [file join $scratch silent] $deck]] \
+        -threads 1 -figures [dict get $bench figures] -per_decision [dict get $bench per_decision] \
+        -undecided {failed missing count}] 0]
+    set channel [open [file join $scratch silent run.log] r]
+    set log [read $channel]
+    close $channel
+    list [dict get $result status] [regexp -line {^Error: RHS} $log] [regexp -line {^tdec_ps = failed$} $log] \
+        [regexp -line {^tdec_10mv_ps = failed$} $log]
+} -result {infeasible 0 1 1}
+
 file delete -force $scratch
 cleanupTests
