@@ -3,7 +3,8 @@ Design review
 
 This table keeps every failing case found in the plan of the StrongARM slicer and in the
 block as it was built, with its fix and the test or run that covers it. R1 to R13 came
-with the plan. F1 to F8 were found while the first block was built. C1 to C5 are the
+with the plan. F1 to F8 were found while the first block was built, and F9 to F12 while
+its floorplan was redrawn. C1 to C5 are the
 cases of the second review of the plan, and R14 to R18 those of the review of the plan
 as revised after the first block (allocation, sizing in the build, codes 0 and 31, trim
 range at every corner). Severity is high where a binding row or a
@@ -199,6 +200,48 @@ Cases found while building the block
      - Precharge widened to 0.6 um, and the layout of F7.
      - The delay row at ss_cold in the sign-off run: every reported decision follows an
        opposite one.
+   * - F9
+     - The netlist writer gave a group of fingers as one instance with the total width
+       and ``nf``. ngspice picks the model bin of a sky130 device from its ``W``, so the
+       schematic ran on the bins of the total width while the layout extracts one
+       device a finger. A 1.6 um by 2 tail at L = 0.25 um took 76 ps to integrate on
+       the schematic and 102 ps written a finger an instance, and some lengths stopped
+       with a model error (scratch runs of the tail study, not kept).
+     - medium
+     - Each finger is one instance (``W`` a finger, ``m`` the count), with the strip
+       areas shared out between the fingers.
+     - ``tests/netlist.test`` case ``netlist-pair``. LVS in every sign-off run compares
+       the ``m`` instances with the extracted fingers.
+   * - F10
+     - In the first stacked floorplan the metal 1 that feeds X to its inverter ran
+       under the metal 2 crossing of Y on one side only. The extracted block had its
+       trip point at 2.4 mV at ss_cold and 4.8 mV at ff_hot (scratch delay and energy
+       bench runs on the extracted netlist, not kept).
+     - medium
+     - The inverter gate is fed above the core, where no crossing runs, and both
+       crossings moved under the core.
+     - ``trip_mv`` of every sign-off run: 0.40 mV at ss_cold and 1.47 mV at ff_hot in
+       the run of commit 27a2067.
+   * - F11
+     - A 0.65 um PMOS strip holds one contact, 585 Ohm in the extraction, as did the
+       0.42 and 0.6 um strips of the first block (F7). The latch PMOS, the precharge
+       devices and the buffer PMOS all sat behind one contact a strip.
+     - medium
+     - 0.72 um for those three groups, the narrowest width with two contacts a strip.
+       The delay at ss_cold went from 611 to 605 ps (scratch delay bench runs with the
+       layout generator of commit 27a2067).
+     - The delay row in the sign-off run.
+   * - F12
+     - When an output never crossed VDD/2, the delay bench read a vector that ngspice
+       had removed after its measure failed, so the run ended in an ngspice error and
+       not in a failed decision. A common-mode sweep of the first layout stopped at
+       0.6 V at tt instead of marking the point.
+     - medium
+     - Every crossing vector is set to zero before its measure, and a decision whose
+       crossings are not after its clock edge prints ``tdec_ps = failed`` (also at 10
+       and 100 mV).
+     - ``tests/stages.test`` case ``stages-undecided``: a block whose outputs never
+       move gives failed decisions and an undecided sweep point.
 
 Second review of the plan
 -------------------------
@@ -306,11 +349,13 @@ Review of the revised plan
        is the target of step 3 (``brief:tool:size``), and the tail_length fault stays
        in ``signoff/pending`` (``strongarm_slicer:faults:tail_length``) while the delay
        row fails without it.
-       **To be completed from this issue's sign-off run:** ``signoff run
-       signoff/strongarm_slicer.toml`` at commit [commit] gave [..] ps at tt, [..] ps
-       at ss_cold, [..] ps at ss_hot and [..] ps at ff_hot against 400 ps, [..] fJ at
-       ff_hot against 185 fJ, and the tail_length fault [caught, or the delay it
-       reached at ss_cold].
+       The sign-off run of commit 27a2067 gave 364, 605, 523 and 269 ps at tt,
+       ss_cold, ss_hot and ff_hot against 400 ps, and 220 fJ at ff_hot against 185 fJ,
+       so the core is 205 ps and 35 fJ over its allocation. A tail that sets the
+       current (1.6 um, L = 0.25 um) made the delay follow the tail length but did not
+       reduce its dependence on the input common mode and cost 23 to 36 ps after
+       extraction, so the tail stays at the minimum length (``doc/strongarm_slicer.rst``,
+       The tail). The tail_length fault took the delay at ss_cold from 605 to 627 ps.
    * - R17
      - Once the build runs the sizing step, a patch to the committed sizes file is
        overwritten by the rebuilt sizes, so input_shrink and tail_length are caught
@@ -328,11 +373,11 @@ Review of the revised plan
        L=0.3 against 0.15 um, and ``make layout`` built a tail device with l 0.3.
        ``tests/faults.test`` checks that every patch is marked as a test bug and
        applies without fuzz to a copy of the tracked tree. input_shrink comes with the
-       trim and calibration (``strongarm_slicer:faults:input_shrink``) and
-       fastest_corner with step 3 (``strongarm_slicer:faults:fastest_corner``).
-       **To be completed from this issue's sign-off run:** at commit [commit] the
-       tail_length fault was [caught by spec:delay, or not caught with [..] ps at
-       ss_cold], and output_short was [caught by lvs, or not caught].
+       trim and calibration (``brief:fault:input_shrink``) and fastest_corner with
+       step 3 (``brief:fault:fastest_corner``).
+       In the sign-off run of commit 27a2067 output_short was caught by lvs, and
+       tail_length could not be caught because the delay row fails without it; it
+       stays listed in ``signoff/pending``.
    * - R18
      - Thirty calibrated samples at each of three corners take 90 sample-minutes, 45
        minutes on two cores, before the delay runs at three codes, the faults and the
