@@ -411,7 +411,8 @@ Hand checks
 
 ``tests/estimate.test`` holds three figures of the extracted block at tt to a hand
 calculation from the node capacitances in the extracted netlist and the device
-currents of one operating-point run (run of commit 81b0549).
+currents of one operating-point run (``make test`` at commit 8471be0, the layout and
+sizes of commit 27a2067).
 
 .. list-table::
    :header-rows: 1
@@ -421,23 +422,24 @@ currents of one operating-point run (run of commit 81b0549).
      - By hand
      - Ratio (0.7 to 1.4)
    * - energy per decision
-     - 149.1 fJ
-     - 144.0 fJ
-     - 1.04
+     - 149.7 fJ
+     - 150.6 fJ
+     - 0.99
    * - delay at 100 mV
-     - 266.7 ps
-     - 217.3 ps
-     - 1.23
+     - 267.6 ps
+     - 220.3 ps
+     - 1.21
    * - output stage, ``t_last_ps - t_buffer_ps``
-     - 143.3 ps
+     - 142.5 ps
      - 143.6 ps
-     - 1.00
+     - 0.99
 
 The output stage estimate is the pull-down discharging OUTB and its 5 fF against the
 keeper PMOS that still holds it, then the keeper PMOS charging OUT, each with half the
 ramp of the stage before. Its parts agree less well than the sum: the pull-down reads
 48 ps against 61 ps by hand and the keeper 95 ps against 83 ps, because OUTB stays at
-0.2 to 0.3 V while its own keeper fights until OUT has risen.
+0.2 to 0.3 V while its own keeper fights until OUT has risen. The delay estimate at
+100 mV leaves out wiring resistance and the coupling between X and Y.
 
 Planted faults
 --------------
