@@ -18,8 +18,7 @@ if {[info exists ::env(SLICER_LAYOUT_DIR)] && $::env(SLICER_LAYOUT_DIR) ne ""} {
 set status [catch {
     set sizes [::feltslicer::sizes::read $sizes_path]
     ::feltslicer::sizes::require $sizes $::slicer_layout::groups
-    file mkdir [file join $out mag] [file join $out gds] [file join $out mag devices]
-    set ::slicer_layout::scratch [file join $out mag devices]
+    file mkdir [file join $out mag] [file join $out gds]
 
     drc off
     units internal

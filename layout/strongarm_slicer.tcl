@@ -4,7 +4,6 @@ namespace eval ::slicer_layout {
     variable unit 200.0
     variable flip 1
     variable ports {}
-    variable scratch ""
     variable groups {input tail latch_n latch_p precharge buffer_p buffer_n pull_n keeper_p keeper_n}
 
     # Rule-driven dimensions (um)
@@ -165,12 +164,11 @@ proc ::slicer_layout::gate {net size group model} {
 
 # One island of diffusion: strips and gates in turn from the outer end (x
 # most negative) towards the centre, strip first and last. Heights follow
-# each gate, so a strip between unequal gates steps at its middle. align is
-# bottom or top, at y. Every strip gets a full-height contact column and
-# local interconnect over it.
-proc ::slicer_layout::island {x y align items {widths {}}} {
-    variable strip
-    variable flavour_strip
+# each gate, so a strip between unequal gates steps jog_reach from the wider
+# one. align is bottom or top, at y. Every strip gets a full-height contact
+# column and local interconnect over it.
+proc ::slicer_layout::island {x y align items} {
+    variable endcap
     set diffusion [expr {[string match n* [lindex $items 1 4]] ? "ndiff" : "pdiff"}]
     set contact [expr {$diffusion eq "ndiff" ? "ndiffc" : "pdiffc"}]
 
@@ -184,8 +182,8 @@ proc ::slicer_layout::island {x y align items {widths {}}} {
             set y1 [expr {$align eq "bottom" ? $y : $y - $w}]
             set y2 [expr {$y1 + $w}]
             rect $layer $x $y1 [expr {$x + $l}] $y2
-            rect poly $x [expr {$y1 - 0.13}] [expr {$x + $l}] $y1
-            rect poly $x $y2 [expr {$x + $l}] [expr {$y2 + 0.13}]
+            rect poly $x [expr {$y1 - $endcap}] [expr {$x + $l}] $y1
+            rect poly $x $y2 [expr {$x + $l}] [expr {$y2 + $endcap}]
             lappend gates [dict create net $net x [expr {$x + $l / 2.0}] l $l bottom $y1 top $y2 \
                 layer $layer]
             set x [expr {$x + $l}]
@@ -244,25 +242,6 @@ proc ::slicer_layout::strip_width {left right item} {
     return $width
 }
 
-# Width of an island without painting it: strips and gates as island draws them
-proc ::slicer_layout::island_width {items} {
-    variable strip
-    variable flavour_strip
-    set total 0.0
-    set count [llength $items]
-    for {set index 0} {$index < $count} {incr index} {
-        set item [lindex $items $index]
-        if {[lindex $item 0] eq "gate"} {
-            set total [expr {$total + [lindex $item 3]}]
-            continue
-        }
-        set left [expr {$index > 0 ? [lindex $items [expr {$index - 1}]] : {}}]
-        set right [expr {$index < $count - 1 ? [lindex $items [expr {$index + 1}]] : {}}]
-        set total [expr {$total + [strip_width $left $right $item]}]
-    }
-    return $total
-}
-
 # Distance from the outer edge of an island to the start of item index
 proc ::slicer_layout::offset {items index} {
     set total 0.0
@@ -278,6 +257,11 @@ proc ::slicer_layout::offset {items index} {
         }
     }
     return $total
+}
+
+# Width of a whole island
+proc ::slicer_layout::island_width {items} {
+    return [offset $items [llength $items]]
 }
 
 # Strips and gates of an island by net, in order from the outer end
@@ -354,7 +338,7 @@ proc ::slicer_layout::build {sizes} {
     }
     lappend core [gate Y $size latch_n nfet] [list strip X]
 
-    # Buffer nfet near the centre, SX innermost
+    # Buffer nfet between the core and the output latch, SX on the centre side
     set buffer_n [list [list strip VSS] [gate X $size buffer_n nfet] [list strip SX]]
 
     # Pfet row: precharge of P, latch pfet on the latch nfet's gate line,
@@ -428,7 +412,6 @@ proc ::slicer_layout::build {sizes} {
     dict set y input_contact -0.9
     dict set y tail_bar -0.35
     dict set y p_bar [expr {$input_w + 0.3}]
-    dict set y p_via [expr {$input_w + 0.35}]
     dict set y feed [expr {$core_top + 0.36}]
     dict set y tail_contact [expr {$input_w + 0.4}]
     dict set y cross_left -0.4
@@ -568,8 +551,8 @@ proc ::slicer_layout::route {size rows y at} {
 
         # Latch gate line: poly from the latch nfet to the latch pfet, and its
         # contact to the far side's X strip by a metal 2 crossing under the
-        # core. The two halves cross at different heights well apart, and both
-        # X straps reach down alike.
+        # core. The two halves cross at different heights, and both X straps
+        # reach down alike.
         set latch_gate [lindex [gates $core Y] 0]
         set cross [dict get $y [expr {$side < 0 ? "cross_left" : "cross_low"}]]
         rect poly [expr {$x_latch - [dict get $latch_gate l] / 2.0}] $cross \
@@ -590,8 +573,7 @@ proc ::slicer_layout::route {size rows y at} {
         mcon $x_feed [dict get $y feed]
         wire m1 $x_x [dict get $y feed] $x_feed [dict get $y feed] 0.17
 
-        # SX from the buffer nfet to the buffer pfet in metal 1, then up in
-        # metal 2 beside the keepers to the pull-down gate
+        # SX from the buffer nfet up to the buffer pfet in metal 1
         set core_sx [lindex [strips $buffer SX] 0]
         set pfet_sx [lindex [strips $pfet SX] 0]
         set x_sx [dict get $core_sx x]
