@@ -3,7 +3,7 @@ Design review
 
 This table keeps every failing case found in the plan of the StrongARM slicer and in the
 block as it was built, with its fix and the test or run that covers it. R1 to R13 came
-with the plan. F1 to F8 were found while the first block was built, and F9 to F12 while
+with the plan. F1 to F8 were found while the first block was built, and F9 to F13 while
 its floorplan was redrawn. C1 to C5 are the
 cases of the second review of the plan, and R14 to R18 those of the review of the plan
 as revised after the first block (allocation, sizing in the build, codes 0 and 31, trim
@@ -242,6 +242,16 @@ Cases found while building the block
        and 100 mV).
      - ``tests/stages.test`` case ``stages-undecided``: a block whose outputs never
        move gives failed decisions and an undecided sweep point.
+   * - F13
+     - At an input common mode of 1.2 V and above at tt, every reported decision of one
+       sign of the block of commit 27a2067 stayed on the other side, 1 mV past the trip
+       point that the delay bench finds by single steps from rest (2 mV at 1.2 V). The
+       first layout decided there. The cause is not found yet.
+     - medium
+     - Not fixed. The delay and energy rows run at 0.9 V, where every decision of the
+       sign-off run flips.
+     - ``tools/cmsweep --corner tt`` on the extracted netlist (``doc/strongarm_slicer.rst``,
+       The tail). The stretch row cm_high gets its bench with ``brief:bench:cmrange``.
 
 Second review of the plan
 -------------------------
