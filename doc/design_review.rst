@@ -3,7 +3,7 @@ Design review
 
 This table keeps every failing case found in the plan of the StrongARM slicer and in the
 block as it was built, with its fix and the test or run that covers it. R1 to R13 came
-with the plan. F1 to F8 were found while the first block was built, and F9 to F13 while
+with the plan. F1 to F8 were found while the first block was built, and F9 to F14 while
 its floorplan was redrawn. C1 to C5 are the
 cases of the second review of the plan, and R14 to R18 those of the review of the plan
 as revised after the first block (allocation, sizing in the build, codes 0 and 31, trim
@@ -252,6 +252,15 @@ Cases found while building the block
        sign-off run flips.
      - ``tools/cmsweep --corner tt`` on the extracted netlist (``doc/strongarm_slicer.rst``,
        The tail). The stretch row cm_high gets its bench with ``brief:bench:cmrange``.
+   * - F14
+     - The delay and energy benches printed the trip point at the end of their
+       ±50 mV search range as a figure when no trial flipped. A delay run with the
+       clock period set to 4 ns by ``--param``, whose first edge then fell after the
+       1.9 ns trials, reported 50.0 mV and went on.
+     - medium
+     - A trip point within 1 mV of either end of the range prints
+       ``trip_mv = failed``, which fails the run.
+     - ``tests/stages.test`` cases ``stages-undecided`` and ``energy-undecided``.
 
 Second review of the plan
 -------------------------

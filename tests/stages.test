@@ -69,8 +69,17 @@ test stages-undecided "a block that never decides gives failed decisions, not an
     set log [read $channel]
     close $channel
     list [dict get $result status] [regexp -line {^Error: RHS} $log] [regexp -line {^tdec_ps = failed$} $log] \
-        [regexp -line {^tdec_10mv_ps = failed$} $log]
-} -result {infeasible 0 1 1}
+        [regexp -line {^tdec_10mv_ps = failed$} $log] [regexp -line {^trip_mv = failed$} $log]
+} -result {infeasible 0 1 1 1}
+
+test energy-undecided "the energy bench on a block that never decides fails on its trip point" -body {
+    set folder [file join $scratch silent-energy]
+    set code [catch {::feltslicer::bench::run energy $typical $folder [file join $cases silent.spice]} message]
+    set channel [open [file join $folder run.log] r]
+    set log [read $channel]
+    close $channel
+    list $code [regexp -line {^trip_mv = failed$} $log]
+} -result {1 1}
 
 file delete -force $scratch
 cleanupTests

@@ -51,7 +51,13 @@ while trial < 14
 end
 let trip = (low + high)/2
 let trip_mv = 1000*trip
-echo "trip_mv = $&trip_mv"
+
+* a trip point at an end of the search range means no decision flipped
+if abs(trip_mv) < 49
+  echo "trip_mv = $&trip_mv"
+else
+  echo "trip_mv = failed"
+end
 alterparam vstep = 0
 
 * PRBS7 with every decision at least 1 mV past the trip point, and those
