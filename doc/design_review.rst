@@ -372,7 +372,7 @@ Review of the revised plan
        ss_cold, ss_hot and ff_hot against 400 ps, and 220 fJ at ff_hot against 185 fJ,
        so the core is 205 ps and 35 fJ over its allocation. A tail that sets the
        current (1.6 um, L = 0.25 um) made the delay follow the tail length but did not
-       reduce its dependence on the input common mode and cost 23 to 36 ps after
+       reduce its dependence on the input common mode and cost 13 to 33 ps after
        extraction, so the tail stays at the minimum length (``doc/strongarm_slicer.rst``,
        The tail). The tail_length fault took the delay at ss_cold from 605 to 627 ps.
    * - R17
