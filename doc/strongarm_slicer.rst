@@ -271,8 +271,8 @@ X and Y carry about 3 fF of wiring each, which costs about 140 ps, and almost ha
 that is the 0.69 fF between them, which counts twice in the differential mode. The
 inverter and output latch nets cost about 70 ps and the wiring resistance about
 60 ps. With all wiring taken out the netlist gives the schematic's delay. The
-latch's own capacitance on X is about 6 fF, so every femtofarad on X costs about 40 ps
-at ss_cold. The largest parts are the metal 2 crossings, each about 6 um long because
+devices on X load it with 7.6 fF (``estimate::caps`` on the schematic), so every
+femtofarad of wiring on X costs about 40 ps at ss_cold. The largest parts are the metal 2 crossings, each about 6 um long because
 the inverters and the output latch sit between X and Y, and the latch gate lines,
 which run beside the X and Y straps from under the core up to the PMOS row.
 
