@@ -119,7 +119,7 @@ the core, so P goes straight up in metal 1.
 The output latch sits on the centre line: the keeper and pull-down NMOS in the core
 row, the two pull-downs sharing the ground strip, and the keeper PMOS over the keeper
 NMOS in the PMOS row. The X and Y inverters sit between it and the core, so SX reaches
-the pull-down gate in about 1 um. The cross-coupling of X and Y runs in metal 2 under
+the pull-down gate in about 2 um. The cross-coupling of X and Y runs in metal 2 under
 the core, the two halves at different heights, and each half's keeper gate line
 crosses to the far output in metal 2 beside the core. The TAIL, X, P and SX strips,
 the tail's ground strip and the ground strips of the pull-downs are strapped in metal 1
@@ -130,7 +130,8 @@ in local interconnect alone, with half that coupling, was 10 ps slower at ss_col
 
 The TAIL halves join in metal 3 under the core. Substrate taps run under the core and
 over the n-well, the n-well tap sits over the PMOS row, and every port is labelled on
-metal in the top cell together with P, Q, X, Y, SX and SY for the benches. The block is
+metal in the top cell. P, Q, X, Y, SX and SY carry labels too, not ports, so that the
+benches can probe them. The block is
 14.87 um by 7.23 um, 111.2 um2.
 
 Results

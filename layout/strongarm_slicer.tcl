@@ -135,13 +135,14 @@ proc ::slicer_layout::pin {name layer x1 y1 x2 y2} {
     lappend ports [list $name $layer [expr {$flip * $x1}] $y1 [expr {$flip * $x2}] $y2]
 }
 
+# Inner nets (P, X, SX and their mirrors) get a label only, for the benches
 proc ::slicer_layout::label_ports {} {
     variable ports
     foreach entry $ports {
         lassign $entry name layer x1 y1 x2 y2
         box values [grid [expr {min($x1, $x2)}]] [grid $y1] [grid [expr {max($x1, $x2)}]] [grid $y2]
         label $name c $layer
-        if {[string is upper $name]} {
+        if {$name in {INP INN CLK OUT OUTB VDD VSS}} {
             select clear
             select area label
             port make
