@@ -132,7 +132,7 @@ The TAIL halves join in metal 3 under the core. Substrate taps run under the cor
 over the n-well, the n-well tap sits over the PMOS row, and every port is labelled on
 metal in the top cell. P, Q, X, Y, SX and SY carry labels too, not ports, so that the
 benches can probe them. The block is
-14.87 um by 7.23 um, 111.2 um2.
+14.87 um by 7.23 um, 111.2 um2 in the sign-off run of commit 27a2067.
 
 Results
 -------
@@ -282,7 +282,8 @@ Floorplans tried
 
 Each variant was built with the generator at the sizes shown, extracted with ``signoff
 extract``, and measured with ``bin/feltslicer bench delay --corner ss_cold`` (scratch
-runs, not kept). Where the two signs differ, both are given.
+runs, not kept). The wiring figures are the sums of the extracted capacitors on X and
+between X and Y. Where the two signs differ, both are given.
 
 .. list-table::
    :header-rows: 1
