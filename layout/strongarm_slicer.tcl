@@ -4,7 +4,7 @@ namespace eval ::slicer_layout {
     variable unit 200.0
     variable flip 1
     variable ports {}
-    variable groups {input tail latch_n latch_p precharge buffer_p buffer_n pull_n keeper_p keeper_n}
+    variable groups {input tail latch_n latch_p precharge buffer_p buffer_n pull_n keeper_p keeper_n follower}
 
     # Rule-driven dimensions (um)
     variable strip 0.29
@@ -167,7 +167,9 @@ proc ::slicer_layout::gate {net size group model} {
 # most negative) towards the centre, strip first and last. Heights follow
 # each gate, so a strip between unequal gates steps jog_reach from the wider
 # one. align is bottom or top, at y. Every strip gets a full-height contact
-# column and local interconnect over it.
+# column and local interconnect over it. A strip {strip NET WIDTH edge} is
+# half of a strip shared with the mirrored half: its contact sits on its
+# inner edge, the centre line.
 proc ::slicer_layout::island {x y align items} {
     variable endcap
     set diffusion [expr {[string match n* [lindex $items 1 4]] ? "ndiff" : "pdiff"}]
@@ -201,6 +203,9 @@ proc ::slicer_layout::island {x y align items} {
         set spans {}
         set middle [expr {$x + $width / 2.0}]
         set step $middle
+        if {[lindex $item 3] eq "edge"} {
+            set middle [expr {$x + $width}]
+        }
         if {[llength $left] && [llength $right] && [lindex $left 2] != [lindex $right 2]} {
             variable jog_reach
             set step [expr {[lindex $left 2] > [lindex $right 2] ? $x + $jog_reach : $x + $width - $jog_reach}]
@@ -236,6 +241,9 @@ proc ::slicer_layout::strip_width {left right item} {
         } elseif {[lindex $left 2] != [lindex $right 2]} {
             set width $jog_strip
         }
+    }
+    if {[lindex $item 3] eq "edge"} {
+        return [lindex $item 2]
     }
     if {[llength $item] > 2} {
         set width [expr {max($width, [lindex $item 2])}]
@@ -296,7 +304,7 @@ proc ::slicer_layout::sizes_of {sizes} {
     if {[dict get $size tail nf] != 2} {
         error "the stacked floorplan draws one tail finger a side, so tail_nf must be 2"
     }
-    foreach group {latch_n latch_p precharge buffer_n buffer_p pull_n keeper_n keeper_p} {
+    foreach group {latch_n latch_p precharge buffer_n buffer_p pull_n keeper_n keeper_p follower} {
         if {[dict get $size $group nf] != 1} {
             error "the floorplan draws $group as one finger, so ${group}_nf must be 1"
         }
@@ -319,71 +327,50 @@ proc ::slicer_layout::mirror_net {net side} {
     return $net
 }
 
-# The whole block
+# The whole block. The lower tier holds the core: a row of nfets a half and
+# the pfet row over it, the halves meeting on the centre line with X and Y
+# side by side, so that the cross-coupling is a short crossing between the
+# two rows. The upper tier, over the VDD rail that both pfet rows share,
+# holds the X and Y inverters on the centre line and the output latch.
 
 proc ::slicer_layout::build {sizes} {
     variable flip
     variable ports
-    variable diff_gap
     variable strip
+    variable diff_gap
     set ports {}
     set size [sizes_of $sizes]
+    foreach {nfet pfet} {latch_n latch_p keeper_n keeper_p buffer_n buffer_p} {
+        if {[dict get $size $nfet l] != [dict get $size $pfet l]} {
+            error "the $nfet and $pfet devices share a gate line, so ${nfet}_l and ${pfet}_l must be equal"
+        }
+    }
+
+    # Lower pfet row, left half from the outer end: precharge of P, latch
+    # pfet, X, precharge of X, and half of the VDD strip on the centre line
+    set pfets [list [list strip P] [gate CLK $size precharge pfet] [list strip VDD] \
+        [gate Y $size latch_p pfet] [list strip X] [gate CLK $size precharge pfet] \
+        [list strip VDD [expr {$strip / 2.0}] edge]]
+    set x_width [strip_width [lindex $pfets 3] [lindex $pfets 5] [lindex $pfets 4]]
+    set x_x [expr {-$strip / 2.0 - [dict get $size precharge l] - $x_width / 2.0}]
+    set x_latch [expr {$x_x - $x_width / 2.0 - [dict get $size latch_n l] / 2.0}]
 
     # Core row, left half from the outer end: the tail finger, the input
-    # fingers with TAIL and P strips in turn, and the latch nfet on the last
-    # P strip, so P needs no wire between the pair and the latch.
+    # fingers with TAIL and P strips in turn, the latch nfet on the last P
+    # strip, so P needs no wire between the pair and the latch, and X under
+    # the pfet row's X strip
     set core [list [list strip VSS] [gate CLK $size tail nfet] [list strip TAIL]]
     set fingers [expr {int([dict get $size input nf])}]
     for {set finger 0} {$finger < $fingers} {incr finger} {
         lappend core [gate INP $size input nfet] [list strip [expr {$finger % 2 ? "TAIL" : "P"}]]
     }
-    lappend core [gate Y $size latch_n nfet] [list strip X]
-
-    # Buffer nfet between the core and the output latch, SX on the centre side
-    set buffer_n [list [list strip VSS] [gate X $size buffer_n nfet] [list strip SX]]
-
-    # Pfet row: precharge of P, latch pfet on the latch nfet's gate line,
-    # precharge of X, and the buffer pfet on the buffer nfet's gate line
-    set pfets [list [list strip P] [gate CLK $size precharge pfet] [list strip VDD] \
-        [gate Y $size latch_p pfet] [list strip X] [gate CLK $size precharge pfet]]
-    set buffer_p [list [gate X $size buffer_p pfet] [list strip SX]]
-
-    # Output latch on the centre line: keeper and pull-down nfets in the core
-    # row, the pull-downs sharing the ground strip on the centre line, and the
-    # keeper pfets over the keeper nfets in the pfet row
-    set keepers [list [list strip VDD] [gate OUT $size keeper_p pfet] [list strip OUTB]]
-    set pulls [list [list strip VSS] [gate OUT $size keeper_n nfet] [list strip OUTB] \
-        [gate SX $size pull_n nfet] [list strip VSS]]
-
-    # x positions, left half, from the centre line outwards
-    if {[dict get $size keeper_n l] != [dict get $size keeper_p l]} {
-        error "the keeper nfet and pfet share a gate line, so keeper_n_l and keeper_p_l must be equal"
-    }
-    set centre_strip [expr {$strip + 0.06}]
-    lset pulls end [list strip VSS $centre_strip]
-    set pull_left [expr {-$centre_strip / 2.0 - [offset $pulls 4]}]
-    set keeper_left $pull_left
-    set x_keeper [expr {$pull_left + $strip + [dict get $size keeper_n l] / 2.0}]
-
-    set buffer_n_width [island_width $buffer_n]
-    set buffer_left [expr {$pull_left - 2 * $diff_gap - $buffer_n_width}]
-    set x_buffer [expr {$buffer_left + $strip + [dict get $size buffer_n l] / 2.0}]
-    # The latch gate line sits as close to the buffer as both rows allow.
-    # The pfet row's VDD strip before the buffer takes up the difference.
-    lappend pfets [list strip VDD] {*}$buffer_p
-    set latch_p_at [offset $pfets 3]
-    set vdd_at [offset $pfets 6]
-    set vdd_min [expr {[offset $pfets 7] - $vdd_at}]
-    set x_latch [expr {min($buffer_left - $diff_gap - $strip - [dict get $size latch_n l] / 2.0, \
-        $x_buffer - [dict get $size buffer_p l] / 2.0 - $vdd_min - ($vdd_at - $latch_p_at) \
-        + [dict get $size latch_p l] / 2.0)}]
-    set core_right [expr {$x_latch + [dict get $size latch_n l] / 2.0 + $strip}]
+    lappend core [gate Y $size latch_n nfet] [list strip X $x_width]
+    set core_right [expr {$x_x + $x_width / 2.0}]
     set core_left [expr {$core_right - [island_width $core]}]
-    set x_x [expr {$core_right - $strip / 2.0}]
 
     # The pfet row's P strip sits over a P strip of the core, so P runs
-    # straight up in metal 1
-    set natural [expr {$x_latch - [dict get $size latch_p l] / 2.0 - $latch_p_at + $strip / 2.0}]
+    # straight up in metal 1; the VDD strip beside it takes up the difference
+    set natural [expr {-[island_width $pfets] + $strip / 2.0}]
     set x_p_core ""
     foreach index [lsearch -all -exact [lmap item $core {lindex $item 1}] P] {
         set x_strip [expr {$core_left + [offset $core $index] \
@@ -395,59 +382,105 @@ proc ::slicer_layout::build {sizes} {
     if {$x_p_core eq ""} {
         error "no P strip of the core lies under the pfet row's P strip"
     }
-    set vdd_inner [expr {[offset $pfets 3] - [offset $pfets 2] + $natural - $x_p_core}]
-    lset pfets 2 [list strip VDD $vdd_inner]
-    set latch_p_at [offset $pfets 3]
-    set vdd_at [offset $pfets 6]
+    set vdd_width [expr {[strip_width [lindex $pfets 1] [lindex $pfets 3] [lindex $pfets 2]] + $natural - $x_p_core}]
+    lset pfets 2 [list strip VDD $vdd_width]
+    set pfet_left [expr {-[island_width $pfets]}]
 
-    set pfet_left [expr {$x_latch - $latch_p_at - [dict get $size latch_p l] / 2.0}]
-    set vdd_width [expr {$x_buffer - [dict get $size buffer_p l] / 2.0 - $pfet_left - $vdd_at}]
-    lset pfets 6 [list strip VDD $vdd_width]
+    # Upper tier, left half. The inverter sits on the centre line with its
+    # gate line over the X column and SX on its outer side. Further out the
+    # follower, which lifts OUT while SX pulls OUTB down, and the island of
+    # the output keeper nfet and the pull-down, with the keeper pfet over it
+    # on the same gate line.
+    set buffer_l [dict get $size buffer_n l]
+    set centre_half [expr {-$x_x - $buffer_l / 2.0}]
+    set buffer_n [list [list strip SX] [gate X $size buffer_n nfet] [list strip VSS $centre_half edge]]
+    set buffer_p [list [list strip SX] [gate X $size buffer_p pfet] [list strip VDD $centre_half edge]]
+    set buffer_left [expr {$x_x - $buffer_l / 2.0 - $strip}]
+    set x_sx [expr {$buffer_left + $strip / 2.0}]
 
+    # The follower's VDD strip is wider, so that its metal 2 drop clears the
+    # OUT track's vias on the strip beside it
+    set follower [list [list strip VDD 0.42] [gate SX $size follower nfet] [list strip OUT]]
+    set follower_left [expr {$buffer_left - $diff_gap - [island_width $follower]}]
+    set x_follower [expr {$follower_left + [offset $follower 1] + [dict get $size follower l] / 2.0}]
+
+    set pulls [list [list strip VSS] [gate OUT $size keeper_n nfet] [list strip OUTB] \
+        [gate SX $size pull_n nfet] [list strip VSS]]
+    set pull_left [expr {$follower_left - $diff_gap - [island_width $pulls]}]
+    set x_keeper [expr {$pull_left + $strip + [dict get $size keeper_n l] / 2.0}]
+    set outb_width [strip_width [lindex $pulls 1] [lindex $pulls 3] [lindex $pulls 2]]
+    set x_outb [expr {$pull_left + [offset $pulls 2] + $outb_width / 2.0}]
+    set x_pull [expr {$pull_left + [offset $pulls 3] + [dict get $size pull_n l] / 2.0}]
+    set keepers [list [list strip VDD] [gate OUT $size keeper_p pfet] [list strip OUTB $outb_width]]
 
     # y positions, bottom to top
     set input_w [dict get $size input w]
     set core_top [expr {max($input_w, [dict get $size latch_n w])}]
     set y [dict create]
-    dict set y vss_low -1.8
+    dict set y vss_low -1.5
     dict set y input_contact -0.9
     dict set y tail_bar -0.35
     dict set y p_bar [expr {$input_w + 0.3}]
-    dict set y feed [expr {$core_top + 0.36}]
     dict set y tail_contact [expr {$input_w + 0.4}]
-    dict set y cross_left -0.4
-    dict set y cross_low -0.85
-    dict set y tail_link -1.3
-    set pfet_w [expr {max([dict get $size precharge w], [dict get $size latch_p w], [dict get $size buffer_p w])}]
-    set pfet_top [expr {$core_top + 0.75 + $pfet_w}]
+    dict set y cross_low [expr {$core_top + 0.3}]
+    dict set y cross_high [expr {$core_top + 0.64}]
+    set pfet_w [expr {max([dict get $size precharge w], [dict get $size latch_p w])}]
+    set pfet_top [expr {$core_top + 0.97 + $pfet_w}]
     dict set y pfet_top $pfet_top
-    dict set y pfet_w $pfet_w
+    dict set y pfet_bottom [expr {$pfet_top - $pfet_w}]
     dict set y clock [expr {$pfet_top + 0.52}]
     dict set y vdd [expr {$pfet_top + 1.12}]
-    dict set y vss_high [expr {[dict get $y vdd] + 0.9}]
-    dict set y keeper_left $keeper_left
-
-    # Output latch crossings and pull-down gate contact, beside the core
-    set keeper_n_top [dict get $size keeper_n w]
-    dict set y out_left [expr {$keeper_n_top + 0.36}]
-    dict set y out_right [expr {$keeper_n_top + 0.81}]
-    dict set y pull_contact [expr {max([dict get $size pull_n w] + 0.36, [dict get $y out_right] + 0.5)}]
-    if {[dict get $y pull_contact] + 0.32 > $pfet_top - [dict get $size keeper_p w]} {
-        error "the output latch crossings do not fit under the keeper pfets"
+    dict set y landing [expr {[dict get $y vdd] + 0.56}]
+    dict set y upper_p_bottom [expr {[dict get $y landing] + 0.36}]
+    set upper_p_w [expr {max([dict get $size buffer_p w], [dict get $size keeper_p w])}]
+    dict set y upper_p_top [expr {[dict get $y upper_p_bottom] + $upper_p_w}]
+    dict set y sx_line [expr {[dict get $y upper_p_top] + 0.36}]
+    dict set y upper_n_bottom [expr {[dict get $y upper_p_top] + 0.72}]
+    set upper_n_w 0.0
+    foreach group {buffer_n pull_n keeper_n follower} {
+        set upper_n_w [expr {max($upper_n_w, [dict get $size $group w])}]
     }
+    dict set y upper_n_top [expr {[dict get $y upper_n_bottom] + $upper_n_w}]
+    dict set y track_low [expr {[dict get $y upper_n_bottom] + 0.3}]
+    dict set y track_high [expr {[dict get $y upper_n_top] + 0.35}]
+    dict set y vss_high [expr {[dict get $y track_high] + 0.55}]
 
     set rows [dict create]
     foreach side {-1 1} {
         set flip [expr {$side < 0 ? 1 : -1}]
         dict set rows $side core [island $core_left 0.0 bottom $core]
-        dict set rows $side buffer [island $buffer_left $core_top top $buffer_n]
         dict set rows $side pfet [island $pfet_left $pfet_top top $pfets]
-        dict set rows $side keeper [island $keeper_left $pfet_top top $keepers]
-        dict set rows $side pull [island $pull_left 0.0 bottom $pulls]
+        dict set rows $side buffer_p [island $buffer_left [dict get $y upper_p_bottom] bottom $buffer_p]
+        dict set rows $side keeper [island [expr {$x_keeper - [dict get $size keeper_p l] / 2.0 - $strip}] \
+            [dict get $y upper_p_bottom] bottom $keepers]
+        dict set rows $side buffer_n [island $buffer_left [dict get $y upper_n_bottom] bottom $buffer_n]
+        dict set rows $side follower [island $follower_left [dict get $y upper_n_bottom] bottom $follower]
+        dict set rows $side pull [island $pull_left [dict get $y upper_n_bottom] bottom $pulls]
     }
 
-    route $size $rows $y [dict create x_buffer $x_buffer x_x $x_x x_latch $x_latch \
-        x_keeper $x_keeper core_left $core_left]
+    route $size $rows $y [dict create x_x $x_x x_latch $x_latch x_sx $x_sx x_follower $x_follower \
+        x_keeper $x_keeper x_outb $x_outb x_pull $x_pull core_left $core_left pfet_left $pfet_left]
+}
+
+# Horizontal local interconnect pad on a poly contact, for a crossing that
+# leaves it sideways
+proc ::slicer_layout::polycon_flat {x y} {
+    centred polycont $x $y 0.17 0.17
+    centred poly $x $y 0.27 0.33
+    centred li $x $y 0.33 0.17
+}
+
+# mcon on a metal 1 column, with its local interconnect pad along x
+proc ::slicer_layout::mcon_flat {x y} {
+    centred mcon $x $y 0.17 0.17
+    centred li $x $y 0.33 0.17
+    centred m1 $x $y 0.23 0.29
+}
+
+# Stack from metal 1 to metal 3
+proc ::slicer_layout::via12 {x y} {
+    via1 $x $y horizontal
+    via2 $x $y
 }
 
 proc ::slicer_layout::route {size rows y at} {
@@ -460,41 +493,36 @@ proc ::slicer_layout::route {size rows y at} {
     foreach side {-1 1} {
         set flip [expr {$side < 0 ? 1 : -1}]
         set core [dict get $rows $side core]
-        set buffer [dict get $rows $side buffer]
         set pfet [dict get $rows $side pfet]
+        set buffer_p [dict get $rows $side buffer_p]
+        set buffer_n [dict get $rows $side buffer_n]
         set keeper [dict get $rows $side keeper]
+        set follower [dict get $rows $side follower]
         set pull [dict get $rows $side pull]
         set name [list apply {{side net} {::slicer_layout::mirror_net $net $side}} $side]
 
-        # Supply strips to the rails in local interconnect
-        foreach strip [strips $buffer VSS] {
-            rect li [expr {[dict get $strip x] - 0.085}] [dict get $y vss_low] \
-                [expr {[dict get $strip x] + 0.085}] [dict get $strip top]
-        }
+        # Supply strips to the rails in local interconnect: the pfet rows to
+        # the VDD rail between them, the upper nfets to the top rail
         foreach strip [strips $pfet VDD] {
             rect li [expr {[dict get $strip x] - 0.085}] [dict get $strip bottom] \
                 [expr {[dict get $strip x] + 0.085}] [dict get $y vdd]
         }
-        foreach strip [strips $keeper VDD] {
-            rect li [expr {[dict get $strip x] - 0.085}] [dict get $strip bottom] \
-                [expr {[dict get $strip x] + 0.085}] [dict get $y vdd]
+        foreach strip [concat [strips $buffer_p VDD] [strips $keeper VDD]] {
+            rect li [expr {[dict get $strip x] - 0.085}] [dict get $y vdd] \
+                [expr {[dict get $strip x] + 0.085}] [dict get $strip top]
         }
-        foreach strip [strips $pull VSS] {
-            strap $strip [dict get $y vss_low]
+        foreach strip [concat [strips $buffer_n VSS] [strips $pull VSS]] {
+            rect li [expr {[dict get $strip x] - 0.085}] [dict get $strip bottom] \
+                [expr {[dict get $strip x] + 0.085}] [dict get $y vss_high]
         }
 
         # TAIL strips strapped in metal 1 down to a bar under the core, which
-        # joins the two halves
+        # runs on across the centre line to join the two halves
         set tails [strips $core TAIL]
         foreach strip $tails {
             strap $strip [expr {[dict get $y tail_bar] - 0.085}]
         }
-        set x_tail_end [dict get [lindex $tails end] x]
-        wire m1 [dict get [lindex $tails 0] x] [dict get $y tail_bar] $x_tail_end [dict get $y tail_bar] 0.17
-        wire m1 $x_tail_end [dict get $y tail_bar] $x_tail_end [dict get $y tail_link] 0.17
-        via1 $x_tail_end [dict get $y tail_link] horizontal
-        via2 $x_tail_end [dict get $y tail_link]
-        wire m3 $x_tail_end [dict get $y tail_link] 0.0 [dict get $y tail_link] 0.3
+        wire m1 [dict get [lindex $tails 0] x] [dict get $y tail_bar] 0.0 [dict get $y tail_bar] 0.17
 
         # Tail source strapped to the substrate rail
         set vss [lindex [strips $core VSS] 0]
@@ -521,83 +549,49 @@ proc ::slicer_layout::route {size rows y at} {
         foreach strip $ps {
             strap $strip "" [dict get $y p_bar]
         }
-        set x_p [dict get [lindex [strips $pfet P] 0] x]
         set pfet_p [lindex [strips $pfet P] 0]
+        set x_p [dict get $pfet_p x]
         strap $pfet_p [dict get $y p_bar]
         wire m1 [expr {min($x_p, [dict get [lindex $ps 0] x])}] [dict get $y p_bar] \
             [expr {max($x_p, [dict get [lindex $ps end] x])}] [dict get $y p_bar] 0.23
         pin [{*}$name P] m1 [expr {$x_p - 0.07}] [expr {$input_w + 0.2}] \
             [expr {$x_p + 0.07}] [expr {$input_w + 0.3}]
 
-        # X from the core strip up to the pfet strip in metal 1
+        # X: one metal 1 column from the core strip to the pfet strip, then
+        # metal 2 over the clock line and the VDD rail to the inverter's gate
+        # contact under the upper pfet row
         set core_x [lindex [strips $core X] 0]
         set pfet_x [lindex [strips $pfet X] 0]
-        set x_low [expr {[dict get $core_x top] - 0.1}]
-        set x_high [expr {[dict get $pfet_x bottom] + 0.1}]
-        set x_pfet [dict get $pfet_x x]
-        set x_jog [expr {$core_top + 0.3}]
-        strap $core_x
+        set x_top [expr {[dict get $y pfet_top] + 0.1}]
+        set x_low [expr {[dict get $core_x top] - 0.145}]
+        set x_high [expr {[dict get $pfet_x bottom] + 0.145}]
+        set x_pfet_top [expr {[dict get $pfet_x top] - 0.145}]
+        centred mcon $x_x $x_low 0.17 0.17
+        centred mcon $x_x $x_high 0.17 0.17
+        centred mcon $x_x $x_pfet_top 0.17 0.17
+        rect m1 [expr {$x_x - 0.115}] [expr {$x_low - 0.145}] [expr {$x_x + 0.115}] [expr {$x_high + 0.145}]
+        rect m1 [expr {$x_x - 0.115}] [expr {$x_pfet_top - 0.145}] [expr {$x_x + 0.115}] [expr {$x_top + 0.18}]
+        via1 $x_x $x_top
+        wire m2 $x_x $x_top $x_x [dict get $y landing] 0.26
+        via1 $x_x [dict get $y landing]
+        mcon $x_x [dict get $y landing]
+        polycon $x_x [dict get $y landing]
+        set buffer_gate [lindex [gates $buffer_p X] 0]
+        rect poly [expr {$x_x - [dict get $buffer_gate l] / 2.0}] [dict get $y landing] \
+            [expr {$x_x + [dict get $buffer_gate l] / 2.0}] [dict get [lindex [gates $buffer_n X] 0] bottom]
+        pin [{*}$name X] li [expr {$x_x - 0.07}] [expr {$core_top / 2.0}] \
+            [expr {$x_x + 0.07}] [expr {$core_top / 2.0 + 0.1}]
 
-        # Under the core, X leaves its strip towards the centre before it
-        # drops to the crossings, away from the gate line beside it
-        set x_drop [expr {$x_x + 0.4}]
-        wire m1 $x_x [dict get $core_x bottom] $x_x -0.25 0.17
-        wire m1 $x_x -0.25 $x_drop -0.25 0.17
-        wire m1 $x_drop -0.25 $x_drop [expr {[dict get $y cross_low] - 0.1}] 0.17
-        strap $pfet_x
-        wire m1 $x_x $x_low $x_x $x_jog 0.17
-        wire m1 $x_x $x_jog $x_pfet $x_jog 0.17
-        wire m1 $x_pfet $x_jog $x_pfet $x_high 0.17
-        pin [{*}$name X] m1 [expr {$x_x - 0.07}] [expr {$core_top + 0.1}] [expr {$x_x + 0.07}] [expr {$core_top + 0.2}]
-
-        # Latch gate line: poly from the latch nfet to the latch pfet, and its
-        # contact to the far side's X strip by a metal 2 crossing under the
-        # core. The two halves cross at different heights, and both X straps
-        # reach down alike.
+        # Latch gate line: poly from the latch nfet to the latch pfet, and a
+        # crossing in local interconnect between the rows to the far side's
+        # X column. The two halves cross at different heights.
         set latch_gate [lindex [gates $core Y] 0]
-        set cross [dict get $y [expr {$side < 0 ? "cross_left" : "cross_low"}]]
-        rect poly [expr {$x_latch - [dict get $latch_gate l] / 2.0}] $cross \
+        set cross [dict get $y [expr {$side < 0 ? "cross_low" : "cross_high"}]]
+        rect poly [expr {$x_latch - [dict get $latch_gate l] / 2.0}] [dict get $latch_gate top] \
             [expr {$x_latch + [dict get $latch_gate l] / 2.0}] [dict get [lindex [gates $pfet Y] 0] bottom]
-        polycon $x_latch $cross -0.3
-        set x_pad [expr {$x_latch - 0.25}]
-        mcon $x_pad $cross
-        via1 $x_pad $cross
-        wire m2 $x_pad $cross [expr {-$x_drop}] $cross 0.14
-        via1 [expr {-$x_drop}] $cross
-
-        # Buffer gate line, fed from X in metal 1
-        set buffer_gate [lindex [gates $buffer X] 0]
-        rect poly [expr {$x_buffer - [dict get $buffer_gate l] / 2.0}] [dict get $buffer_gate top] \
-            [expr {$x_buffer + [dict get $buffer_gate l] / 2.0}] [dict get [lindex [gates $pfet X] 0] bottom]
-        set x_feed [expr {$x_buffer - 0.25}]
-        polycon $x_buffer [dict get $y feed] -0.3
-        mcon $x_feed [dict get $y feed]
-        wire m1 $x_x [dict get $y feed] $x_feed [dict get $y feed] 0.17
-
-        # SX from the buffer nfet up to the buffer pfet in metal 1
-        set core_sx [lindex [strips $buffer SX] 0]
-        set pfet_sx [lindex [strips $pfet SX] 0]
-        set x_sx [dict get $core_sx x]
-        set sx_low [expr {[dict get $core_sx top] - 0.1}]
-        set sx_high [expr {[dict get $pfet_sx bottom] + 0.1}]
-        strap $core_sx
-        strap $pfet_sx
-        wire m1 $x_sx $sx_low $x_sx $sx_high 0.17
-        pin [{*}$name SX] m1 [expr {$x_sx - 0.07}] [expr {$sx_high - 0.3}] [expr {$x_sx + 0.07}] [expr {$sx_high - 0.2}]
-
-        # Pull-down gate from the SX column in metal 2, beside the core
-        set pull_gate [lindex [gates $pull SX] 0]
-        set x_pull [dict get $pull_gate x]
-        set y_pull [dict get $y pull_contact]
-        rect poly [expr {$x_pull - [dict get $pull_gate l] / 2.0}] [dict get $pull_gate top] \
-            [expr {$x_pull + [dict get $pull_gate l] / 2.0}] $y_pull
-        set x_pull_pad [expr {$x_pull + 0.05}]
-        polycon $x_pull $y_pull 0.05
-        mcon $x_pull_pad $y_pull
-        via1 $x_pull_pad $y_pull
-        rect m1 [expr {$x_sx - 0.13}] [dict get $core_sx bottom] [expr {$x_sx + 0.13}] [expr {$y_pull + 0.18}]
-        via1 $x_sx $y_pull
-        wire m2 $x_sx $y_pull $x_pull_pad $y_pull 0.14
+        polycon_flat $x_latch $cross
+        wire li $x_latch $cross [expr {-$x_x}] $cross 0.17
+        mcon_flat [expr {-$x_x}] $cross
 
         # Tail gate contact over the core, up to the clock line in metal 2
         set tail_gate [lindex [gates $core CLK] 0]
@@ -612,52 +606,88 @@ proc ::slicer_layout::route {size rows y at} {
         pin CLK m2 [expr {$x_tail - 0.1}] [expr {[dict get $y clock] - 0.5}] \
             [expr {$x_tail + 0.1}] [expr {[dict get $y clock] - 0.3}]
 
-        # Precharge gates on a poly bar over the pfet row, contact over X
+        # Precharge gates on a poly bar over the pfet row, contact over the
+        # P strip, and the clock line in metal 1 across the block
         set precharges [gates $pfet CLK]
         set bar_low [expr {[dict get $y clock] - 0.1}]
         foreach gate $precharges {
             rect poly [expr {[dict get $gate x] - [dict get $gate l] / 2.0}] [dict get $gate top] \
                 [expr {[dict get $gate x] + [dict get $gate l] / 2.0}] $bar_low
         }
-        rect poly [expr {[dict get [lindex $precharges 0] x] - [dict get [lindex $precharges 0] l] / 2.0}] $bar_low \
-            [expr {[dict get [lindex $precharges end] x] + [dict get [lindex $precharges end] l] / 2.0}] \
-            [expr {$bar_low + 0.2}]
-        polycon $x_pfet [expr {$bar_low + 0.165}]
-        mcon $x_pfet [expr {$bar_low + 0.165}]
+        set last [lindex $precharges end]
+        rect poly [expr {$x_p - 0.135}] $bar_low \
+            [expr {[dict get $last x] + [dict get $last l] / 2.0}] [expr {$bar_low + 0.2}]
+        polycon $x_p [expr {$bar_low + 0.165}]
+        mcon $x_p [expr {$bar_low + 0.165}]
         wire m1 $x_tail [dict get $y clock] 0.0 [dict get $y clock] 0.17
 
-        # Output latch. OUTB from the nfet strip up to the keeper pfet strip in
-        # metal 1; each keeper gate line crosses to the far side's strip in
-        # metal 2 beside the core, the two halves at different heights.
-        set keeper_outb [lindex [strips $keeper OUTB] 0]
-        set pull_outb [lindex [strips $pull OUTB] 0]
-        set x_outb [dict get $keeper_outb x]
-        set outb_low [expr {[dict get $pull_outb bottom] + 0.145}]
-        set outb_high [expr {[dict get $keeper_outb bottom] + 0.145}]
-        mcon [dict get $pull_outb x] $outb_low
-        mcon [dict get $keeper_outb x] $outb_high
-        set x_low_strip [dict get $pull_outb x]
-        rect m1 [expr {min($x_low_strip - 0.115, $x_outb - 0.085)}] [expr {$outb_low - 0.145}] \
-            [expr {max($x_low_strip + 0.115, $x_outb + 0.085)}] [expr {max($outb_low + 0.35, [dict get $y out_left])}]
-        wire m1 $x_outb [expr {$outb_low + 0.25}] $x_outb $outb_high 0.17
-        pin [{*}$name OUTB] m1 [expr {$x_outb - 0.07}] [expr {$core_top + 0.1}] \
-            [expr {$x_outb + 0.07}] [expr {$core_top + 0.2}]
+        # SX: a metal 1 column from the upper pfet strip to the nfet strip,
+        # and a line between the rows to the follower and pull-down gates
+        set sx_p [lindex [strips $buffer_p SX] 0]
+        set sx_n [lindex [strips $buffer_n SX] 0]
+        set y_sx [dict get $y sx_line]
+        strap $sx_p
+        strap $sx_n
+        rect m1 [expr {$x_sx - 0.115}] [dict get $sx_p bottom] [expr {$x_sx + 0.115}] [dict get $sx_n top]
+        set follower_gate [lindex [gates $follower SX] 0]
+        set pull_gate [lindex [gates $pull SX] 0]
+        set x_pull_pad [expr {$x_pull + 0.3}]
+        wire m1 $x_sx $y_sx $x_pull_pad $y_sx 0.23
+        foreach gate [list $follower_gate $pull_gate] {
+            rect poly [expr {[dict get $gate x] - [dict get $gate l] / 2.0}] [expr {$y_sx - 0.1}] \
+                [expr {[dict get $gate x] + [dict get $gate l] / 2.0}] [dict get $gate bottom]
+        }
+        polycon $x_follower $y_sx
+        mcon $x_follower $y_sx
+        polycon $x_pull $y_sx 0.3
+        mcon $x_pull_pad $y_sx
+        pin [{*}$name SX] m1 [expr {$x_sx - 0.07}] [expr {$y_sx + 0.15}] \
+            [expr {$x_sx + 0.07}] [expr {$y_sx + 0.25}]
+
+        # Output latch. OUTB: a metal 1 column from the keeper pfet strip to
+        # the nfet strip, long enough for the far side's track to land on it.
+        # OUT comes from the far side in metal 3, to the keeper gate line and
+        # the follower's OUT strip; the two halves' tracks run at different
+        # heights.
+        set outb_p [lindex [strips $keeper OUTB] 0]
+        set outb_n [lindex [strips $pull OUTB] 0]
+        set column_top [expr {[dict get $y track_high] + 0.2}]
+        strap $outb_p
+        strap $outb_n
+        rect m1 [expr {$x_outb - 0.115}] [dict get $outb_p bottom] [expr {$x_outb + 0.115}] $column_top
+        pin [{*}$name OUTB] m1 [expr {$x_outb - 0.07}] [expr {$y_sx - 0.05}] \
+            [expr {$x_outb + 0.07}] [expr {$y_sx + 0.05}]
 
         set keeper_gate [lindex [gates $keeper OUT] 0]
-        set out_cross [dict get $y [expr {$side < 0 ? "out_left" : "out_right"}]]
-        rect poly [expr {$x_keeper - [dict get $keeper_gate l] / 2.0}] [dict get [lindex [gates $pull OUT] 0] top] \
-            [expr {$x_keeper + [dict get $keeper_gate l] / 2.0}] [dict get $keeper_gate bottom]
-        polycon [expr {$x_keeper - 0.05}] $out_cross -0.3
-        set x_out_pad [expr {$x_keeper - 0.3}]
-        mcon $x_out_pad $out_cross
-        via1 $x_out_pad $out_cross
-        wire m2 $x_out_pad $out_cross [expr {-$x_outb}] $out_cross 0.14
-        via1 [expr {-$x_outb}] $out_cross
+        rect poly [expr {$x_keeper - [dict get $keeper_gate l] / 2.0}] [dict get $keeper_gate top] \
+            [expr {$x_keeper + [dict get $keeper_gate l] / 2.0}] [dict get [lindex [gates $pull OUT] 0] bottom]
+        set x_keeper_pad [expr {$x_keeper - 0.3}]
+        set track [dict get $y [expr {$side < 0 ? "track_low" : "track_high"}]]
+        polycon $x_keeper $y_sx -0.3
+        mcon $x_keeper_pad $y_sx
+        via1 $x_keeper_pad $y_sx
+        wire m2 $x_keeper_pad $y_sx $x_keeper_pad $track 0.26
+        via2 $x_keeper_pad $track
+        wire m3 $x_keeper_pad $track [expr {-$x_outb}] $track 0.3
+        via12 [expr {-$x_outb}] $track
+
+        set follower_out [lindex [strips $follower OUT] 0]
+        strap $follower_out "" $column_top
+        via12 [dict get $follower_out x] $track
+
+        # Follower drain down to the VDD rail in metal 2
+        set follower_vdd [lindex [strips $follower VDD] 0]
+        set x_follower_vdd [dict get $follower_vdd x]
+        set y_follower_vdd [expr {[dict get $follower_vdd bottom] + 0.2}]
+        strap $follower_vdd
+        via1 $x_follower_vdd $y_follower_vdd
+        wire m2 $x_follower_vdd $y_follower_vdd $x_follower_vdd [dict get $y vdd] 0.26
+        via1 $x_follower_vdd [dict get $y vdd]
     }
     set flip 1
 
-    # Rails: substrate taps under the core and over the n-well, the n-well
-    # tap over the pfet row
+    # Rails: substrate taps under the core and over the upper nfets, the
+    # n-well tap between the two pfet rows
     foreach row {vss_low vss_high} {
         set yr [dict get $y $row]
         tap p [expr {$edge - 0.17}] [expr {$yr - 0.17}] [expr {-$edge + 0.17}] [expr {$yr + 0.17}]
@@ -669,6 +699,10 @@ proc ::slicer_layout::route {size rows y at} {
     foreach x [list $edge [expr {-$edge}]] {
         tap p [expr {$x - 0.17}] [expr {[dict get $y vss_low] + 0.17}] [expr {$x + 0.17}] \
             [expr {[dict get $y vss_high] - 0.17}]
+        wire m1 $x [dict get $y vss_low] $x [dict get $y vss_high] 0.34
+        for {set yt [expr {[dict get $y vss_low] + 0.4}]} {$yt < [dict get $y vss_high] - 0.3} {set yt [expr {$yt + 0.5}]} {
+            centred mcon $x $yt 0.17 0.17
+        }
     }
     set yr [dict get $y vdd]
     set well_left [expr {$edge + 0.6}]
@@ -677,10 +711,8 @@ proc ::slicer_layout::route {size rows y at} {
     for {set x [expr {$well_left + 0.5}]} {$x < -$well_left - 0.4} {set x [expr {$x + 0.5}]} {
         centred mcon $x $yr 0.17 0.17
     }
-    set well_top [expr {$yr + 0.45}]
-    rect nwell $well_left [expr {[dict get $y pfet_top] - [dict get $y pfet_w] - 0.2}] [expr {-$well_left}] $well_top
-    set keeper_edge [expr {[dict get $y keeper_left] - 0.2}]
-    rect nwell $keeper_edge [expr {[dict get $y pfet_top] - [dict get $size keeper_p w] - 0.2}] [expr {-$keeper_edge}] $well_top
+    rect nwell $well_left [expr {[dict get $y pfet_bottom] - 0.2}] [expr {-$well_left}] \
+        [expr {[dict get $y upper_p_top] + 0.2}]
 
     pin VDD m1 -0.1 [expr {$yr - 0.1}] 0.1 [expr {$yr + 0.1}]
     pin VSS m1 -0.1 [expr {[dict get $y vss_low] - 0.1}] 0.1 [expr {[dict get $y vss_low] + 0.1}]

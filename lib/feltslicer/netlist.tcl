@@ -1,7 +1,7 @@
 # SPICE schematics of the sized blocks
 
 namespace eval ::feltslicer::netlist {
-    variable groups {input tail latch_n latch_p precharge buffer_n buffer_p pull_n keeper_n keeper_p}
+    variable groups {input tail latch_n latch_p precharge buffer_n buffer_p pull_n keeper_n keeper_p follower}
 }
 
 # Device model of a group: <group>_lvt 1 takes the low-threshold device
@@ -71,10 +71,13 @@ proc ::feltslicer::netlist::strongarm_slicer {sizes} {
         [device XMBNY SY Y VSS VSS nfet $sizes buffer_n] \
         ""]
     lappend lines \
-        "* output latch: SX pulls OUTB down, SY pulls OUT down, the keeper" \
-        "* pair flips the other side and holds both through precharge" \
+        "* output latch: SX pulls OUTB down while its follower lifts OUT, SY" \
+        "* the other way; the keeper pair finishes the swing and holds both" \
+        "* through precharge" \
         [device XMPNX OUTB SX VSS VSS nfet $sizes pull_n] \
         [device XMPNY OUT SY VSS VSS nfet $sizes pull_n] \
+        [device XMFOX VDD SX OUT VSS nfet $sizes follower] \
+        [device XMFOY VDD SY OUTB VSS nfet $sizes follower] \
         [device XMKPO OUT OUTB VDD VDD pfet $sizes keeper_p] \
         [device XMKNO OUT OUTB VSS VSS nfet $sizes keeper_n] \
         [device XMKPB OUTB OUT VDD VDD pfet $sizes keeper_p] \
