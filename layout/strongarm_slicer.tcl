@@ -350,9 +350,9 @@ proc ::slicer_layout::build {sizes} {
     # pfet, X, precharge of X, and half of the VDD strip on the centre line
     set pfets [list [list strip P] [gate CLK $size precharge pfet] [list strip VDD] \
         [gate Y $size latch_p pfet] [list strip X] [gate CLK $size precharge pfet] \
-        [list strip VDD [expr {$strip / 2.0}] edge]]
+        [list strip VDD 0.3 edge]]
     set x_width [strip_width [lindex $pfets 3] [lindex $pfets 5] [lindex $pfets 4]]
-    set x_x [expr {-$strip / 2.0 - [dict get $size precharge l] - $x_width / 2.0}]
+    set x_x [expr {-[lindex $pfets end 2] - [dict get $size precharge l] - $x_width / 2.0}]
     set x_latch [expr {$x_x - $x_width / 2.0 - [dict get $size latch_n l] / 2.0}]
 
     # Core row, left half from the outer end: the tail finger, the input
