@@ -52,9 +52,16 @@ test netlist-lvt "a group with lvt 1 takes the low-threshold device, and only th
     list [regexp -line {^XMLNX .*nfet_01v8_lvt } $text] [regexp -line {^XMINP .*nfet_01v8_lvt } $text]
 } -result {1 0}
 
-test netlist-devices "the block has 21 devices" -body {
+test netlist-devices "the block has 23 devices" -body {
     llength [regexp -all -inline -line {^XM\S+} [::feltslicer::netlist::strongarm_slicer $sizes]]
-} -result 21
+} -result 23
+
+test netlist-followers "each follower lifts the output that its inverter does not pull down" -body {
+    set text [::feltslicer::netlist::strongarm_slicer $sizes]
+    lmap name {XMFOX XMPNX XMFOY XMPNY} {
+        regexp -line -inline "^$name \\S+ \\S+ \\S+" $text
+    }
+} -result {{{XMFOX VDD SX OUT}} {{XMPNX OUTB SX VSS}} {{XMFOY VDD SY OUTB}} {{XMPNY OUT SY VSS}}}
 
 test netlist-lvt-value "a low-threshold flag other than 1 is rejected" -body {
     ::feltslicer::netlist::strongarm_slicer [dict replace $sizes latch_n_lvt 2]
