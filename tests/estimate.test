@@ -61,27 +61,41 @@ test delay-bias-missing "the delay estimate needs every bias figure" -body {
 } -returnCodes error -result "the bias figures have no gm_latch_ms"
 
 set stage_caps {sx 2 outb 3 out 5}
-set stage_bias {buffer_p_ma 0.1 pull_n_ma 0.5 keeper_p_ma 0.25}
+set stage_bias {buffer_p_ma 0.1 pull_n_ma 0.5 keeper_p_ma 0.25 keeper_n_ma 0.15 follower_ma 0.05 follower_early_ma 0.2}
 
-test output-small "output stages add up by hand" -body {
-    # buffer 2 fF * 1 V / 0.1 mA; pull-down 5 fF * 1 V / (0.5 - 0.25) mA plus
-    # 0.825 * 2 fF * 2 V / 0.1 mA; keeper 7 fF * 1 V / 0.25 mA plus
-    # 0.825 * 5 fF * 2 V / 0.25 mA
-    set stages [::feltslicer::estimate::output $stage_caps $stage_bias 2.0 2.0]
-    lmap name {buffer_ps pulldown_ps keeper_ps} {format %.3f [dict get $stages $name]}
-} -result {20.000 53.000 61.000}
+proc stage_times {bias} {
+    set stages [::feltslicer::estimate::output $::stage_caps $bias 2.0 2.0]
+    lmap name {buffer_ps pulldown_ps rising_ps stage_ps} {format %.3f [dict get $stages $name]}
+}
 
-test output-bias-missing "the output stages need the keeper pfet current" -body {
-    ::feltslicer::estimate::output $stage_caps [dict remove $stage_bias keeper_p_ma] 2.0 2.0
-} -returnCodes error -result "the bias figures have no keeper_p_ma"
+test output-small "output stages add up by hand, the rising edge last" -body {
+    # buffer 2 fF * 1 V / 0.1 mA; half the SX ramp 0.825 * 2 fF * 2 V / 0.1 mA
+    # = 33; pull-down 5 fF * 1 V / (0.5 - 0.25) mA + 33; the follower lifts
+    # OUT by (0.2 - 0.15) mA * 20 ps = 1 fC of 7 fF * 1 V, the rest at
+    # (0.25 + 0.05) mA: 53 + 6 / 0.3
+    stage_times $stage_bias
+} -result {20.000 53.000 73.000 73.000}
+
+test output-pulldown-last "a follower that lifts OUT alone leaves the pull-down last" -body {
+    # (0.6 - 0.1) mA * 20 ps = 10 fC passes 7 fC, so rising 33 + 7 / 0.5
+    stage_times [dict replace $stage_bias follower_early_ma 0.6 keeper_n_ma 0.1]
+} -result {20.000 53.000 47.000 53.000}
+
+test output-bias-missing "the output stages need the follower current" -body {
+    ::feltslicer::estimate::output $stage_caps [dict remove $stage_bias follower_ma] 2.0 2.0
+} -returnCodes error -result "the bias figures have no follower_ma"
 
 test output-bias-garbled "a bias figure that is not a number is rejected" -body {
-    ::feltslicer::estimate::output $stage_caps [dict replace $stage_bias pull_n_ma failed] 2.0 2.0
-} -returnCodes error -result "the bias figure pull_n_ma must be a positive number, got 'failed'"
+    ::feltslicer::estimate::output $stage_caps [dict replace $stage_bias keeper_n_ma failed] 2.0 2.0
+} -returnCodes error -result "the bias figure keeper_n_ma must be a positive number, got 'failed'"
 
 test output-keeper-wins "a pull-down no stronger than the keeper is rejected" -body {
     ::feltslicer::estimate::output $stage_caps [dict replace $stage_bias pull_n_ma 0.25] 2.0 2.0
 } -returnCodes error -result "pull_n (0.25 mA) cannot overcome the keeper pfet (0.25 mA)"
+
+test output-keeper-n-wins "a follower no stronger than the keeper nfet is rejected" -body {
+    ::feltslicer::estimate::output $stage_caps [dict replace $stage_bias follower_early_ma 0.15] 2.0 2.0
+} -returnCodes error -result "the follower (0.15 mA) cannot overcome the keeper nfet (0.15 mA) with OUT at VDD/4"
 
 test agrees-inside "a ratio inside the band agrees" -body {
     ::feltslicer::estimate::agrees 100 100 0.7 1.4
@@ -189,22 +203,30 @@ test hand-delay "delay at 100 mV at tt against integration time and output stage
     ::feltslicer::estimate::agrees $measured [dict get $estimate total_ps] 0.7 1.4
 } -result 1
 
-test hand-output "output stage at tt, buffer output to the rising output, against pull-down and keeper by hand" -body {
+test hand-output "output stage at tt, buffer output to the later output edge, against pull-down and rising edge by hand" -body {
     extracted_runs
     set caps [::feltslicer::estimate::caps [read_text $extracted]]
     set stages [::feltslicer::estimate::output $caps [typical_bias] [dict get $typical vdd] $load]
     set pulldown [dict get $stages pulldown_ps]
-    set keeper [dict get $stages keeper_ps]
-    set estimate [expr {$pulldown + $keeper}]
+    set rising [dict get $stages rising_ps]
+    set estimate [dict get $stages stage_ps]
     set buffer [figure 1 t_buffer_ps]
-    set first [figure 1 t_first_ps]
-    set last [figure 1 t_last_ps]
-    set measured [expr {$last - $buffer}]
-    set ratio [format %.2f [expr {$measured / $estimate}]]
-    puts "    output stage at tt: [format %.1f $measured] ps simulated, [format %.1f $estimate] ps by hand, ratio $ratio\
-        (pull-down [format %.1f [expr {$first - $buffer}]] against [format %.1f $pulldown] ps,\
-        keeper [format %.1f [expr {$last - $first}]] against [format %.1f $keeper] ps)"
-    ::feltslicer::estimate::agrees $measured $estimate 0.7 1.4
+    set first [expr {[figure 1 t_first_ps] - $buffer}]
+    set last [expr {[figure 1 t_last_ps] - $buffer}]
+    set ratio [format %.2f [expr {$last / $estimate}]]
+
+    # the bench does not say which edge came first, so the earlier by hand
+    # goes against t_first
+    if {$pulldown <= $rising} {
+        set parts [list pull-down $first $pulldown rising $last $rising]
+    } else {
+        set parts [list rising $first $rising pull-down $last $pulldown]
+    }
+    lassign $parts early_name early_measured early_estimate late_name late_measured late_estimate
+    puts "    output stage at tt: [format %.1f $last] ps simulated, [format %.1f $estimate] ps by hand, ratio $ratio\
+        ($early_name [format %.1f $early_measured] against [format %.1f $early_estimate] ps,\
+        $late_name [format %.1f $late_measured] against [format %.1f $late_estimate] ps, from the buffer output)"
+    ::feltslicer::estimate::agrees $last $estimate 0.7 1.4
 } -result 1
 
 cleanupTests

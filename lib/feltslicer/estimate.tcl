@@ -159,38 +159,61 @@ proc ::feltslicer::estimate::ramp {cap vdd current} {
     return [expr {2.2 * 0.75 * $cap * $vdd / $current}]
 }
 
-# Output stages at the saturation currents of the operating-point run, ps,
-# for X falling (SX rises, OUTB falls, OUT rises). Each stage is the swing of
-# its node to VDD/2 plus half the ramp of the node that drives it, since the
-# driving gate is only fully on once that ramp is over. The pull-down is a
-# ratioed fight: pull_n discharges OUTB against the keeper pfet, whose gate
-# stays at OUT = 0 until the keeper stage, so it counts at the difference of
-# the two currents. The keeper pfet then charges OUT alone, OUTB having fallen.
-# OUTB stays a little above ground while the fight lasts, which slows the
-# keeper pfet and is not counted.
+# Output stages at the operating-point currents, ps, for X falling (SX rises,
+# OUTB falls, OUT rises). Each stage is the swing of its node to VDD/2 plus
+# half the ramp of the node that drives it, since the driving gate is only
+# fully on once that ramp is over. The pull-down is a ratioed fight: pull_n
+# discharges OUTB against the keeper pfet, whose gate stays near ground, so it
+# counts at the difference of the two currents.
+#
+# OUT rises in two parts that start with the pull-down. While OUTB is still
+# high the follower lifts OUT against the keeper nfet, both taken at OUT =
+# VDD/4. They are not weighed at VDD/2, because the follower alone never gets
+# OUT there: at VDD/2 it gives about a fifth of the keeper nfet's current at
+# tt. Once OUTB has fallen the keeper pfet joins the follower. Its gate is
+# only half way down then, but the follower is still well on and makes up for
+# it, so no OUTB ramp is added. The stage ends on the later of the two edges.
 proc ::feltslicer::estimate::output {caps bias vdd load} {
-    require $bias {buffer_p_ma pull_n_ma keeper_p_ma}
+    require $bias {buffer_p_ma pull_n_ma keeper_p_ma keeper_n_ma follower_ma follower_early_ma}
     set buffer_current [dict get $bias buffer_p_ma]
-    set keeper_current [dict get $bias keeper_p_ma]
-    set fight [expr {[dict get $bias pull_n_ma] - $keeper_current}]
+    set keeper_p [dict get $bias keeper_p_ma]
+    set keeper_n [dict get $bias keeper_n_ma]
+    set follower_early [dict get $bias follower_early_ma]
+    set fight [expr {[dict get $bias pull_n_ma] - $keeper_p}]
     if {$fight <= 0} {
-        error "pull_n ([dict get $bias pull_n_ma] mA) cannot overcome the keeper pfet ($keeper_current mA)"
+        error "pull_n ([dict get $bias pull_n_ma] mA) cannot overcome the keeper pfet ($keeper_p mA)"
+    }
+    set lift [expr {$follower_early - $keeper_n}]
+    if {$lift <= 0} {
+        error "the follower ($follower_early mA) cannot overcome the keeper nfet ($keeper_n mA) with OUT at VDD/4"
     }
     set sx [cap $caps sx]
-    set falling [expr {[cap $caps outb] + $load}]
-    set rising [expr {[cap $caps out] + $load}]
+    set falling_cap [expr {[cap $caps outb] + $load}]
+    set rising_cap [expr {[cap $caps out] + $load}]
 
     set buffer [swing $sx $vdd $buffer_current]
-    set pulldown [expr {[swing $falling $vdd $fight] + [ramp $sx $vdd $buffer_current] / 2.0}]
-    set keeper [expr {[swing $rising $vdd $keeper_current] + [ramp $falling $vdd $fight] / 2.0}]
-    return [dict create buffer_ps $buffer pulldown_ps $pulldown keeper_ps $keeper]
+    set start [expr {[ramp $sx $vdd $buffer_current] / 2.0}]
+    set pulldown [expr {[swing $falling_cap $vdd $fight] + $start}]
+
+    # charge onto OUT, fC, from mA * ps
+    set charge [expr {$rising_cap * $vdd / 2.0}]
+    set early [expr {$lift * ($pulldown - $start)}]
+
+    # follower alone reaches VDD/2 first
+    if {$early >= $charge} {
+        set rising [expr {$start + $charge / $lift}]
+    } else {
+        set rising [expr {$pulldown + ($charge - $early) / ($keeper_p + [dict get $bias follower_ma])}]
+    }
+    return [dict create buffer_ps $buffer pulldown_ps $pulldown rising_ps $rising \
+        stage_ps [expr {max($pulldown, $rising)}]]
 }
 
 # Decision delay at large overdrive, ps. Integration: P falls by an NMOS
 # threshold, then P and X by a PMOS threshold, on half the tail current. The
 # input pair's current difference over that time sets the start of
 # regeneration, which grows with tau = C(X)/(gm of the latch at its trip
-# point) up to VDD/2. Then the buffer, pull-down and keeper stages.
+# point) up to VDD/2. Then the buffer and the later of the two output edges.
 proc ::feltslicer::estimate::delay {caps bias vdd load overdrive} {
     require $bias {current_ma vtn vtp gm_input_ms gm_latch_ms}
     set half [expr {[dict get $bias current_ma] / 2.0}]
@@ -204,7 +227,7 @@ proc ::feltslicer::estimate::delay {caps bias vdd load overdrive} {
     set regeneration [expr {$start < $vdd/2.0 ? $tau*log($vdd/2.0/$start) : 0.0}]
 
     set stages [output $caps $bias $vdd $load]
-    set output [expr {[dict get $stages buffer_ps] + [dict get $stages pulldown_ps] + [dict get $stages keeper_ps]}]
+    set output [expr {[dict get $stages buffer_ps] + [dict get $stages stage_ps]}]
     return [dict merge $stages [dict create integration_ps $integration regeneration_ps $regeneration \
         output_ps $output total_ps [expr {$integration + $regeneration + $output}]]]
 }
@@ -222,9 +245,11 @@ proc ::feltslicer::estimate::agrees {measured estimate low high} {
 
 # Tail current and input pair gm at the start of evaluation (P and Q at VDD,
 # gates at VCM, CLK high), the thresholds of a latch NMOS and PMOS, the gm of
-# a latch half at its trip point, and the saturation currents of the output
-# stage devices (gate and drain a full VDD from the source), from one
-# operating point
+# a latch half at its trip point, the saturation currents of the buffer pfet,
+# pull_n and keeper pfet (gate and drain a full VDD from the source), and the
+# follower and keeper nfet with OUT held at VDD/2 or VDD/4, from one operating
+# point. The follower's body is at ground as in the layout, so its threshold
+# rises with OUT.
 proc ::feltslicer::estimate::bias {sizes corner folder {vcm 0.9}} {
     set device ::feltslicer::netlist::device
     set nmos [::feltslicer::netlist::model $sizes latch_n nfet]
@@ -250,6 +275,14 @@ proc ::feltslicer::estimate::bias {sizes corner folder {vcm 0.9}} {
         [$device XMKEEPER keeper 0 vdd vdd pfet $sizes keeper_p] \
         "VBUFFER buffer 0 0" \
         [$device XMBUFFER buffer 0 vdd vdd pfet $sizes buffer_p] \
+        "VMIDDLE middle 0 {vdd/2}" \
+        "VQUARTER quarter 0 {vdd/4}" \
+        "VFOLLOWER vdd follower 0" \
+        [$device XMFOLLOWER follower vdd middle 0 nfet $sizes follower] \
+        "VFOLLOWEREARLY vdd follower_early 0" \
+        [$device XMFOLLOWEREARLY follower_early vdd quarter 0 nfet $sizes follower] \
+        "VKEEPERN quarter keeper_n 0" \
+        [$device XMKEEPERN keeper_n vdd 0 0 nfet $sizes keeper_n] \
         ".control" \
         "op" \
         "let current_ma = 1000*i(vsense)" \
@@ -259,8 +292,12 @@ proc ::feltslicer::estimate::bias {sizes corner folder {vcm 0.9}} {
         "let gm_latch_ms = 1000*(@m.xmtn.m$nmos\[gm\] + @m.xmtp.m$pmos\[gm\])" \
         "let pull_n_ma = 1000*i(vpull)" \
         "let keeper_p_ma = 1000*i(vkeeper)" \
-        "let buffer_p_ma = 1000*i(vbuffer)"]
-    set names {current_ma vtn vtp gm_input_ms gm_latch_ms pull_n_ma keeper_p_ma buffer_p_ma}
+        "let buffer_p_ma = 1000*i(vbuffer)" \
+        "let follower_ma = 1000*i(vfollower)" \
+        "let follower_early_ma = 1000*i(vfollowerearly)" \
+        "let keeper_n_ma = 1000*i(vkeepern)"]
+    set names {current_ma vtn vtp gm_input_ms gm_latch_ms pull_n_ma keeper_p_ma buffer_p_ma
+        follower_ma follower_early_ma keeper_n_ma}
     foreach name $names {
         lappend lines "echo \"$name = \$&$name\""
     }
