@@ -3,8 +3,8 @@ Design review
 
 This table keeps every failing case found in the plan of the StrongARM slicer and in the
 block as it was built, with its fix and the test or run that covers it. R1 to R13 came
-with the plan. F1 to F8 were found while the first block was built, and F9 to F14 while
-its floorplan was redrawn. C1 to C5 are the
+with the plan. F1 to F8 were found while the first block was built, F9 to F14 while
+its floorplan was redrawn, and F15 to F17 while it was redrawn in two tiers. C1 to C5 are the
 cases of the second review of the plan, and R14 to R18 those of the review of the plan
 as revised after the first block (allocation, sizing in the build, codes 0 and 31, trim
 range at every corner). Severity is high where a binding row or a
@@ -246,7 +246,9 @@ Cases found while building the block
      - At an input common mode of 1.2 V and above at tt, every reported decision of one
        sign of the block of commit 27a2067 stayed on the other side, 1 mV past the trip
        point that the delay bench finds by single steps from rest (2 mV at 1.2 V). The
-       first layout decided there. The cause is not found yet.
+       first layout decided there. The two-tier block of commit d363b8e decides up to
+       1.4 V and fails the same way at 1.5 V, where its trip point is 4.5 mV. The cause
+       is not found yet.
      - medium
      - Not fixed. The delay and energy rows run at 0.9 V, where every decision of the
        sign-off run flips.
@@ -261,6 +263,45 @@ Cases found while building the block
      - A trip point within 1 mV of either end of the range prints
        ``trip_mv = failed``, which fails the run.
      - ``tests/stages.test`` cases ``stages-undecided`` and ``energy-undecided``.
+   * - F15
+     - Magic's extraction couples each metal 1 and local interconnect shape to its
+       nearest neighbour on the same layer by a sidewall capacitance that falls off
+       only as 1/(s + 0.25 um) for metal 1. In the first two-tier layout the X and Y
+       strips, strapped in metal 1, faced each other across the centre line and each
+       ran beside its latch gate line, which gave 0.66 fF between X and Y and 0.35 fF
+       between X and P. Taking out the X to Y capacitance alone made the slowest
+       decision at ss_cold 65 ps faster (525 to 460 ps).
+     - high
+     - The X and Y strips carry their net in local interconnect only, with metal 1
+       just between the rows, and the VDD strip between the two precharge devices is
+       0.6 um wide, so the X and Y columns sit 1.18 um apart. X to Y came down to
+       0.51 fF and the delay at ss_cold by 21 ps at the same sizes.
+     - The delay row in every sign-off run. The scratch runs are listed in
+       ``doc/strongarm_slicer.rst`` (Floorplans tried).
+   * - F16
+     - The substrate taps at the sides of the block had no metal, so the VSS strips
+       of the upper tier reached the VSS pin through about 10 um of local
+       interconnect. Shorting every VSS resistance of the extracted netlist made the
+       slowest decision at ss_cold 16 ps faster.
+     - medium
+     - Metal 1 with a contact every 0.5 um along both side taps. The delay at ss_cold
+       went from 508 to 504 ps (scratch runs, Floorplans tried).
+     - The delay row in every sign-off run.
+   * - F17
+     - The plan holds that the rising output goes through a PMOS whatever the output
+       stage. With the keeper flip it went through two stages after SX, the pull-down
+       and then the keeper pfet, and the keeper flip alone took 73 to 105 ps of the
+       schematic's decision at ss_cold.
+     - medium
+     - An NMOS source follower from SX lifts OUT while SX pulls OUTB down, and its
+       mirror from SY lifts OUTB. The keeper pair finishes the swing and holds the
+       state. A follower cannot pull a high output down, and while X and Y fall
+       together SX and SY stay below a threshold above the low output. On the
+       schematic at ss_cold the decision went from 368 to 329 ps and the energy at
+       ff_hot from 169 to 167 fJ (scratch netlists of the sizes of commit a11febd).
+     - ``tests/netlist.test`` case ``netlist-followers``, the delay and energy rows in
+       every sign-off run, and the hand estimate of the output stage
+       (``tests/estimate.test`` case ``hand-output``).
 
 Second review of the plan
 -------------------------
@@ -365,9 +406,7 @@ Review of the revised plan
      - The delay and energy rows of every sign-off run measure the block at every
        corner. It has no trim yet, so its figures compare directly with the core's
        400 ps and 185 fJ. No check holds the block to the allocation yet, because that
-       is the target of step 3 (``brief:tool:size``), and the tail_length fault stays
-       in ``signoff/pending`` (``strongarm_slicer:faults:tail_length``) while the delay
-       row fails without it.
+       is the target of step 3 (``brief:tool:size``).
        The sign-off run of commit 27a2067 gave 364, 605, 523 and 269 ps at tt,
        ss_cold, ss_hot and ff_hot against 400 ps, and 220 fJ at ff_hot against 185 fJ,
        so the core is 205 ps and 35 fJ over its allocation. A tail that sets the
@@ -375,6 +414,11 @@ Review of the revised plan
        reduce its dependence on the input common mode and cost 13 to 33 ps after
        extraction, so the tail stays at the minimum length (``doc/strongarm_slicer.rst``,
        The tail). The tail_length fault took the delay at ss_cold from 605 to 627 ps.
+       The two-tier layout of commit d363b8e gave 293, 472, 422 and 222 ps and 200 fJ
+       at ff_hot in its sign-off run, 72 ps and 15 fJ over the allocation. There the
+       fault takes the delay at ss_cold from 472 to 497 ps, 5.4%, which the row
+       allows, so tail_length stays listed in ``signoff/pending``
+       (``strongarm_slicer:faults:tail_length``).
    * - R17
      - Once the build runs the sizing step, a patch to the committed sizes file is
        overwritten by the rebuilt sizes, so input_shrink and tail_length are caught
@@ -395,8 +439,11 @@ Review of the revised plan
        trim and calibration (``brief:fault:input_shrink``) and fastest_corner with
        step 3 (``brief:fault:fastest_corner``).
        In the sign-off run of commit 27a2067 output_short was caught by lvs, and
-       tail_length could not be caught because the delay row fails without it; it
-       stays listed in ``signoff/pending``.
+       tail_length could not be caught because the delay row fails without it. In
+       the sign-off run of commit d363b8e output_short, redrawn for the two-tier
+       layout, was caught by lvs, and tail_length was not caught because the block
+       holds the delay row with the fault too (497 ps at ss_cold); it stays listed in
+       ``signoff/pending``.
    * - R18
      - Thirty calibrated samples at each of three corners take 90 sample-minutes, 45
        minutes on two cores, before the delay runs at three codes, the faults and the

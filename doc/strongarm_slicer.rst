@@ -19,9 +19,13 @@ regenerates. X falls when INP is above INN.
 X and Y each drive an inverter (SX and SY). An output latch driven straight from X and
 Y loads them differently depending on the value it holds, and a NAND SR latch built that
 way showed an 18 mV hysteresis on the schematic (case F1 of ``doc/design_review.rst``).
-Behind the inverters, SX pulls OUTB down and SY pulls OUT down, and a cross-coupled
-keeper pair flips the other output and holds both through the precharge phase. OUT is 1
-after a decision with INP above INN.
+Behind the inverters, SX pulls OUTB down and, through an NMOS source follower, lifts OUT
+at the same time; SY does the same the other way. The follower takes OUT to about a
+threshold below SX, and a cross-coupled keeper pair finishes the swing and holds both
+outputs through the precharge phase. A follower can only pull its output up, so an
+output that is high is never pulled down through it, and while X and Y fall together
+SX and SY stay too low to lift an output that is low. OUT is 1 after a decision with
+INP above INN.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -70,7 +74,7 @@ L = 0.35 um.
      - standard
    * - latch_n
      - latch NMOS
-     - 1.6
+     - 1.2
      - 0.15
      - lvt
    * - latch_p
@@ -85,12 +89,17 @@ L = 0.35 um.
      - standard
    * - buffer_n, buffer_p
      - X and Y inverters
-     - 0.42, 0.72
+     - 0.42, 1.0
      - 0.15
      - lvt NMOS
    * - pull_n
      - output pull-downs
      - 1.2
+     - 0.15
+     - lvt
+   * - follower
+     - output followers
+     - 0.84
      - 0.15
      - lvt
    * - keeper_n, keeper_p
@@ -108,40 +117,45 @@ Layout
 ------
 
 The generator paints the devices itself, so that devices in series share their
-diffusion. Each half of the core is one diffusion row: from the outer end, the VSS
-strip, the tail finger, then the five input fingers with TAIL and P strips in turn,
-and the latch NMOS on the last P strip, so that P runs between the pair and the latch
-without a wire. X is the inner end of the row. The PMOS row above holds, from the outer
-end, the precharge of P, the latch PMOS on the latch NMOS's gate line, the precharge of
-X and the buffer PMOS on the buffer NMOS's gate line. Its P strip sits over a P strip of
-the core, so P goes straight up in metal 1.
+diffusion, and draws the block in two tiers over one n-well. The lower tier is the
+core. Each half of it is one diffusion row: from the outer end, the VSS strip, the
+tail finger, then the five input fingers with TAIL and P strips in turn, and the latch
+NMOS on the last P strip, so that P runs between the pair and the latch without a wire.
+X is the inner end of the row. The PMOS row above holds, from the outer end, the
+precharge of P, the latch PMOS on the latch NMOS's gate line, X, and the precharge of
+X. Its P strip sits over a P strip of the core, so P goes straight up in metal 1.
 
-The output latch sits on the centre line: the keeper and pull-down NMOS in the core
-row, the two pull-downs sharing the ground strip, and the keeper PMOS over the keeper
-NMOS in the PMOS row. The X and Y inverters sit between it and the core, so SX reaches
-the pull-down gate in about 2 um. The cross-coupling of X and Y runs in metal 2 under
-the core, the two halves at different heights, and each half's keeper gate line
-crosses to the far output in metal 2 beside the core. The TAIL, X, P and SX strips,
-the tail's ground strip and the ground strips of the pull-downs are strapped in metal 1
-with contacts along their whole length; the supply strips of the PMOS row reach the VDD
-rail in local interconnect. The P straps run beside the TAIL straps and couple P to TAIL by 1.4 fF, but P
-in local interconnect alone, with half that coupling, was 10 ps slower at ss_cold
-(commit 5ff7ca0 in the table below).
+The two halves meet on the centre line, X beside Y. Between the two precharge devices
+of X and Y lies one VDD strip, 0.6 um wide, so the X and Y columns sit 1.18 um apart.
+Each latch gate line crosses to the far side's column in local interconnect between
+the two rows, the two halves at different heights. The X and Y strips carry their net
+in local interconnect only, and metal 1 joins the two rows between them, because metal
+1 along a strip that faces the far side and runs beside the latch gate line coupled X
+to Y and P (case F15). Above the PMOS row, X goes up in metal 2, over the clock line
+and the VDD rail, to the gate of its inverter.
 
-The TAIL halves join in metal 3 under the core. Substrate taps run under the core and
-over the n-well, the n-well tap sits over the PMOS row, and every port is labelled on
-metal in the top cell. P, Q, X, Y, SX and SY carry labels too, not ports, so that the
-benches can probe them. The block is
-14.87 um by 7.23 um, 111.2 um2 in the sign-off run of commit 27a2067.
+The upper tier shares the VDD rail and the n-well with the core and holds the output
+stage. The two inverters sit on the centre line with their gate lines over the X and Y
+columns and SX and SY on their outer sides. Further out come the follower, then the
+pull-down and keeper NMOS, which share their ground strip, and the keeper PMOS over the
+keeper NMOS on the same gate line. SX reaches the follower and pull-down gates by a
+metal 1 line between the rows. OUT and OUTB cross to the far side in metal 3, one over
+the NMOS row and one above it, so the two lines stay far apart.
+
+The TAIL strips are strapped in metal 1 to a bar under the core that joins the two
+halves. Substrate taps run under the core, over the upper tier and along both sides,
+with metal 1 on every tap (case F16), and the n-well tap lies between the two PMOS rows.
+Every port is labelled on metal in the top cell. P, Q, X, Y, SX and SY carry labels too,
+not ports, so that the benches can probe them. The block is 10.40 um by 10.99 um, and
+signoff counts 116.9 um2 in the sign-off run of commit d363b8e.
 
 Results
 -------
 
 The figures below come from ``signoff run signoff/strongarm_slicer.toml`` at commit
-27a2067. DRC, LVS and extraction pass, the energy row holds at every corner, and the
-delay row misses at ss_cold and ss_hot. The delay row is listed in ``signoff/pending``.
-The allocation for the core without trim is 400 ps at every corner and 185 fJ at
-ff_hot.
+d363b8e. DRC, LVS and extraction pass, and the delay and energy rows hold at every
+corner. The allocation for the core without trim is 400 ps at every corner and 185 fJ
+at ff_hot.
 
 .. list-table:: Extracted block, worst value at each corner
    :header-rows: 1
@@ -156,46 +170,52 @@ ff_hot.
    * - delay, tdec_ps (1 mV past the trip point)
      - at most 500 ps
      - 400 ps
-     - 364
-     - 605
-     - 523
-     - 269
+     - 293
+     - 472
+     - 422
+     - 222
    * - energy, decision_fj (PRBS7)
      - at most 250 fJ
      - 185 fJ at ff_hot
-     - 150
-     - 111
-     - 130
-     - 220
+     - 141
+     - 106
+     - 122
+     - 200
    * - tdec_10mv_ps
      -
      -
-     - 302
-     - 446
-     - 420
-     - 233
+     - 243
+     - 355
+     - 345
+     - 191
    * - tdec_100mv_ps
      -
      -
-     - 268
-     - 394
-     - 369
-     - 207
+     - 212
+     - 309
+     - 300
+     - 165
    * - trip_mv
      -
      -
-     - 0.65
-     - 0.40
-     - 0.56
-     - 1.47
+     - 1.14
+     - 0.79
+     - 0.97
+     - 1.58
 
-Against the first layout (sizes f0f1e87, layout d4d7971) the block is 47 ps faster at
-tt, 52 ps at ss_hot and 43 ps at ff_hot, and draws 23 fJ less at ff_hot, but only
-10 ps faster at ss_cold. It sits 205 ps over the allocation at ss_cold and 35 fJ over
-it at ff_hot. The schematic of the same sizes gives 232, 368, 343 and 176 ps
-at tt, ss_cold, ss_hot and ff_hot, and 169 fJ at ff_hot (``bin/feltslicer bench`` without
-``--netlist``, commit 2cf6a2e), so the layout still costs about 1.7 times the
-schematic's delay at every corner.
+The block meets the delay row with 28 ps to spare at ss_cold and the energy row with
+50 fJ at ff_hot. It is 72 ps over the allocation at ss_cold and 22 ps at ss_hot, and
+15 fJ over it at ff_hot. Against the one-tier layout of the sign-off run of commit
+27a2067 (364, 605, 523 and 269 ps, 220 fJ at ff_hot) it is 71 ps faster at tt, 133 ps
+at ss_cold, 101 ps at ss_hot and 47 ps at ff_hot, and draws 20 fJ less at ff_hot. The
+schematic of the same sizes gives 196, 307, 294 and 149 ps at tt, ss_cold, ss_hot and
+ff_hot, and 167 fJ at ff_hot (``bin/feltslicer bench`` without ``--netlist`` on the
+sizes of commit d363b8e, scratch runs), so the layout now costs 1.4 to 1.5 times the
+schematic's delay, against 1.5 to 1.6 before.
+
+The trip point lies 0.8 to 1.6 mV from zero. The two halves are mirrored, but the two
+latch crossings run at different heights and the OUT and OUTB lines at different
+places, and the calibration takes that up with the rest of the offset.
 
 .. list-table:: Delay by stage, slowest 1 mV decision, extracted block (ps)
    :header-rows: 1
@@ -208,46 +228,48 @@ schematic's delay at every corner.
      - ff_hot
    * - t_pq_ps
      - P or Q falls
-     - 55
-     - 71
-     - 75
-     - 46
+     - 54
+     - 70
+     - 74
+     - 45
    * - t_xy_ps
      - X or Y falls
-     - 114
-     - 170
+     - 115
+     - 167
      - 178
-     - 87
+     - 89
    * - t_buffer_ps
      - SX or SY rises
-     - 221
-     - 395
-     - 320
-     - 157
+     - 204
+     - 337
+     - 289
+     - 152
    * - t_first_ps
      - first of OUT and OUTB
-     - 269
-     - 460
-     - 398
-     - 196
+     - 251
+     - 399
+     - 361
+     - 192
    * - t_last_ps
      - last of OUT and OUTB, the decision's tdec_ps
-     - 364
-     - 605
-     - 523
-     - 269
+     - 293
+     - 472
+     - 422
+     - 222
 
 The delay bench times each stage from the CLK rising VDD/2 crossing that starts the
 decision. On the extracted netlist each net is probed at the node that carries its
 name, which is one point of its RC network. At 1 mV, X and Y first fall together, so
 ``t_xy_ps`` marks the common-mode fall and most of ``t_buffer_ps - t_xy_ps`` is
-regeneration. That interval takes 225 ps at ss_cold against 107 ps on the schematic.
+regeneration. That interval takes 170 ps at ss_cold against 103 ps on the schematic.
+The first output to cross is the one pulled down. The other rises on its follower and
+then on the keeper PMOS, 73 ps later at ss_cold.
 
 Where the time goes
 -------------------
 
 Scratch runs of ``bin/feltslicer bench delay --corner ss_cold`` on copies of the
-extracted netlist of commit 27a2067 with parts of the wiring taken out (not kept as
+extracted netlist of commit d363b8e with parts of the wiring taken out (not kept as
 benches) show where the layout's time goes.
 
 .. list-table::
@@ -256,34 +278,35 @@ benches) show where the layout's time goes.
    * - Netlist
      - tdec_ps at ss_cold
    * - as extracted
-     - 605
-   * - every wiring resistance shorted
-     - 543
-   * - capacitance on X and Y taken out
-     - 467
-   * - only the 0.69 fF between X and Y taken out
-     - 539
+     - 472
+   * - the 0.51 fF between X and Y taken out
+     - 421
+   * - all capacitance on X and Y taken out
+     - 387
    * - capacitance on SX, SY, OUT and OUTB taken out
-     - 536
+     - 423
+   * - every wiring resistance shorted
+     - 424
    * - all wiring taken out
-     - 364
+     - 302
 
-X and Y carry about 3 fF of wiring each, which costs about 140 ps, and almost half of
-that is the 0.69 fF between them, which counts twice in the differential mode. The
-inverter and output latch nets cost about 70 ps and the wiring resistance about
-60 ps. With all wiring taken out the netlist gives the schematic's delay. The
-devices on X load it with 7.6 fF (``estimate::caps`` on the schematic), so every
-femtofarad of wiring on X costs about 40 ps at ss_cold. The largest parts are the metal 2 crossings, each about 6 um long because
-the inverters and the output latch sit between X and Y, and the latch gate lines,
-which run beside the X and Y straps from under the core up to the PMOS row.
+X and Y carry 1.9 fF of wiring each. A femtofarad between them costs about 100 ps,
+because it counts twice while they part, and a femtofarad from X to a quiet net about
+25 ps. The output nets carry 2.7 to 2.8 fF each, and the resistance costs about as
+much as they do. Shorted net by net on the third floorplan of the table below, most of
+it sat in the P, TAIL and supply paths (60 ps in all, 18 ps on P, Q, TAIL and the
+inputs, 24 ps on VDD and VSS). With all wiring taken out the netlist gives the
+schematic's delay.
 
 Floorplans tried
 ----------------
 
-Each variant was built with the generator at the sizes shown, extracted with ``signoff
-extract``, and measured with ``bin/feltslicer bench delay --corner ss_cold`` (scratch
-runs, not kept). The wiring figures are the sums of the extracted capacitors on X and
-between X and Y. Where the two signs differ, both are given.
+Each variant was built with the generator, extracted with ``signoff extract``, and
+measured with ``bin/feltslicer bench delay --corner ss_cold`` and ``bin/feltslicer
+bench energy --corner ff_hot`` (scratch runs, not kept). The wiring figures are the
+sums of the extracted capacitors on X and between X and Y. The first rows have the
+sizes of commit a11febd with the followers added, a 0.72 um inverter PMOS and a 1.6 um
+latch NMOS.
 
 .. list-table::
    :header-rows: 1
@@ -291,58 +314,126 @@ between X and Y. Where the two signs differ, both are given.
    * - Floorplan
      - X wiring (fF)
      - X to Y (fF)
-     - tdec_ps at ss_cold
-   * - first layout, sizes f0f1e87 (sign-off run of f0f1e87)
-     - 3.6
-     - 0.46
-     - 615
-   * - stacked rows, crossings at two heights between the core and the PMOS row,
-       inverters on the centre line, output latch in two rows above the VDD rail,
-       first sizes of this issue
-     - 2.5
+     - Delay (ps)
+     - Energy (fJ)
+   * - one tier, sizes of commit a11febd, no followers (sign-off run of 27a2067)
+     - 3.0
+     - 0.69
+     - 605
+     - 220
+   * - two tiers, both crossings between the rows, inverters on the centre line
+     - 2.2
      - 0.66
-     - 640 and 675
-   * - the same revised (P in metal 2 over the core, inverter gate fed low), 1.6 um
-       latch NMOS and 0.65 um PMOS
-     - 2.6
-     - 0.59
-     - 599 and 613
-   * - one crossing over the core and one under it
-     - 2.6 and 2.4 (X, Y)
-     - 0.33
-     - 660 and 549
-   * - both crossings under the core, 0.45 um apart
-     - 2.5
+     - 525
+     - 200
+   * - the inverters 2.5 um apart with the followers between them, the left crossing
+       under the core
+     - 2.2
+     - 0.45
+     - 534
+     - 209
+   * - inverters on the centre line, left crossing under the core, output lines apart
+     - 2.0
+     - 0.55
+     - 528
+     - 206
+   * - the same with X and Y strips in local interconnect only
+     - 1.8
      - 0.46
-     - 571 and 602
-   * - output latch on the centre line, 1.6 um latch NMOS and 0.65 um PMOS
-     - 3.0
-     - 0.69
-     - 583 and 611
-   * - the same with the P strips in local interconnect only (commit 5ff7ca0)
-     - 2.9
-     - 0.69
-     - 621
-   * - the same with P strapped, 0.72 um PMOS (commit 27a2067)
-     - 3.0
-     - 0.69
-     - 577 and 605
-   * - the same, crossings 0.9 um apart
-     - 2.9
-     - 0.50
-     - 556 and 605
+     - 514
+     - 198
+   * - both crossings between the rows, X and Y strips in local interconnect only
+     - 2.0
+     - 0.58
+     - 509
+     - 198
+   * - the same with the output lines apart
+     - 2.0
+     - 0.58
+     - 508
+     - 197
+   * - the same with metal 1 on the side taps
+     - 2.0
+     - 0.58
+     - 504
+     - 198
+   * - the same with the P strips in local interconnect only
+     - 2.0
+     - 0.58
+     - 509
+     - 198
+   * - metal 1 on the side taps, 1.0 um inverter PMOS
+     -
+     -
+     - 476
+     - 206
+   * - the same with a 0.6 um VDD strip between X and Y
+     - 1.9
+     - 0.51
+     - 472
+     - 206
+   * - the same with a 1.2 um latch NMOS (commit d363b8e)
+     - 1.9
+     - 0.51
+     - 472
+     - 200
 
-Moving the crossings apart or to opposite sides of the core cuts the coupling between
-X and Y, but the two halves then see different wiring and the worst sign gets slower.
-The next step is a floorplan with X and Y close together, the inverters and output
-latch moved off the line between them, and the latch gate contacts next to the
-crossing, so that the crossings shrink from about 6 um to about 1 um.
+Magic counts a sidewall capacitance from every metal 1 and local interconnect edge to
+its nearest neighbour on the same layer, falling off only as 1/(s + 0.25 um) for metal
+1. Taking metal off the X and Y strips and moving the columns apart helped most. The
+crossing under the core took X and Y further apart but passed under the TAIL link and
+made the decision slower, and putting the inverters far apart lengthened X and cost
+more than it saved between X and Y.
 
-Sizes tried on the centre-line floorplan (scratch builds around commit 5ff7ca0, same
-bench, energy from ``bin/feltslicer bench energy --corner ff_hot``): 0.72 um PMOS,
-605 ps and 220 fJ; a 1.0 um latch PMOS, 609 ps; a 2.0 um pair, tail and latch NMOS,
-587 ps and 245 fJ; a low-threshold tail, 601 ps. None of them moves the delay by more
-than 20 ps, and the largest spends most of the energy margin.
+Sizes tried on the last floorplan, each against 472 ps and 200 fJ, in the same scratch
+runs: a 2.0 um latch NMOS gave 482 ps and 216 fJ, a 1.0 um latch PMOS 481 ps and
+213 fJ, a low-threshold tail 467 ps and 208 fJ, a 1.2 um follower with a 0.84 um
+keeper PMOS 472 ps and 204 fJ (before the 1.2 um latch NMOS), a 0.6 um follower 477 ps,
+a 0.84 um pull-down 476 ps, and standard-threshold inverter or keeper NMOS 474 and
+473 ps. The TAIL strips in local interconnect only gave 477 ps, because the tail
+current then flows through local interconnect.
+
+Output stage
+------------
+
+The output stage was chosen on the schematic of the sizes of commit a11febd (scratch
+netlists, ``bin/feltslicer bench`` at ss_cold and energy at ff_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output stage
+     - Delay (ps)
+     - Energy (fJ)
+   * - pull-downs and keeper pair, 0.72 um inverter PMOS
+     - 368
+     - 169
+   * - 1.0 um inverter PMOS
+     - 357
+     - 177
+   * - followers 0.84 um
+     - 329
+     - 167
+   * - followers 1.2 um
+     - 331
+     - 167
+   * - followers 0.84 um, 0.72 um keeper PMOS
+     - 336
+     - 163
+   * - followers 0.84 um, 1.0 um inverter PMOS
+     - 312
+     - 173
+   * - followers 1.2 um, 1.2 um inverter PMOS
+     - 304
+     - 180
+   * - followers 1.2 um, 1.0 um inverter PMOS, 1.6 um pull-down
+     - 316
+     - 176
+
+The follower takes the rising output off the keeper PMOS, which otherwise starts only
+once the other output has fallen, and it also shortens the fight between the pull-down
+and the keeper, so the energy does not rise. A wider follower loads SX more than it
+gains.
 
 The tail
 --------
@@ -357,10 +448,13 @@ t_int depend less on the input common mode (4.8 times its 0.9 V value at 0.6 V, 
 commit 2cf6a2e with the longer tail, scratch bench runs) against 615 and 526 ps in the
 sign-off run of that commit. So the tail stays at 0.15 um.
 
-The tail_length fault doubles ``tail_l`` in the sizes reader. On the extracted block
-it takes the delay at ss_cold from 605 to 627 ps, 3.6% (scratch
-``bin/feltslicer bench delay --corner ss_cold`` on the patched and rebuilt copy of
-commit 27a2067).
+The tail_length fault doubles ``tail_l`` in the sizes reader. In the sign-off run of
+commit d363b8e it takes the delay from 293 to 323 ps at tt, 472 to 497 ps at ss_cold,
+422 to 473 ps at ss_hot and 222 to 254 ps at ff_hot. At ss_cold, the corner of the
+row, doubling the tail length costs 5.4%, against 3.6% on the one-tier layout of commit
+27a2067 (605 to 627 ps). The block holds the row even with the fault, so the fault is
+not caught and stays listed in ``signoff/pending``. The margin is not given up to
+catch it.
 
 .. list-table:: Delay at tt against the input common mode, extracted block (ps)
    :header-rows: 1
@@ -387,7 +481,7 @@ commit 27a2067).
      - 389
      - 395
      - 401
-   * - after, commit 27a2067
+   * - one tier, commit 27a2067
      - failed
      - 574
      - 409
@@ -398,23 +492,35 @@ commit 27a2067).
      - failed
      - failed
      - failed
+   * - two tiers, commit d363b8e
+     - failed
+     - 484
+     - 336
+     - 293
+     - 279
+     - 275
+     - 274
+     - 278
+     - 296
+     - failed
 
-The table comes from ``tools/cmsweep --corner tt`` on the two extracted netlists; a
-point marked failed had reported decisions that did not flip. At 0.6 V neither block
-decides within the cycle. From 1.2 V up, every reported decision of one sign of the new
-block stayed on the other side, although it lay 1 mV past the trip point that the bench
-found by single steps from rest (2 mV at 1.2 V); the first block decided there. The
-delay bench runs at 0.9 V, where every decision of the sign-off run flips, but the range
-above 1.1 V is a regression of this floorplan and is not explained yet. The stretch rows
-cm_low and cm_high wait for their own bench (``brief:bench:cmrange``).
+The table comes from ``tools/cmsweep --corner tt`` on the three extracted netlists; a
+point marked failed had reported decisions that did not flip. At 0.6 V no block decides
+every reported decision within the cycle. At the high end, every reported decision of
+one sign stayed on the other side, although it lay 1 mV past the trip point that the
+bench found by single steps from rest: from 1.2 V up on the one-tier block, and at
+1.5 V only on the two-tier block, whose trip point moves from 0.6 mV at 0.7 V to 4.5 mV
+at 1.5 V. The first block decided there. The cause is not found yet (case F13). The
+delay bench runs at 0.9 V, where every decision of the sign-off run flips. The stretch
+rows cm_low and cm_high wait for their own bench (``brief:bench:cmrange``).
 
 Hand checks
 -----------
 
 ``tests/estimate.test`` holds three figures of the extracted block at tt to a hand
 calculation from the node capacitances in the extracted netlist and the device
-currents of one operating-point run (``make test`` at commit 8471be0, the layout and
-sizes of commit 27a2067).
+currents of one operating-point run (``tclsh tests/all.tcl -file estimate.test`` at
+commit d363b8e).
 
 .. list-table::
    :header-rows: 1
@@ -424,24 +530,30 @@ sizes of commit 27a2067).
      - By hand
      - Ratio (0.7 to 1.4)
    * - energy per decision
-     - 149.7 fJ
-     - 150.6 fJ
-     - 0.99
+     - 141.4 fJ
+     - 153.0 fJ
+     - 0.92
    * - delay at 100 mV
-     - 267.6 ps
-     - 220.3 ps
-     - 1.21
+     - 211.9 ps
+     - 182.6 ps
+     - 1.16
    * - output stage, ``t_last_ps - t_buffer_ps``
-     - 142.5 ps
-     - 143.6 ps
-     - 0.99
+     - 89.5 ps
+     - 108.3 ps
+     - 0.83
 
-The output stage estimate is the pull-down discharging OUTB and its 5 fF against the
-keeper PMOS that still holds it, then the keeper PMOS charging OUT, each with half the
-ramp of the stage before. Its parts agree less well than the sum: the pull-down reads
-48 ps against 61 ps by hand and the keeper 95 ps against 83 ps, because OUTB stays at
-0.2 to 0.3 V while its own keeper fights until OUT has risen. The delay estimate at
-100 mV leaves out wiring resistance and the coupling between X and Y.
+The output stage estimate has two edges that both start half the SX ramp after SX
+crosses VDD/2. OUTB falls as the pull-down discharges it and its 5 fF against the
+keeper PMOS that still holds it. OUT rises first on the follower against the keeper
+NMOS, both taken at OUT = VDD/4, because at VDD/2 the follower gives only a fifth of
+the keeper NMOS's current. Once OUTB has fallen the keeper PMOS joins the follower.
+The stage ends on the later edge, the rising one. By hand the pull-down part takes
+66.6 ps against 47.2 ps simulated (``t_first_ps - t_buffer_ps``), because half the SX
+ramp is more than the pull-down waits. The delay estimate at 100 mV (45.3 ps
+integration, 2.6 ps regeneration, 26.5 ps inverter and 108.3 ps output stage by hand)
+agrees better on the sum than on its parts. Its output stage is 19 ps longer than the
+simulated stage of the 1 mV decision, so its core is the shorter part. It leaves out
+wiring resistance and the coupling between X and Y.
 
 Planted faults
 --------------
@@ -461,5 +573,5 @@ Planted faults
    * - tail_length
      - ``tests/faults/tail_length.patch``, the sizes reader doubles ``tail_l``
      - spec:delay
-     - not caught, because the delay row already fails without it; 627 ps at ss_cold
-       with the fault against 605 ps without
+     - not caught, because the block holds the delay row with the fault too; 497 ps at
+       ss_cold with the fault against 472 ps without
