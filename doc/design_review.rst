@@ -274,7 +274,7 @@ Cases found while building the block
      - high
      - The X and Y strips carry their net in local interconnect only, with metal 1
        just between the rows, and the VDD strip between the two precharge devices is
-       0.6 um wide, so the X and Y columns sit 1.18 um apart. X to Y came down to
+       0.6 um wide, so the X and Y columns sit 1.19 um apart. X to Y came down to
        0.51 fF and the delay at ss_cold by 21 ps at the same sizes.
      - The delay row in every sign-off run. The scratch runs are listed in
        ``doc/strongarm_slicer.rst`` (Floorplans tried).

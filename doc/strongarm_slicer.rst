@@ -126,7 +126,7 @@ precharge of P, the latch PMOS on the latch NMOS's gate line, X, and the prechar
 X. Its P strip sits over a P strip of the core, so P goes straight up in metal 1.
 
 The two halves meet on the centre line, X beside Y. Between the two precharge devices
-of X and Y lies one VDD strip, 0.6 um wide, so the X and Y columns sit 1.18 um apart.
+of X and Y lies one VDD strip, 0.6 um wide, so the X and Y columns sit 1.19 um apart.
 Each latch gate line crosses to the far side's column in local interconnect between
 the two rows, the two halves at different heights. The X and Y strips carry their net
 in local interconnect only, and metal 1 joins the two rows between them, because metal
@@ -385,13 +385,14 @@ crossing under the core took X and Y further apart but passed under the TAIL lin
 made the decision slower, and putting the inverters far apart lengthened X and cost
 more than it saved between X and Y.
 
-Sizes tried on the last floorplan, each against 472 ps and 200 fJ, in the same scratch
-runs: a 2.0 um latch NMOS gave 482 ps and 216 fJ, a 1.0 um latch PMOS 481 ps and
-213 fJ, a low-threshold tail 467 ps and 208 fJ, a 1.2 um follower with a 0.84 um
-keeper PMOS 472 ps and 204 fJ (before the 1.2 um latch NMOS), a 0.6 um follower 477 ps,
-a 0.84 um pull-down 476 ps, and standard-threshold inverter or keeper NMOS 474 and
-473 ps. The TAIL strips in local interconnect only gave 477 ps, because the tail
-current then flows through local interconnect.
+Sizes tried on the last floorplans, in the same scratch runs. With the 1.6 um latch
+NMOS (472 ps, 206 fJ), a 2.0 um latch NMOS gave 482 ps and 216 fJ, a 1.2 um one 472 ps
+and 200 fJ, which was kept, a 1.0 um latch PMOS 481 ps and 213 fJ, a low-threshold tail
+467 ps and 208 fJ, and a 1.2 um follower with a 0.84 um keeper PMOS 472 ps and 204 fJ.
+With the 1.2 um latch NMOS (472 ps, 200 fJ), a 0.6 um follower gave 477 ps, a 0.84 um
+pull-down 476 ps, a standard-threshold inverter or keeper NMOS 474 or 473 ps, and TAIL
+strips in local interconnect only 477 ps, because the tail current then flows through
+local interconnect.
 
 Output stage
 ------------
