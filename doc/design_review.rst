@@ -275,7 +275,9 @@ Cases found while building the block
      - The X and Y strips carry their net in local interconnect only, with metal 1
        just between the rows, and the VDD strip between the two precharge devices is
        0.6 um wide, so the X and Y columns sit 1.19 um apart. X to Y came down to
-       0.51 fF and the delay at ss_cold by 21 ps at the same sizes.
+       0.51 fF. Taking the metal off the strips made the decision at ss_cold 16 ps
+       faster (525 to 509 ps), and the wider strip 4 ps more with the 1.0 um inverter
+       PMOS (476 to 472 ps).
      - The delay row in every sign-off run. The scratch runs are listed in
        ``doc/strongarm_slicer.rst`` (Floorplans tried).
    * - F16
