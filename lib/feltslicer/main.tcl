@@ -2,7 +2,9 @@
 
 proc ::feltslicer::usage {} {
     return [join {
-        "usage: feltslicer netlist ?--sizes FILE? ?--out FILE?"
+        "usage: feltslicer budget --ber BER ?--modulation qpsk|16qam|64qam?"
+        "                         --eye-mv MV|--peak-snr-db DB ?--noise-mv MV? ?--offset-mv MV?"
+        "       feltslicer netlist ?--sizes FILE? ?--out FILE?"
         "       feltslicer bench NAME ?--corner CORNER? ?--netlist FILE? ?--folder DIR?"
         "                        ?--param NAME=VALUE ...?"
     } \n]
@@ -40,6 +42,18 @@ proc ::feltslicer::main {arguments} {
     set step [lindex $arguments 0]
     try {
         switch -- $step {
+            budget {
+                set options [options [lrange $arguments 1 end] [dict create \
+                    ber "" modulation qpsk eye-mv "" peak-snr-db "" \
+                    noise-mv 1.0 offset-mv 2.0]]
+                lassign [budget::run $options] figures failure
+                dict for {figure value} $figures {
+                    puts "$figure = $value"
+                }
+                if {$failure ne ""} {
+                    error $failure
+                }
+            }
             netlist {
                 set options [options [lrange $arguments 1 end] [dict create \
                     sizes [file join $root design strongarm_slicer sizes.txt] \
