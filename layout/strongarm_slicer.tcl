@@ -73,6 +73,27 @@ proc ::slicer_layout::via2 {x y} {
     centred via2 $x $y 0.28 0.28
 }
 
+# Horizontal local interconnect pad on a poly contact, for a crossing that
+# leaves it sideways
+proc ::slicer_layout::polycon_flat {x y} {
+    centred polycont $x $y 0.17 0.17
+    centred poly $x $y 0.27 0.33
+    centred li $x $y 0.33 0.17
+}
+
+# mcon on a metal 1 column, with its local interconnect pad along x
+proc ::slicer_layout::mcon_flat {x y} {
+    centred mcon $x $y 0.17 0.17
+    centred li $x $y 0.33 0.17
+    centred m1 $x $y 0.23 0.29
+}
+
+# Stack from metal 1 to metal 3
+proc ::slicer_layout::via12 {x y} {
+    via1 $x $y horizontal
+    via2 $x $y
+}
+
 # Poly contact with its local interconnect pad; reach moves the pad's far
 # end by that much in x, so an mcon can sit clear of a neighbour
 proc ::slicer_layout::polycon {x y {reach 0.0}} {
@@ -460,27 +481,6 @@ proc ::slicer_layout::build {sizes} {
 
     route $size $rows $y [dict create x_x $x_x x_latch $x_latch x_sx $x_sx x_follower $x_follower \
         x_keeper $x_keeper x_outb $x_outb x_pull $x_pull core_left $core_left pfet_left $pfet_left]
-}
-
-# Horizontal local interconnect pad on a poly contact, for a crossing that
-# leaves it sideways
-proc ::slicer_layout::polycon_flat {x y} {
-    centred polycont $x $y 0.17 0.17
-    centred poly $x $y 0.27 0.33
-    centred li $x $y 0.33 0.17
-}
-
-# mcon on a metal 1 column, with its local interconnect pad along x
-proc ::slicer_layout::mcon_flat {x y} {
-    centred mcon $x $y 0.17 0.17
-    centred li $x $y 0.33 0.17
-    centred m1 $x $y 0.23 0.29
-}
-
-# Stack from metal 1 to metal 3
-proc ::slicer_layout::via12 {x y} {
-    via1 $x $y horizontal
-    via2 $x $y
 }
 
 proc ::slicer_layout::route {size rows y at} {
