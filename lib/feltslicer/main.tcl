@@ -5,6 +5,9 @@ proc ::feltslicer::usage {} {
         "usage: feltslicer netlist ?--sizes FILE? ?--out FILE?"
         "       feltslicer bench NAME ?--corner CORNER? ?--netlist FILE? ?--folder DIR?"
         "                        ?--param NAME=VALUE ...?"
+        "       feltslicer characterise ?--sizes FILE? ?--input-w FROM:TO:COUNT? ?--latch-n-w FROM:TO:COUNT?"
+        "                        ?--latch-p-w FROM:TO:COUNT? ?--tail-w FROM:TO:COUNT? ?--corner CORNER ...?"
+        "                        ?--threads N? ?--folder DIR? ?--out FILE? ?--report FILE?"
     } \n]
 }
 
@@ -69,6 +72,29 @@ proc ::feltslicer::main {arguments} {
                     }
                 }
                 puts "run folder $folder"
+            }
+            characterise {
+                set defaults [dict create \
+                    sizes [file join $root design strongarm_slicer sizes.txt] \
+                    corner {} threads "" \
+                    folder [file join $root build runs characterise] \
+                    out [file join $root data strongarm_slicer characterise.csv] \
+                    report [file join $root runs characterise.rst]]
+                dict for {group grid} $characterise::grids {
+                    dict set defaults [string map {_ -} $group]-w $grid
+                }
+                set options [options [lrange $arguments 1 end] $defaults corner]
+                set summary [characterise::run $options]
+                dict with summary {
+                    puts "$runs runs ($sizes sizes at $corners corners), $threads at a time, [format %.0f $seconds] s"
+                    if {$clipped} {
+                        puts "clipped the tail width to the input width at $clipped grid points"
+                    }
+                    if {$infeasible} {
+                        puts "$infeasible points never decided and are marked infeasible"
+                    }
+                    puts "wrote $out and [characterise::relative [dict get $options report]]"
+                }
             }
             default {
                 error [usage]

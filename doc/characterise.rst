@@ -1,0 +1,287 @@
+Characterisation of the StrongARM core
+======================================
+
+``feltslicer characterise`` runs one short transient bench for every size point of a
+grid at every corner of ``signoff/strongarm_slicer.limits.toml`` and writes what the
+later steps need to know about the core: how long it integrates, how much gain it
+builds up in that time, how fast the latch regenerates, the charge it draws from the
+supply and the capacitance on P, Q, X and Y. Nothing comes from a DC lookup. Each
+figure is read from the waveforms of the block as the netlist writer draws it, so X and
+Y carry their real inverters and the output latch flips behind them.
+
+The bench
+---------
+
+The bench instantiates ``::feltslicer::netlist::strongarm_slicer`` with the widths of
+the point and every other size from ``design/strongarm_slicer/sizes.txt``. The inputs
+sit at 0.9 V common mode, 1 mV apart, and each output carries 5 fF as in the delay
+bench. CLK has a 2 ns period and 30 ps edges. We clock the core three times. The first
+decision only brings the tail node and the output latch to the state they have in
+repeated operation, because the tail starts from its DC level, far above where a real
+precharge leaves it. The input changes sign in the middle of each precharge, so X falls
+in the second decision and Y in the third, and the output latch flips in every one.
+The run takes 2 ps steps at most and writes the waveforms to ``waves.txt`` in its run
+folder, where Tcl reads them.
+
+Before the transient the deck runs an operating point in precharge and prints the
+threshold of the latch PMOS (``@m.xdut.xmlpx...[vth]``, at zero drain and body bias)
+as ``vtp``. For each of the two reported decisions it also checks that the lower of X
+and Y falls through VDD/2 and that X and Y are at least 0.8 VDD apart when CLK starts
+to fall. Where either fails it prints ``t_xy_ps = failed``, and the sweep marks the
+point infeasible instead of stopping.
+
+Figures
+-------
+
+All times are taken from CLK rising through VDD/2. Where the two decisions differ, the
+table keeps the later time, the smaller gain and the mean charge, and each node's
+capacitance comes from the decision in which that node falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Figure
+     - How it is read
+   * - ``vtp_v``
+     - PMOS threshold (V)
+     - operating point in precharge, latch PMOS
+   * - ``t_int_ps``
+     - integration time
+     - common mode of X and Y falls to VDD - ``vtp``
+   * - ``a_int``
+     - integration gain
+     - abs(V(X) - V(Y)) at ``t_int`` over the 1 mV input
+   * - ``tau_ps``
+     - regeneration time constant
+     - inverse slope of ln abs(V(X) - V(Y)) over the regeneration window
+   * - ``t_xy_ps``
+     - core decision time
+     - lower of X and Y falls through VDD/2, as ``t_xy_ps`` of the delay bench
+   * - ``charge_fc``
+     - supply charge per decision
+     - charge out of VDD over one clock period from a quarter period before the edge
+   * - ``c_p_ff`` to ``c_y_ff``
+     - node capacitance
+     - charge returned to the node over the precharge over its swing
+   * - ``vn_mv``
+     - noise proxy
+     - see below
+
+The regeneration window starts at the first sample after the clock edge where
+abs(V(X) - V(Y)) reaches 2% of VDD and ends at the last sample before it passes 20%.
+It must hold at least 10 samples, and the difference must grow from each sample to the
+next. A window that is too short, or a trace that stalls or dips inside it (a
+metastable or noisy latch), stops the fit with a message that says which. The
+window starts at the edge and not at ``t_int``, because at ss_cold X and Y are already
+a third of a volt apart when their common mode reaches VDD - ``vtp``.
+
+The node capacitance is a large-signal figure. Over the precharge that follows the
+node's fall, from CLK starting to fall to CLK starting to rise again, we integrate the
+drain currents of every device on the node (``@m...[id]``, counted positive into the
+node). For X these are the precharge PMOS, the latch PMOS and the latch NMOS, and for
+P the precharge PMOS, the latch NMOS and the input device. Gates carry no current, so
+this is exactly the charge stored on the node, and dividing it by the node's swing
+gives its capacitance averaged over the swing. It includes the coupling to CLK and to
+the other side. The node must rise by at least VDD/2 in that window, which it does in
+the decision where it falls.
+
+The supply charge covers the whole block: the core, the X and Y inverters and one flip
+of the output latch with its 5 fF loads. The clock source is not counted. Multiply by
+the corner's VDD for the energy. Note that a PRBS pattern flips the output latch on
+only half of its decisions, so the energy bench sees less.
+
+Models behind the figures
+-------------------------
+
+We hold the bench figures to two simple models.
+
+Regeneration follows tau = C/gm. The proc ``characterise::latch`` runs an operating
+point with X and Y at their common mode and P at its voltage in the middle of the
+regeneration window, the tail node where the bench had it, and CLK high. gm is that of
+the latch NMOS divided by 1 + (gm + gmb + gds)/g_in, where g_in is the output
+conductance of the input device under P, plus that of the latch PMOS, less the output
+conductance of both latch devices. C is every device capacitance on X from the same operating point
+(gate capacitance of the other latch half and of the X inverter, drain capacitance and
+junction of the latch devices and the precharge PMOS), with the capacitance between X
+and Y added once more because X and Y move in opposite directions.
+
+The integration gain follows A_int = gm * t_int / C(P), with gm of one input device at
+the start of evaluation (``estimate::bias``, P at VDD and the tail on) and C(P) from the
+table. This holds at tt and ss_hot. It fails where ``vtp`` and the speed of the P nodes
+part ways: at ss_cold, where ``vtp`` is 0.92 V at 1.62 V, the latch has regenerated well
+before the common mode reaches VDD - ``vtp``, and at ff_hot, where ``vtp`` is 0.43 V,
+integration ends before P and Q have finished their fall.
+
+The noise proxy uses the same model. The pair integrates an input-referred variance of
+4kT gamma/(gm t_int), and with A_int = gm t_int/C(P) that is
+
+   vn = sqrt(4 kT gamma / (A_int C(P)))
+
+with gamma = 1 and T from the corner. It ranks the corners and is not a prediction. It
+takes A_int from the bench, so it inherits the flaw of ``t_int`` above. It flatters
+ss_cold, whose gain includes part of the regeneration, and it makes ff_hot look about
+twice as noisy as ss_hot, against about 1.2 times in the design review (R6). The noise
+bench will replace it.
+
+The grid
+--------
+
+Four widths are swept, each per finger with the finger counts of the sizes file. A
+grid is given as ``from:to:count``, so ``--input-w 1.2:2.0:3`` is 1.2, 1.6 and 2.0 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Group
+     - Default
+   * - ``--input-w``
+     - input pair
+     - 1.6:2.4:2
+   * - ``--latch-n-w``
+     - latch NMOS
+     - 1.2:1.8:2
+   * - ``--latch-p-w``
+     - latch PMOS
+     - 0.72:1.08:2
+   * - ``--tail-w``
+     - tail
+     - 1.2:1.6:2
+
+Every default grid starts at the width of the sizes file, so the table holds the
+current design as one of its points. The tail may not be wider per finger than the
+input. A wider tail is clipped to the input width, the command says at how many grid
+points it did so, and a point that then repeats another is run only once.
+``--corner`` (repeatable) narrows the corners, and ``--threads`` sets how many runs go
+at once, one ngspice thread each (the core count by default). The run folders go under
+``build/runs/characterise``.
+
+The table and its readers
+-------------------------
+
+The table is a CSV file, by default ``data/strongarm_slicer/characterise.csv``, whose
+first line is a comment holding the command that made it, with every grid spelled out.
+The next line names the columns. A row of an infeasible point has ``status``
+infeasible and empty figures. A short report of the run goes to
+``runs/characterise.rst`` (``--report``).
+
+``characterise::read`` returns the rows as dicts. It rejects a table without one of
+the columns above, a width or a figure of an ok row that is not a number, a status
+other than ok or infeasible, and a corner that is not in the locked limits, each with
+the file and line.
+
+``characterise::slowest rows ?figure?`` and ``characterise::noisiest rows`` pick a
+corner from the figures alone, never from its name or its place in the file. Corners
+are compared size for size: only the sizes that are ok at every corner of the rows
+count, and the corner with the largest mean of the figure over them is chosen.
+``slowest`` takes ``t_xy_ps`` unless told otherwise (for example ``tau_ps``), and
+``noisiest`` takes ``vn_mv``.
+
+Results
+-------
+
+The committed table holds 16 sizes at 4 corners, 64 runs in 82 s on 3 cores, as
+``runs/characterise.rst`` records with its command. Every point decided. At the sizes
+of ``design/strongarm_slicer/sizes.txt`` (input 1.6 um, latch NMOS 1.2 um, latch PMOS
+0.72 um, tail 1.6 um) it gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - ``vtp`` (V)
+     - 0.719
+     - 0.919
+     - 0.561
+     - 0.432
+   * - t_int (ps)
+     - 67.6
+     - 161.2
+     - 101.5
+     - 40.1
+   * - A_int
+     - 28.0
+     - 349.5
+     - 28.5
+     - 6.73
+   * - tau (ps)
+     - 19.9
+     - 32.1
+     - 31.1
+     - 15.1
+   * - t_xy (ps)
+     - 79.5
+     - 115.4
+     - 133.7
+     - 62.2
+   * - charge (fC)
+     - 77.0
+     - 63.2
+     - 74.2
+     - 99.6
+   * - energy (fJ)
+     - 138.5
+     - 102.4
+     - 120.2
+     - 197.2
+   * - C(P), C(Q) (fF)
+     - 6.87
+     - 6.96
+     - 7.58
+     - 6.79
+   * - C(X), C(Y) (fF)
+     - 5.36
+     - 5.10
+     - 5.54
+     - 5.57
+   * - noise proxy (mV)
+     - 0.29
+     - 0.07
+     - 0.32
+     - 0.69
+
+Over the whole table the readers pick ss_hot as the slowest corner by ``t_xy_ps``
+(mean 153 ps against 130 ps at ss_cold), ss_cold as the slowest by ``tau_ps`` (32.7 ps
+against 32.1 ps), and ff_hot as the noisiest. The two slow corners swap places
+depending on the figure, so the sizing step must name the figure it sizes for. The
+whole block is slowest at ss_cold (``doc/strongarm_slicer.rst``), which comes from the
+output chain behind X and Y that this table does not cover.
+
+Checks
+------
+
+``tests/characterise.test`` runs two points of the committed table again (the default
+sizes at tt and one point at ff_hot) and holds every figure to the table within 1%. The
+tt point then goes against both models, within 25%. In the test run of the commit that
+added this step (``tclsh tests/all.tcl -file characterise.test``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Bench
+     - Model
+     - Ratio
+   * - tau
+     - 19.87 ps
+     - 18.88 ps (6.17 fF over 0.327 mS)
+     - 1.05
+   * - A_int
+     - 27.98
+     - 27.13 (2.756 mS times 67.6 ps over 6.871 fF)
+     - 1.03
+
+At the other three corners the same tau model agrees within 7%. The gain model is 25%
+low at ss_hot and misses by a factor of 6 at ss_cold and 0.4 at ff_hot, for the reasons
+given above. These come from the table rows at the default sizes against
+``characterise::latch`` and ``estimate::bias`` at each corner (scratch runs, not kept).
+
+The test also checks the regeneration fit on made-up traces (one point short of the
+window count, exactly the count, a stall and a dip inside the window), the readers on
+the tables in ``tests/cases/characterise/`` and the corner choices with each table in
+both orders, and that a point whose input pair never turns on comes back infeasible.

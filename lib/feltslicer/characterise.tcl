@@ -1,0 +1,868 @@
+# Transient characterisation of the StrongARM core over device size and corner
+
+namespace eval ::feltslicer::characterise {
+    # input difference, common mode, clock period and edge of the bench
+    variable overdrive 1e-3
+    variable vcm 0.9
+    variable period 2e-9
+    variable edge 30e-12
+    variable start 0.2e-9
+    variable step 2e-12
+
+    # regeneration window, fractions of VDD, and the fewest points it may hold
+    variable window {0.02 0.2}
+    variable points 10
+
+    # excess noise factor of the input pair in the noise proxy
+    variable gamma 1.0
+    variable boltzmann 1.380649e-23
+
+    # swept groups and their default grids, from:to:count of the width per finger
+    variable swept {input latch_n latch_p tail}
+    variable grids {input 1.6:2.4:2 latch_n 1.2:1.8:2 latch_p 0.72:1.08:2 tail 1.2:1.6:2}
+
+    variable columns {corner input_w latch_n_w latch_p_w tail_w vtp_v t_int_ps a_int tau_ps t_xy_ps
+        charge_fc c_p_ff c_q_ff c_x_ff c_y_ff vn_mv status}
+    variable figures {vtp_v t_int_ps a_int tau_ps t_xy_ps charge_fc c_p_ff c_q_ff c_x_ff c_y_ff vn_mv}
+
+    # waveform columns the bench writes
+    variable traces {time x y p q tail supply into_x into_y into_p into_q}
+}
+
+# Grids
+
+proc ::feltslicer::characterise::grid {text {name width}} {
+    set parts [split $text :]
+    if {[llength $parts] != 3} {
+        error "$name takes from:to:count, got '$text'"
+    }
+    lassign $parts from to count
+    foreach value [list $from $to] {
+        if {![::feltslicer::runner::number $value] || $value < 0.42} {
+            error "$name '$text': a width must be a number of at least 0.42 um, got '$value'"
+        }
+    }
+    if {![string is entier -strict $count] || $count < 1} {
+        error "$name '$text': the count must be a whole number above zero, got '$count'"
+    }
+    if {$to < $from} {
+        error "$name '$text': $to is below $from"
+    }
+    if {$count == 1} {
+        if {$to != $from} {
+            error "$name '$text': one point needs from and to equal"
+        }
+        return [list [format %.4g $from]]
+    }
+    set widths {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend widths [format %.4g [expr {$from + ($to - $from) * $index / ($count - 1.0)}]]
+    }
+    return $widths
+}
+
+# Every combination of the grids as sizes dicts. A tail wider than the input
+# is clipped to the input width, and a point that then repeats another is
+# dropped; the clipped count comes back as well.
+proc ::feltslicer::characterise::points {sizes grids} {
+    variable swept
+    set combinations [list {}]
+    foreach group $swept {
+        set next {}
+        foreach combination $combinations {
+            foreach width [dict get $grids $group] {
+                lappend next [concat $combination [list ${group}_w $width]]
+            }
+        }
+        set combinations $next
+    }
+
+    set points {}
+    set seen {}
+    set clipped 0
+    foreach combination $combinations {
+        if {[dict get $combination tail_w] > [dict get $combination input_w]} {
+            dict set combination tail_w [dict get $combination input_w]
+            incr clipped
+        }
+        set key [dict values $combination]
+        if {$key in $seen} {
+            continue
+        }
+        lappend seen $key
+        lappend points [dict merge $sizes $combination]
+    }
+    return [list $points $clipped]
+}
+
+# Bench deck
+
+# Three decisions, one clock period each: a first one that brings the tail
+# node and the output latch to their repeated state, then X falling and Y
+# falling. The output latch flips on every decision. The deck checks that
+# each reported decision reaches 0.8 VDD between X and Y before CLK falls.
+proc ::feltslicer::characterise::deck {sizes corner} {
+    variable overdrive
+    variable vcm
+    variable period
+    variable edge
+    variable start
+    variable step
+    variable traces
+    set nfet [::feltslicer::netlist::model $sizes latch_n nfet]
+    set pfet [::feltslicer::netlist::model $sizes latch_p pfet]
+    set input [::feltslicer::netlist::model $sizes input nfet]
+    set precharge [::feltslicer::netlist::model $sizes precharge pfet]
+    set vdd [dict get $corner vdd]
+    if {$overdrive <= 0} {
+        error "the input difference must be above zero, got $overdrive V"
+    }
+
+    # the sign changes in the middle of each precharge
+    set levels {}
+    set level -1
+    for {set cycle 0} {$cycle < 2} {incr cycle} {
+        set time [expr {$start + $cycle * $period + 0.75 * $period}]
+        lappend levels [format %.4g $time] $level [format %.4g [expr {$time + 50e-12}]] [expr {-$level}]
+        set level [expr {-$level}]
+    }
+
+    # ngspice 45 can end a run on a whole number of maximum steps with a last
+    # step of a few ulps, which fails as "timestep too small"; a stop half a
+    # step off that grid avoids it
+    set stop [format %.5g [expr {$start + 3 * $period - $edge + $step / 2}]]
+
+    # device currents, taken positive into the node: an nfet's id flows into
+    # its drain, a pfet's out of it
+    set device {@m.xdut.%s.m%s[id]}
+    foreach {name model} [list xmprex $precharge xmprey $precharge xmprep $precharge xmpreq $precharge \
+            xmlpx $pfet xmlpy $pfet xmlnx $nfet xmlny $nfet xminp $input xminn $input] {
+        set current($name) [format $device $name $model]
+    }
+    set into_x "$current(xmprex) + $current(xmlpx) - $current(xmlnx)"
+    set into_y "$current(xmprey) + $current(xmlpy) - $current(xmlny)"
+    set into_p "$current(xmprep) + $current(xmlnx) - $current(xminp)"
+    set into_q "$current(xmpreq) + $current(xmlny) - $current(xminn)"
+
+    set lines [list \
+        "* strongarm_slicer core characterisation, one decision a sign at [expr {$overdrive * 1e3}] mV" \
+        [::feltslicer::bench::header $corner] \
+        [string trimright [::feltslicer::netlist::strongarm_slicer $sizes] \n] \
+        "" \
+        ".param vdd=$vdd" \
+        "VDD vdd 0 {vdd}" \
+        "VCLK clk 0 PULSE(0 {vdd} [format %.4g [expr {$start - $edge / 2}]] $edge $edge [format %.4g [expr {$period / 2 - $edge}]] $period)" \
+        "VSIGN sign 0 PWL(0 -1 $levels)" \
+        "VCM cm 0 $vcm" \
+        "EINP inp cm sign 0 [expr {$overdrive / 2}]" \
+        "EINN inn cm sign 0 [expr {-$overdrive / 2}]" \
+        "XDUT inp inn clk out outb vdd 0 strongarm_slicer" \
+        "COUT out 0 5f" \
+        "COUTB outb 0 5f" \
+        ".ic v(out)={vdd} v(outb)=0" \
+        "" \
+        ".control" \
+        "op" \
+        "let vtp = abs(@m.xdut.xmlpx.m$pfet\[vth\])" \
+        "echo \"vtp = \$&vtp\"" \
+        "destroy all" \
+        "save v(xdut.x) v(xdut.y) v(xdut.p) v(xdut.q) v(xdut.tail) i(vdd) [join [lmap name [lsort [array names current]] {set current($name)}]]" \
+        "tran $step $stop" \
+        "let half = $vdd/2" \
+        "let decisions = 2" \
+        "echo \"decisions = \$&decisions\"" \
+        "let xy_low = (v(xdut.x) + v(xdut.y) - abs(v(xdut.x) - v(xdut.y)))/2" \
+        "let spread = abs(v(xdut.x) - v(xdut.y))"]
+
+    # decision checks; a failed measure keeps its old value, so each is cleared first
+    foreach cycle {1 2} {
+        set edge_time [format %.4g [expr {$start + $cycle * $period}]]
+        set check_time [format %.4g [expr {$start + $cycle * $period + $period / 2 - $edge}]]
+        lappend lines \
+            "let fall_time = 0" \
+            "let spread_end = 0" \
+            "meas tran fall_time when xy_low=\$&half fall=1 td=$edge_time" \
+            "meas tran spread_end find spread at=$check_time" \
+            "if fall_time > $edge_time and spread_end > [expr {0.8 * $vdd}]" \
+            "  let t_xy_ps = 1e12*(fall_time - $edge_time)" \
+            "  echo \"t_xy_ps = \$&t_xy_ps\"" \
+            "else" \
+            "  echo \"t_xy_ps = failed\"" \
+            "end"
+    }
+
+    lappend lines \
+        "let x = v(xdut.x)" \
+        "let y = v(xdut.y)" \
+        "let p = v(xdut.p)" \
+        "let q = v(xdut.q)" \
+        "let tail = v(xdut.tail)" \
+        "let supply = -i(vdd)" \
+        "let into_x = $into_x" \
+        "let into_y = $into_y" \
+        "let into_p = $into_p" \
+        "let into_q = $into_q" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata waves.txt [lrange $traces 1 end]" \
+        ".endc" \
+        ".end"
+    return "[join $lines \n]\n"
+}
+
+# Waveforms
+
+# The waves file of a run as a dict of lists, times in ps
+proc ::feltslicer::characterise::waves {path} {
+    variable traces
+    if {![file readable $path]} {
+        error "cannot read the waveforms $path"
+    }
+    set channel [open $path r]
+    set header [gets $channel]
+    set names [regexp -all -inline {\S+} $header]
+    if {$names ne $traces} {
+        close $channel
+        error "$path: expected the columns $traces, got '$header'"
+    }
+    set waves [dict create]
+    foreach name $traces {
+        dict set waves $name {}
+    }
+    set number 1
+    while {[gets $channel line] >= 0} {
+        incr number
+        set values [regexp -all -inline {\S+} $line]
+        if {![llength $values]} {
+            continue
+        }
+        if {[llength $values] != [llength $traces]} {
+            close $channel
+            error "$path:$number: expected [llength $traces] values, got [llength $values]"
+        }
+        foreach name $traces value $values {
+            if {![::feltslicer::runner::number $value]} {
+                close $channel
+                error "$path:$number: '$value' is not a number"
+            }
+            if {$name eq "time"} {
+                set value [expr {$value * 1e12}]
+            }
+            dict lappend waves $name $value
+        }
+    }
+    close $channel
+    if {[llength [dict get $waves time]] < 2} {
+        error "$path holds no waveform"
+    }
+    return $waves
+}
+
+# First time after from at which values cross level in the given direction
+# (fall or rise), linearly interpolated
+proc ::feltslicer::characterise::crossing {times values level direction from} {
+    set previous_time ""
+    foreach time $times value $values {
+        if {$time >= $from && $previous_time ne ""} {
+            if {($direction eq "fall" && $previous > $level && $value <= $level)
+                    || ($direction eq "rise" && $previous < $level && $value >= $level)} {
+                return [expr {$previous_time + ($level - $previous) * ($time - $previous_time) / double($value - $previous)}]
+            }
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return ""
+}
+
+proc ::feltslicer::characterise::at {times values when} {
+    set previous_time ""
+    foreach time $times value $values {
+        if {$time >= $when} {
+            if {$previous_time eq "" || $time == $previous_time} {
+                return $value
+            }
+            return [expr {$previous + ($value - $previous) * ($when - $previous_time) / double($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+    error "no sample at or after [format %.1f $when] ps"
+}
+
+# Trapezoidal integral from one time to another, in the units of the values
+# times ps
+proc ::feltslicer::characterise::integral {times values from to} {
+    set sum 0.0
+    set previous_time ""
+    foreach time $times value $values {
+        if {$previous_time ne "" && $time > $from && $previous_time < $to} {
+            set low [expr {max($previous_time, $from)}]
+            set high [expr {min($time, $to)}]
+            set slope [expr {($value - $previous) / double($time - $previous_time)}]
+            set at_low [expr {$previous + $slope * ($low - $previous_time)}]
+            set at_high [expr {$previous + $slope * ($high - $previous_time)}]
+            set sum [expr {$sum + 0.5 * ($at_low + $at_high) * ($high - $low)}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return $sum
+}
+
+# Least-squares slope of values over times
+proc ::feltslicer::characterise::slope {times values} {
+    set count [llength $times]
+    if {$count < 2 || $count != [llength $values]} {
+        error "a slope needs two or more times and as many values, got $count and [llength $values]"
+    }
+    set mean_time [expr {[tcl::mathop::+ {*}$times] / double($count)}]
+    set mean_value [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set covariance 0.0
+    set spread 0.0
+    foreach time $times value $values {
+        set covariance [expr {$covariance + ($time - $mean_time) * ($value - $mean_value)}]
+        set spread [expr {$spread + ($time - $mean_time) ** 2}]
+    }
+    if {$spread == 0} {
+        error "a slope needs at least two different times"
+    }
+    return [expr {$covariance / $spread}]
+}
+
+# Regeneration window and time constant. The window runs from the first
+# sample after from at which |V(X)-V(Y)| reaches the lower fraction of VDD to
+# the last one before it passes the upper; it must hold the set count of
+# points, and the difference must grow at every one of them. tau is the
+# inverse slope of ln|V(X)-V(Y)| over the window, in the units of times.
+proc ::feltslicer::characterise::regeneration {times differences vdd from} {
+    variable window
+    variable points
+    lassign $window low_fraction high_fraction
+    set low [expr {$low_fraction * $vdd}]
+    set high [expr {$high_fraction * $vdd}]
+    set range "from [expr {round($low_fraction * 100)}]% to [expr {round($high_fraction * 100)}]% of VDD"
+    if {[llength $times] != [llength $differences]} {
+        error "[llength $times] times against [llength $differences] differences"
+    }
+
+    set inside {}
+    set logs {}
+    set previous ""
+    set reached 0
+    foreach time $times difference $differences {
+        if {$time < $from} {
+            continue
+        }
+        set size [expr {abs($difference)}]
+        if {![llength $inside] && $size < $low} {
+            continue
+        }
+        if {$size > $high} {
+            set reached 1
+            break
+        }
+        if {[llength $inside] && $size <= $previous} {
+            error "|V(X)-V(Y)| stops growing at [format %.1f $time] ps in the regeneration window $range,\
+                so the latch is metastable or the trace is noisy"
+        }
+        lappend inside $time
+        lappend logs [expr {log($size)}]
+        set previous $size
+    }
+    if {!$reached && ![llength $inside]} {
+        error "|V(X)-V(Y)| never reaches [expr {round($low_fraction * 100)}]% of VDD, so there is no regeneration window"
+    }
+    if {!$reached} {
+        error "|V(X)-V(Y)| never leaves the regeneration window $range"
+    }
+    if {[llength $inside] < $points} {
+        error "the regeneration window $range holds [llength $inside] points, at least $points are needed"
+    }
+    set rate [slope $inside $logs]
+    return [dict create tau [expr {1.0 / $rate}] from [lindex $inside 0] to [lindex $inside end] \
+        points [llength $inside]]
+}
+
+# Figures of one decision, CLK rising through VDD/2 at edge_time. nodes
+# names the falling side, p and x or q and y.
+proc ::feltslicer::characterise::decision {waves vdd vtp edge_time nodes} {
+    variable overdrive
+    variable period
+    variable edge
+    set times [dict get $waves time]
+    set edge_ps [expr {$edge * 1e12}]
+    set period_ps [expr {$period * 1e12}]
+    set common [lmap x [dict get $waves x] y [dict get $waves y] {expr {($x + $y) / 2.0}}]
+    set differences [lmap x [dict get $waves x] y [dict get $waves y] {expr {$x - $y}}]
+
+    # integration ends when the common mode of X and Y is a PMOS threshold down
+    set end [crossing $times $common [expr {$vdd - $vtp}] fall $edge_time]
+    if {$end eq ""} {
+        error "the common mode of X and Y never falls by the PMOS threshold [format %.3f $vtp] V"
+    }
+    set gain [expr {abs([at $times $differences $end]) / $overdrive}]
+    set window [regeneration $times $differences $vdd $edge_time]
+    set middle [expr {([dict get $window from] + [dict get $window to]) / 2.0}]
+
+    # supply charge over one period, from a quarter period before the edge
+    set charge [expr {1e3 * [integral $times [dict get $waves supply] \
+        [expr {$edge_time - $period_ps / 4}] [expr {$edge_time + 3 * $period_ps / 4}]]}]
+
+    # charge returned to each falling node over the precharge, from CLK
+    # starting to fall to the start of the next rising edge
+    set from [expr {$edge_time + $period_ps / 2 - $edge_ps}]
+    set to [expr {$edge_time + $period_ps - $edge_ps}]
+    set caps {}
+    foreach node $nodes {
+        set values [dict get $waves $node]
+        set swing [expr {[at $times $values $to] - [at $times $values $from]}]
+        if {$swing < $vdd / 2} {
+            error "$node rises by only [format %.3f $swing] V over the precharge, too little to weigh its capacitance"
+        }
+        set returned [expr {1e3 * [integral $times [dict get $waves into_$node] $from $to]}]
+        lappend caps [expr {$returned / $swing}]
+    }
+    return [dict create t_int_ps [expr {$end - $edge_time}] a_int $gain tau_ps [dict get $window tau] \
+        charge_fc $charge caps $caps \
+        bias [dict create xy_v [at $times $common $middle] \
+            pq_v [at $times [dict get $waves [lindex $nodes 0]] $middle] \
+            tail_v [at $times [dict get $waves tail] $middle]]]
+}
+
+# Figures of a run: the later of the two decisions for the times, the
+# smaller gain, the mean charge, and each node's capacitance from the
+# decision in which it falls. The bias of X, Y and the falling P or Q in the
+# middle of the first regeneration window is kept for the latch check.
+proc ::feltslicer::characterise::figures {folder corner result} {
+    variable period
+    variable start
+    set vdd [dict get $corner vdd]
+    set vtp [lindex [dict get $result figures vtp] end]
+    set waves [waves [file join $folder waves.txt]]
+    set decisions {}
+    foreach cycle {1 2} nodes {{p x} {q y}} {
+        set edge_time [expr {($start + $cycle * $period) * 1e12}]
+        try {
+            lappend decisions [decision $waves $vdd $vtp $edge_time $nodes]
+        } on error message {
+            error "run $folder: decision $cycle: $message"
+        }
+    }
+    lassign $decisions first second
+    lassign [dict get $first caps] c_p c_x
+    lassign [dict get $second caps] c_q c_y
+    set figures [dict create \
+        t_int_ps [expr {max([dict get $first t_int_ps], [dict get $second t_int_ps])}] \
+        a_int [expr {min([dict get $first a_int], [dict get $second a_int])}] \
+        tau_ps [expr {max([dict get $first tau_ps], [dict get $second tau_ps])}] \
+        t_xy_ps [tcl::mathfunc::max {*}[dict get $result figures t_xy_ps]] \
+        charge_fc [expr {([dict get $first charge_fc] + [dict get $second charge_fc]) / 2.0}] \
+        c_p_ff $c_p c_q_ff $c_q c_x_ff $c_x c_y_ff $c_y vtp_v $vtp]
+    dict set figures vn_mv [noise $figures [dict get $corner temp]]
+    dict set figures bias [dict get $first bias]
+    return $figures
+}
+
+# Input-referred noise proxy, mV. The pair integrates 4kT*gamma/(gm*t_int)
+# of input variance, and with A_int = gm*t_int/C(P) the product gm*t_int is
+# A_int times C on P, the larger of P and Q.
+proc ::feltslicer::characterise::noise {figures temp} {
+    variable gamma
+    variable boltzmann
+    set cap [expr {max([dict get $figures c_p_ff], [dict get $figures c_q_ff]) * 1e-15}]
+    set gain [dict get $figures a_int]
+    if {$cap <= 0 || $gain <= 0} {
+        error "the noise proxy needs a positive C on P and A_int, got [format %.4g $cap] F and $gain"
+    }
+    set kelvin [expr {$temp + 273.15}]
+    return [expr {1e3 * sqrt(4 * $boltzmann * $kelvin * $gamma / ($cap * $gain))}]
+}
+
+# Latch at one bias, from an operating point: X and Y at xy_v, P and Q at
+# pq_v, the tail node at tail_v, CLK high and the buffer outputs low.
+# gm_ms is the loop gain of one side: the latch nfet, degenerated by the
+# input device under P, and the latch pfet, each less its output
+# conductance. c_x_ff is every device capacitance on X to ground, with the
+# capacitance between X and Y counted once more because X and Y move in
+# opposite directions.
+proc ::feltslicer::characterise::latch {sizes corner folder bias} {
+    variable vcm
+    set device ::feltslicer::netlist::device
+    foreach key {xy_v pq_v tail_v} {
+        if {![dict exists $bias $key] || ![string is double -strict [dict get $bias $key]]} {
+            error "the latch bias needs a number for $key"
+        }
+    }
+    set lines [list \
+        "* latch gm and capacitance on X at one bias" \
+        [::feltslicer::bench::header $corner] \
+        ".param vdd=[dict get $corner vdd]" \
+        "VDD vdd 0 {vdd}" \
+        "VCM cm 0 $vcm" \
+        "VX x 0 [dict get $bias xy_v]" \
+        "VY y 0 [dict get $bias xy_v]" \
+        "VP p 0 [dict get $bias pq_v]" \
+        "VTAIL tail 0 [dict get $bias tail_v]" \
+        "VS sx 0 0" \
+        [$device XMINP p cm tail 0 nfet $sizes input] \
+        [$device XMLNX x y p 0 nfet $sizes latch_n] \
+        [$device XMLPX x y vdd vdd pfet $sizes latch_p] \
+        [$device XMPREX x vdd vdd vdd pfet $sizes precharge] \
+        [$device XMLNY y x p 0 nfet $sizes latch_n] \
+        [$device XMLPY y x vdd vdd pfet $sizes latch_p] \
+        [$device XMBPX sx x vdd vdd pfet $sizes buffer_p] \
+        [$device XMBNX sx x 0 0 nfet $sizes buffer_n] \
+        ".control" \
+        "op"]
+
+    # roles on X: gate, drain, and coupled to Y through the gate and drain
+    set parts {
+        xminp input nfet {}
+        xmlnx latch_n nfet {drain coupled} xmlpx latch_p pfet {drain coupled}
+        xmprex precharge pfet drain xmlny latch_n nfet {gate coupled}
+        xmlpy latch_p pfet {gate coupled} xmbpx buffer_p pfet gate xmbnx buffer_n nfet gate
+    }
+    set names {}
+    foreach {name group kind roles} $parts {
+        set model [::feltslicer::netlist::model $sizes $group $kind]
+        foreach parameter {gm gmbs gds cgg cgd cdd capbd cgso cgdo cgbo} {
+            lappend lines "let ${name}_$parameter = @m.$name.m$model\[$parameter\]"
+            lappend names ${name}_$parameter
+        }
+    }
+    foreach name $names {
+        lappend lines "echo \"$name = \$&$name\""
+    }
+    lappend lines ".endc" ".end"
+    set result [::feltslicer::runner::run $folder [join $lines \n] -figures $names]
+    set value [dict create]
+    foreach name $names {
+        dict set value $name [lindex [dict get $result figures $name] end]
+    }
+
+    set cap 0.0
+    foreach {name group kind roles} $parts {
+        foreach parameter {cgg cgd cdd capbd cgso cgdo cgbo} {
+            set $parameter [dict get $value ${name}_$parameter]
+        }
+        if {"gate" in $roles} {
+            set cap [expr {$cap + $cgg + $cgso + $cgdo + $cgbo}]
+        } elseif {"drain" in $roles} {
+            set cap [expr {$cap + $cdd + $cgdo + $capbd}]
+        }
+        if {"coupled" in $roles} {
+            set cap [expr {$cap + abs($cgd) + $cgdo}]
+        }
+    }
+    dict with value {
+        set source [expr {$xmlnx_gm + $xmlnx_gmbs + $xmlnx_gds}]
+        set nfet [expr {$xmlnx_gm / (1.0 + $source / $xminp_gds)}]
+        set gm [expr {$nfet + $xmlpx_gm - $xmlnx_gds - $xmlpx_gds}]
+    }
+    if {$gm <= 0} {
+        error "run $folder: the latch has no gain at X = Y = [dict get $bias xy_v] V, P = [dict get $bias pq_v] V"
+    }
+    return [dict create gm_ms [expr {$gm * 1e3}] c_x_ff [expr {$cap * 1e15}] \
+        tau_ps [expr {$cap / $gm * 1e12}]]
+}
+
+# Sweep
+
+# Runs each point, a pair of corner and sizes, one ngspice run each, and
+# returns the rows of the table. A point that never decides comes back
+# infeasible; the bias of its regeneration window stays in an ok row.
+proc ::feltslicer::characterise::sweep {pairs folder threads} {
+    set jobs {}
+    set index 0
+    foreach pair $pairs {
+        lassign $pair corner sizes
+        incr index
+        lappend jobs [list [file join $folder [dict get $corner name]-$index] [deck $sizes $corner]]
+    }
+    # the deck clears and checks its own crossing measures and prints
+    # t_xy_ps = failed for a decision that was not reached
+    set results [::feltslicer::runner::sweep $jobs -threads $threads -figures vtp \
+        -per_decision t_xy_ps -may_fail {fall_time spread_end} \
+        -undecided {failed:t_xy_ps missing:t_xy_ps count:t_xy_ps}]
+
+    set rows {}
+    foreach pair $pairs job $jobs result $results {
+        lassign $pair corner sizes
+        set row [dict create corner [dict get $corner name]]
+        foreach group {input latch_n latch_p tail} {
+            dict set row ${group}_w [dict get $sizes ${group}_w]
+        }
+        if {[dict get $result status] eq "ok"} {
+            set row [dict merge $row [figures [dict get $result folder] $corner $result]]
+            dict set row status ok
+        } else {
+            dict set row status infeasible
+            dict set row reason [dict get $result reason]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# Table
+
+proc ::feltslicer::characterise::format_row {row} {
+    variable columns
+    set formats {t_int_ps %.2f a_int %.4g tau_ps %.2f t_xy_ps %.2f charge_fc %.2f
+        c_p_ff %.3f c_q_ff %.3f c_x_ff %.3f c_y_ff %.3f vn_mv %.4f vtp_v %.4f}
+    set cells {}
+    foreach column $columns {
+        if {![dict exists $row $column]} {
+            lappend cells ""
+        } elseif {[dict exists $formats $column]} {
+            lappend cells [format [dict get $formats $column] [dict get $row $column]]
+        } else {
+            lappend cells [dict get $row $column]
+        }
+    }
+    return [join $cells ,]
+}
+
+proc ::feltslicer::characterise::table {rows command} {
+    variable columns
+    set lines [list "# made by $command" [join $columns ,]]
+    foreach row $rows {
+        lappend lines [format_row $row]
+    }
+    return "[join $lines \n]\n"
+}
+
+# A table as a list of row dicts. Every column must be there, a figure of an
+# ok row and every width must be a number, an infeasible row leaves its
+# figures empty, and every corner must be one of the locked limits.
+proc ::feltslicer::characterise::read {path {limits ""}} {
+    variable columns
+    variable figures
+    variable ::feltslicer::root
+    if {$limits eq ""} {
+        set limits [file join $root signoff strongarm_slicer.limits.toml]
+    }
+    set names [lmap corner [::feltslicer::bench::corners $limits] {dict get $corner name}]
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+
+    set header {}
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string match #* $line]} {
+            continue
+        }
+        set cells [lmap cell [split $line ,] {string trim $cell}]
+        if {![llength $header]} {
+            set header $cells
+            foreach column $columns {
+                if {$column ni $header} {
+                    error "$path:$number: the table has no column $column"
+                }
+            }
+            continue
+        }
+        if {[llength $cells] != [llength $header]} {
+            error "$path:$number: [llength $cells] cells against [llength $header] columns"
+        }
+        set row [dict create]
+        foreach column $header cell $cells {
+            dict set row $column $cell
+        }
+
+        set corner [dict get $row corner]
+        if {$corner ni $names} {
+            error "$path:$number: corner '$corner' is not one of the locked limits ([join $names {, }])"
+        }
+        set status [dict get $row status]
+        if {$status ni {ok infeasible}} {
+            error "$path:$number: status must be ok or infeasible, got '$status'"
+        }
+        foreach column {input_w latch_n_w latch_p_w tail_w} {
+            if {![::feltslicer::runner::number [dict get $row $column]]} {
+                error "$path:$number: $column is not a number: '[dict get $row $column]'"
+            }
+        }
+        foreach column $figures {
+            set cell [dict get $row $column]
+            if {$status eq "infeasible" && $cell eq ""} {
+                continue
+            }
+            if {![::feltslicer::runner::number $cell]} {
+                error "$path:$number: $column is not a number: '$cell'"
+            }
+        }
+        lappend rows $row
+    }
+    if {![llength $header]} {
+        error "$path: the table has no header line"
+    }
+    if {![llength $rows]} {
+        error "$path: the table has no rows"
+    }
+    return $rows
+}
+
+# Corner with the largest mean of a figure over the sizes that are ok at
+# every corner of the rows, so corners are compared size for size
+proc ::feltslicer::characterise::worst {rows figure} {
+    variable figures
+    if {$figure ni $figures} {
+        error "no figure '$figure'; there are $figures"
+    }
+    set corners {}
+    set values [dict create]
+    foreach row $rows {
+        set corner [dict get $row corner]
+        if {$corner ni $corners} {
+            lappend corners $corner
+        }
+        if {[dict get $row status] ne "ok"} {
+            continue
+        }
+        set key [list [dict get $row input_w] [dict get $row latch_n_w] [dict get $row latch_p_w] [dict get $row tail_w]]
+        dict set values $key $corner [dict get $row $figure]
+    }
+    set common [dict filter $values script {key byCorner} {
+        expr {[dict size $byCorner] == [llength $corners]}
+    }]
+    if {![dict size $common]} {
+        error "no size is ok at every corner of the table, so the corners cannot be compared"
+    }
+
+    set worst ""
+    foreach corner $corners {
+        set sum 0.0
+        dict for {key byCorner} $common {
+            set sum [expr {$sum + [dict get $byCorner $corner]}]
+        }
+        set mean [expr {$sum / [dict size $common]}]
+        if {$worst eq "" || $mean > $largest} {
+            set worst $corner
+            set largest $mean
+        }
+    }
+    return $worst
+}
+
+proc ::feltslicer::characterise::slowest {rows {figure t_xy_ps}} {
+    return [worst $rows $figure]
+}
+
+proc ::feltslicer::characterise::noisiest {rows} {
+    return [worst $rows vn_mv]
+}
+
+# Command
+
+proc ::feltslicer::characterise::relative {path} {
+    variable ::feltslicer::root
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
+}
+
+# The whole step: grids from the options, every corner of the locked limits
+# unless corners are named, the table and the run report written. Returns a
+# dict of what it did.
+proc ::feltslicer::characterise::run {options} {
+    variable swept
+    variable ::feltslicer::root
+    set sizes [::feltslicer::sizes::read [dict get $options sizes]]
+    ::feltslicer::sizes::require $sizes $::feltslicer::netlist::groups
+    set grids [dict create]
+    foreach group $swept {
+        set option [string map {_ -} $group]-w
+        dict set grids $group [grid [dict get $options $option] --$option]
+    }
+    lassign [points $sizes $grids] points clipped
+
+    set limits [file join $root signoff strongarm_slicer.limits.toml]
+    set all [::feltslicer::bench::corners $limits]
+    set corners $all
+    if {[llength [dict get $options corner]]} {
+        set corners [lmap name [dict get $options corner] {::feltslicer::bench::corner $all $name}]
+    }
+    set threads [dict get $options threads]
+    if {$threads eq ""} {
+        set threads [::feltslicer::runner::cores]
+    }
+
+    # the command as run, every grid spelled out
+    set command [list bin/feltslicer characterise --sizes [relative [dict get $options sizes]]]
+    foreach group $swept {
+        set option [string map {_ -} $group]-w
+        lappend command --$option [dict get $options $option]
+    }
+    foreach corner [dict get $options corner] {
+        lappend command --corner $corner
+    }
+    lappend command --threads $threads --out [relative [dict get $options out]] \
+        --report [relative [dict get $options report]]
+
+    set began [clock milliseconds]
+    set pairs {}
+    foreach corner $corners {
+        foreach point $points {
+            lappend pairs [list $corner $point]
+        }
+    }
+    set rows [sweep $pairs [dict get $options folder] $threads]
+    set seconds [expr {([clock milliseconds] - $began) / 1000.0}]
+
+    ::feltslicer::write_file [dict get $options out] [table $rows [join $command]]
+    set infeasible [lsearch -all -inline -exact [lmap row $rows {dict get $row status}] infeasible]
+    set summary [dict create command [join $command] runs [llength $rows] sizes [llength $points] \
+        corners [llength $corners] clipped $clipped infeasible [llength $infeasible] \
+        threads $threads cores [::feltslicer::runner::cores] seconds $seconds \
+        out [relative [dict get $options out]] rows $rows]
+    ::feltslicer::write_file [dict get $options report] [report $summary]
+    return $summary
+}
+
+proc ::feltslicer::characterise::report {summary} {
+    dict with summary {}
+    set title "Characterisation run"
+    set lines [list \
+        ".. generated by $command; do not edit" \
+        "" \
+        $title \
+        [string repeat = [string length $title]] \
+        "" \
+        "The table \`\`$out\`\` was made by" \
+        "" \
+        "::" \
+        "" \
+        "   $command" \
+        "" \
+        ".. list-table::" \
+        "   :header-rows: 0" \
+        "" \
+        "   * - ngspice runs" \
+        "     - $runs ($sizes sizes at $corners corners)" \
+        "   * - runs at a time" \
+        "     - $threads, one thread each, on a machine with $cores cores" \
+        "   * - wall time" \
+        "     - [format %.0f $seconds] s" \
+        "   * - infeasible points" \
+        "     - $infeasible" \
+        "   * - tail widths clipped to the input width" \
+        "     - $clipped" \
+        ""]
+    if {$infeasible} {
+        lappend lines "Points that never decided:" ""
+        foreach row $rows {
+            if {[dict get $row status] eq "infeasible"} {
+                lappend lines "* [dict get $row corner], input [dict get $row input_w], latch nfet\
+                    [dict get $row latch_n_w], latch pfet [dict get $row latch_p_w], tail [dict get $row tail_w] um" ""
+            }
+        }
+    }
+    return "[join $lines \n]\n"
+}
