@@ -64,9 +64,14 @@ Cases of the plan
        noisier.
      - medium
      - Slowest and noisiest corners come from the tables.
-     - Not built yet (``brief:tool:characterise``, ``brief:tool:size``). Note that the
-       built block is slower at ss_hot than at ss_cold on the schematic, so the plan's
-       "cold is the slow corner" holds no longer either.
+     - ``characterise::slowest`` and ``characterise::noisiest`` read the corner from the
+       figures of ``data/strongarm_slicer/characterise.csv`` alone:
+       ``tests/characterise.test`` cases ``slowest-tau``, ``slowest-delay``,
+       ``noisiest-hot`` and ``noisiest-swapped``, each table in both orders. The sizing
+       step that uses them is not built yet (``brief:tool:size``). The table itself
+       shows the trap again: by ``t_xy_ps`` the slowest corner is ss_hot, by ``tau_ps``
+       it is ss_cold, and the whole block is slowest at ss_cold, so step 3 must name
+       the figure it sizes for (``doc/tool.rst``, Step 2).
    * - R7
      - ngspice 45 keeps a failed measure's old value, prints errors on standard error
        only and exits 0.
@@ -74,7 +79,11 @@ Cases of the plan
      - The runner merges standard error and fails on ``Error:``, a failed measure, a
        missing or garbled figure and fewer values than ``decisions = N``. Benches
        ``unlet`` each measure before setting it.
-     - ``tests/runner.test`` on the logs in ``tests/cases/runner/``.
+     - ``tests/runner.test`` on the logs in ``tests/cases/runner/``. The
+       characterisation sweep passes its own crossing measures to the runner as
+       allowed to fail, so a point that never decides comes back infeasible and the
+       sweep goes on (``tests/characterise.test``, the case of an input pair that never
+       turns on).
    * - R8
      - An on finger adds channel capacitance to its drain, so trim steps shrink or
        change sign.
