@@ -10,6 +10,7 @@ proc ::feltslicer::usage {} {
         "       feltslicer characterise ?--sizes FILE? ?--input-w FROM:TO:COUNT? ?--latch-n-w FROM:TO:COUNT?"
         "                        ?--latch-p-w FROM:TO:COUNT? ?--tail-w FROM:TO:COUNT? ?--corner CORNER ...?"
         "                        ?--threads N? ?--folder DIR? ?--out FILE? ?--report FILE?"
+        "       feltslicer predict --corner CORNER --sizes FILE|--netlist FILE ?--table FILE? ?--folder DIR?"
     } \n]
 }
 
@@ -108,6 +109,31 @@ proc ::feltslicer::main {arguments} {
                         puts "$infeasible points never decided and are marked infeasible"
                     }
                     puts "wrote $out and [characterise::relative [dict get $options report]]"
+                }
+            }
+            predict {
+                set options [options [lrange $arguments 1 end] [dict create \
+                    corner "" sizes "" netlist "" table "" folder ""]]
+                set corner [dict get $options corner]
+                if {$corner eq ""} {
+                    error "predict needs --corner"
+                }
+                set netlist [dict get $options netlist]
+                set sizes_path [dict get $options sizes]
+                if {($netlist eq "") == ($sizes_path eq "")} {
+                    error "predict takes exactly one of --sizes and --netlist"
+                }
+                set folder [dict get $options folder]
+                if {$folder eq ""} {
+                    set folder [file join $root build runs predict-$corner]
+                }
+                if {$sizes_path ne ""} {
+                    set netlist [file join $folder strongarm_slicer.spice]
+                    write_file $netlist [netlist::strongarm_slicer [sizes::read $sizes_path]]
+                }
+                set result [predict::run $netlist $corner $folder [dict get $options table]]
+                dict for {name value} $result {
+                    puts "$name = [format %.4g $value]"
                 }
             }
             default {

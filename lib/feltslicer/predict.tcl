@@ -1,0 +1,336 @@
+# Step 4: delay and energy of a sized block from the step 2 table, corrected
+# for the capacitance that a netlist adds
+
+namespace eval ::feltslicer::predict {
+    # regeneration of a 1 mV decision, in time constants, from the crossing
+    # of X and Y through VDD/2 to the inverter output's crossing
+    variable regeneration 2.8
+
+    # output load of the benches, fF
+    variable load 5.0
+
+    # share of C*VDD^2 that the wiring on each net draws on a PRBS7 decision
+    variable activity {p 1 q 1 x 0.75 y 0.75 tail 0.25 sx 0.5 sy 0.5 out 0.5 outb 0.5}
+
+    # the table's swept widths
+    variable swept {input_w latch_n_w latch_p_w tail_w}
+
+    # device groups by what their terminals connect: kind, gate, drain or
+    # source nets (either orientation), and whether the sizes file counts the
+    # fingers of the whole group, of one side, or of each of the four
+    # precharge devices
+    variable groups {
+        input     {nfet {inp inn} {} {} side}
+        tail      {nfet {clk} {} {} total}
+        latch_n   {nfet {x y} {x y} {} side}
+        latch_p   {pfet {x y} {x y} {} side}
+        precharge {pfet {clk} {} {} quarter}
+        buffer_n  {nfet {x y} {sx sy} {} side}
+        buffer_p  {pfet {x y} {sx sy} {} side}
+        pull_n    {nfet {sx sy} {out outb} {vss} side}
+        follower  {nfet {sx sy} {out outb} {vdd} side}
+        keeper_n  {nfet {out outb} {out outb} {} side}
+        keeper_p  {pfet {out outb} {out outb} {} side}
+    }
+}
+
+proc ::feltslicer::predict::base {net} {
+    return [string tolower [regsub {__.*$} $net ""]]
+}
+
+# Devices of a flat netlist: name, kind, lvt, nets and W, L and m
+proc ::feltslicer::predict::devices {text} {
+    set devices {}
+    set joined [regsub -all {\n\+} $text " "]
+    foreach line [split $joined \n] {
+        set line [string trim $line]
+        if {![string match -nocase x* $line]} {
+            continue
+        }
+        if {![regexp {sky130_fd_pr__([np]fet)_01v8(_lvt)?\M} $line -> kind lvt]} {
+            error "no 1.8 V device in '$line'"
+        }
+        set words [regexp -all -inline {\S+} $line]
+        lassign $words name drain gate source bulk
+        set parameters [dict create m 1]
+        foreach word [lrange $words 6 end] {
+            if {[regexp {^([A-Za-z]+)=(\S+)$} $word -> key value]} {
+                dict set parameters [string tolower $key] $value
+            }
+        }
+        foreach key {w l m} {
+            if {![dict exists $parameters $key]} {
+                error "device $name has no $key"
+            }
+            if {![::feltslicer::runner::number [dict get $parameters $key]]} {
+                error "device $name: $key is not a number: '[dict get $parameters $key]'"
+            }
+        }
+        lappend devices [dict create name $name kind $kind lvt [expr {$lvt ne ""}] \
+            drain [base $drain] gate [base $gate] source [base $source] \
+            w [dict get $parameters w] l [dict get $parameters l] m [dict get $parameters m]]
+    }
+    if {![llength $devices]} {
+        error "the netlist holds no device"
+    }
+    return $devices
+}
+
+# Sizes of the block read back from its devices, as the sizes file gives
+# them, so a schematic and its extracted netlist give the same sizes
+proc ::feltslicer::predict::sizes {devices} {
+    variable groups
+    set sizes [dict create]
+    dict for {group rule} $groups {
+        lassign $rule kind gates drains rails count
+        set found {}
+        foreach device $devices {
+            if {[dict get $device kind] ne $kind || [dict get $device gate] ni $gates} {
+                continue
+            }
+            set ends [list [dict get $device drain] [dict get $device source]]
+            if {[llength $drains] && ![llength [lmap net $ends {expr {$net in $drains ? $net : [continue]}}]]} {
+                continue
+            }
+            if {[llength $rails] && ![llength [lmap net $ends {expr {$net in $rails ? $net : [continue]}}]]} {
+                continue
+            }
+            lappend found $device
+        }
+        if {![llength $found]} {
+            error "the netlist has no $group device"
+        }
+        set widths [lsort -unique -real [lmap device $found {dict get $device w}]]
+        set lengths [lsort -unique -real [lmap device $found {dict get $device l}]]
+        if {[llength $widths] > 1 || [llength $lengths] > 1} {
+            error "the $group devices differ in size: W $widths, L $lengths"
+        }
+        set fingers 0
+        foreach device $found {
+            set fingers [expr {$fingers + [dict get $device m]}]
+        }
+        if {$count eq "side"} {
+            set fingers [expr {$fingers / 2.0}]
+        } elseif {$count eq "quarter"} {
+            set fingers [expr {$fingers / 4.0}]
+        }
+        dict set sizes ${group}_w [lindex $widths 0]
+        dict set sizes ${group}_l [lindex $lengths 0]
+        dict set sizes ${group}_nf [expr {$fingers == int($fingers) ? int($fingers) : $fingers}]
+        if {[dict get [lindex $found 0] lvt]} {
+            dict set sizes ${group}_lvt 1
+        }
+    }
+    return $sizes
+}
+
+# Wiring capacitance of each net from the capacitor lines, fF, and the
+# capacitance between the two nets of each pair that part in a decision
+proc ::feltslicer::predict::wiring {text} {
+    set nets [dict create]
+    set pairs [dict create xy 0.0 out 0.0]
+    set capacitors {}
+    set joined [regsub -all {\n\+} $text " "]
+    foreach line [split $joined \n] {
+        set line [string trim $line]
+        if {![string match -nocase c* $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] < 4} {
+            error "cannot read the capacitor line '$line'"
+        }
+        set femto [expr {[::feltslicer::estimate::value [lindex $words 3]] * 1e15}]
+        set ends [lsort [list [base [lindex $words 1]] [base [lindex $words 2]]]]
+        lappend capacitors [list {*}$ends $femto]
+        foreach net $ends {
+            set before [expr {[dict exists $nets $net] ? [dict get $nets $net] : 0.0}]
+            dict set nets $net [expr {$before + $femto}]
+        }
+        if {$ends eq {x y}} {
+            dict set pairs xy [expr {[dict get $pairs xy] + $femto}]
+        } elseif {$ends eq {out outb}} {
+            dict set pairs out [expr {[dict get $pairs out] + $femto}]
+        }
+    }
+    return [dict create nets $nets pairs $pairs capacitors $capacitors]
+}
+
+proc ::feltslicer::predict::wire {wiring net} {
+    set nets [dict get $wiring nets]
+    return [expr {[dict exists $nets $net] ? [dict get $nets $net] : 0.0}]
+}
+
+# Step 2 figures at the sizes, interpolated between the grid points of the
+# corner's rows. A size outside the grid is refused rather than extrapolated.
+proc ::feltslicer::predict::table {rows corner sizes} {
+    variable swept
+    set points [lmap row $rows {
+        expr {[dict get $row corner] eq $corner && [dict get $row status] eq "ok" ? $row : [continue]}
+    }]
+    if {![llength $points]} {
+        error "the table has no decided row at $corner"
+    }
+
+    # bracket of each swept width
+    set brackets {}
+    foreach column $swept {
+        set key [string map {_w ""} $column]
+        if {![dict exists $sizes ${key}_w]} {
+            error "the sizes have no ${key}_w"
+        }
+        set value [dict get $sizes ${key}_w]
+        set grid [lsort -unique -real [lmap row $points {dict get $row $column}]]
+        set low [lindex $grid 0]
+        set high [lindex $grid end]
+        if {$value < $low - 1e-9 || $value > $high + 1e-9} {
+            error "$column $value um is outside the table's range $low to $high um at $corner"
+        }
+        set below $low
+        set above $high
+        foreach point $grid {
+            if {$point <= $value + 1e-9} {
+                set below $point
+            }
+            if {$point >= $value - 1e-9 && $point < $above + 1e-9} {
+                set above $point
+                break
+            }
+        }
+        set fraction [expr {$above > $below ? ($value - $below) / ($above - $below) : 0.0}]
+        lappend brackets [list $column $below $above $fraction]
+    }
+
+    # multilinear weights over the corners of the bracket
+    set figures {t_int_ps a_int tau_ps t_xy_ps charge_fc c_p_ff c_q_ff c_x_ff c_y_ff}
+    set result [dict create]
+    foreach figure $figures {
+        dict set result $figure 0.0
+    }
+    set count [llength $brackets]
+    for {set mask 0} {$mask < (1 << $count)} {incr mask} {
+        set weight 1.0
+        set want {}
+        for {set index 0} {$index < $count} {incr index} {
+            lassign [lindex $brackets $index] column below above fraction
+            if {$mask & (1 << $index)} {
+                set weight [expr {$weight * $fraction}]
+                lappend want $column $above
+            } else {
+                set weight [expr {$weight * (1.0 - $fraction)}]
+                lappend want $column $below
+            }
+        }
+        if {$weight == 0.0} {
+            continue
+        }
+        set match ""
+        foreach row $points {
+            set same 1
+            foreach {column value} $want {
+                if {abs([dict get $row $column] - $value) > 1e-9} {
+                    set same 0
+                    break
+                }
+            }
+            if {$same} {
+                set match $row
+                break
+            }
+        }
+        if {$match eq ""} {
+            error "the table has no decided row at $corner for [join $want { }]"
+        }
+        foreach figure $figures {
+            dict set result $figure [expr {[dict get $result $figure] + $weight * [dict get $match $figure]}]
+        }
+    }
+    return $result
+}
+
+# Delay at 1, 10 and 100 mV and its stages, ps. The table gives the
+# schematic's crossing of X and Y through VDD/2 and tau; wiring on P and X
+# slows the common-mode fall in proportion, and wiring on X, with the
+# capacitance between X and Y counted twice, slows regeneration. The output
+# stage is the hand estimate on the netlist's own capacitance.
+proc ::feltslicer::predict::delay {figures wiring caps bias vdd} {
+    variable regeneration
+    variable load
+    set c_p [dict get $figures c_p_ff]
+    set c_x [dict get $figures c_x_ff]
+    set w_p [wire $wiring p]
+    set w_x [wire $wiring x]
+    set w_xy [dict get $wiring pairs xy]
+
+    set t_xy [expr {[dict get $figures t_xy_ps] * ($c_p + $c_x + $w_p + $w_x) / ($c_p + $c_x)}]
+    set tau [expr {[dict get $figures tau_ps] * ($c_x + $w_x + $w_xy) / $c_x}]
+    set t_pq [expr {$t_xy * ($c_p + $w_p) / ($c_p + $w_p + $c_x + $w_x)}]
+    set stages [::feltslicer::estimate::output $caps $bias $vdd $load]
+
+    set result [dict create t_pq_ps $t_pq t_xy_ps $t_xy tau_ps $tau]
+    foreach {name overdrive} {1mv 1.0 10mv 10.0 100mv 100.0} {
+        set growth [expr {max(0.0, $regeneration - log($overdrive))}]
+        set buffer [expr {$t_xy + $growth * $tau}]
+        if {$name eq "1mv"} {
+            dict set result t_buffer_ps $buffer
+            dict set result t_first_ps [expr {$buffer + [dict get $stages pulldown_ps]}]
+            dict set result t_last_ps [expr {$buffer + [dict get $stages stage_ps]}]
+            dict set result tdec_ps [dict get $result t_last_ps]
+        } else {
+            dict set result tdec_${name}_ps [expr {$buffer + [dict get $stages stage_ps]}]
+        }
+    }
+    return $result
+}
+
+# Energy per PRBS7 decision, fJ. The table's supply charge flips the output
+# latch on every decision, and PRBS7 flips it on half of them, so half the
+# charge of the rising output and its load comes off. Each wiring capacitor
+# then adds its share of C*VDD^2: the activity of its net where the other
+# end is a rail or the clock, and the difference of the two activities where
+# both ends switch, because two nets that fall and rise together draw little
+# through the capacitor between them.
+proc ::feltslicer::predict::energy {figures wiring caps vdd} {
+    variable activity
+    variable load
+    set out_devices [expr {[::feltslicer::estimate::cap $caps out] - [wire $wiring out]}]
+    set charge [expr {[dict get $figures charge_fc] - 0.5 * ($out_devices + $load) * $vdd}]
+    set added 0.0
+    foreach capacitor [dict get $wiring capacitors] {
+        lassign $capacitor first second femto
+        set shares [lmap net [list $first $second] {
+            expr {[dict exists $activity $net] ? [dict get $activity $net] : 0.0}
+        }]
+        lassign $shares a b
+        set share [expr {$a > 0 && $b > 0 ? abs($a - $b) : $a + $b}]
+        set added [expr {$added + $share * $femto}]
+    }
+    return [expr {$charge * $vdd + $added * $vdd * $vdd}]
+}
+
+# Every figure of one corner for a netlist
+proc ::feltslicer::predict::run {netlist corner_name folder {table ""}} {
+    variable ::feltslicer::root
+    if {$table eq ""} {
+        set table [file join $root data strongarm_slicer characterise.csv]
+    }
+    set limits [file join $root signoff strongarm_slicer.limits.toml]
+    set corner [::feltslicer::bench::corner [::feltslicer::bench::corners $limits] $corner_name]
+    if {![file readable $netlist]} {
+        error "cannot read the netlist $netlist"
+    }
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+
+    set sizes [sizes [devices $text]]
+    set figures [table [::feltslicer::characterise::read $table $limits] $corner_name $sizes]
+    set wiring [wiring $text]
+    set caps [::feltslicer::estimate::caps $text]
+    set vdd [dict get $corner vdd]
+    set bias [::feltslicer::estimate::bias $sizes $corner $folder]
+
+    set result [delay $figures $wiring $caps $bias $vdd]
+    dict set result decision_fj [energy $figures $wiring $caps $vdd]
+    return $result
+}
