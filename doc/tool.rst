@@ -459,3 +459,128 @@ The test also checks the regeneration fit on made-up traces (one point short of 
 window count, exactly the count, a stall and a dip inside the window), the readers on
 the tables in ``tests/cases/characterise/`` and the corner choices with each table in
 both orders, and that a point whose input pair never turns on comes back infeasible.
+
+Step 4, predict
+---------------
+
+``feltslicer predict --corner C --netlist FILE`` predicts the delay and energy benches
+of a netlist at one corner without a transient. It reads the block's sizes back from
+its devices, takes the step 2 figures at those sizes, reads the wiring capacitance of
+every net from the netlist's capacitors, and corrects the figures for it. One
+prediction takes one ngspice operating-point run (``estimate::bias``, for the output
+stage's currents) and 1.6 s on this machine (``bin/feltslicer predict --corner
+ss_cold`` on the extracted netlist of commit 4d8e4d8). ``--sizes FILE`` writes the
+schematic of a sizes file and predicts that.
+
+Delay
+~~~~~
+
+The step 2 table gives the schematic's crossing of X and Y through VDD/2 (``t_xy``),
+the regeneration time constant tau and the large-signal capacitance on P and X, each
+interpolated between the grid points that bracket the sizes. A width outside the
+table's range is refused. Wiring slows the common-mode fall of P and X in proportion
+to the capacitance it adds, and it slows regeneration in proportion to the
+capacitance on X, where the capacitance between X and Y counts twice because the two
+nodes move apart:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Model
+   * - ``t_xy_ps``
+     - t_xy x (C_P + C_X + w_P + w_X) / (C_P + C_X)
+   * - ``t_pq_ps``
+     - t_xy x (C_P + w_P) / (C_P + w_P + C_X + w_X), the share of the fall that P takes
+   * - ``t_buffer_ps``
+     - t_xy + (2.8 - ln(V/1 mV)) x tau x (C_X + w_X + w_XY) / C_X, at least t_xy
+   * - ``t_first_ps``
+     - t_buffer + the pull-down edge of ``estimate::output``
+   * - ``t_last_ps``, ``tdec_ps``
+     - t_buffer + the later edge of ``estimate::output``
+
+Here w is the wiring on a net (``w_X`` includes its capacitance to Y once) and V the
+overdrive, 1, 10 or 100 mV. The factor 2.8 is the regeneration of a 1 mV decision in
+time constants, from the crossing of X and Y through VDD/2 to the inverter's crossing.
+On the schematic of the committed sizes it is 2.9, 3.2, 2.3 and 2.7 at tt, ss_cold,
+ss_hot and ff_hot (``t_buffer_ps - t_xy_ps`` of the delay bench over the table's tau).
+The output stage is the hand estimate of ``doc/strongarm_slicer.rst`` (Hand checks) on
+the capacitance of the netlist's own nets, with 5 fF on each output.
+
+Energy
+~~~~~~
+
+The table's supply charge covers one decision of the whole block, with the output
+latch flipping every time. PRBS7 flips it on half the decisions, so half the charge
+of the rising output's devices and its 5 fF load comes off. Each wiring capacitor then
+adds C x VDD^2 times a share: the activity of its net where the other end is a rail or
+the clock, and the difference of the two activities where both ends switch, because
+two nets that fall and rise together draw little through the capacitor between them.
+The activities are those of ``estimate::energy``: 1 for P and Q, 0.75 for X and Y,
+0.25 for the tail and 0.5 for SX, SY, OUT and OUTB.
+
+Held to simulation
+~~~~~~~~~~~~~~~~~~
+
+Signoff runs ``benches/strongarm_slicer/predicted_ratio.tcl`` after every delay and
+energy run, on the netlist and corner of that run. It prints the largest ``tdec_ps`` of
+the run, or its ``decision_fj``, over the prediction as ``predicted_ratio``, and fails
+the run when the log has no such figure or one that failed. The rows predict_delay
+and predict_energy hold the ratio to 0.8 to 1.25, and the project aims at 10%.
+``signoff run signoff/strongarm_slicer.toml --only spec`` on the extracted block of
+commit 4d8e4d8 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - tdec_ps simulated
+     - 293
+     - 472
+     - 422
+     - 222
+   * - tdec_ps predicted
+     - 295
+     - 468
+     - 448
+     - 227
+   * - delay ratio
+     - 0.99
+     - 1.01
+     - 0.94
+     - 0.98
+   * - decision_fj simulated
+     - 141
+     - 106
+     - 122
+     - 200
+   * - decision_fj predicted
+     - 148
+     - 110
+     - 128
+     - 209
+   * - energy ratio
+     - 0.95
+     - 0.96
+     - 0.96
+     - 0.96
+
+On the schematic the prediction is 11 to 12% slow (220, 347, 336 and 170 ps against
+196, 307, 294 and 149 ps) and 2 to 6% high in energy, because the output stage
+estimate is pessimistic by about that much, as the hand check shows. After extraction
+the stages before the output stage come out short instead (``t_xy_ps`` 106 against
+115 ps at tt, ``t_buffer_ps`` 187 against 204 ps), so the sum lands closer than its
+parts. These schematic figures come from ``bin/feltslicer predict`` and
+``bin/feltslicer bench`` at commit 4d8e4d8 (scratch runs).
+
+``tests/predict.test`` holds the stages and the energy to hand calculations on small
+made-up figures (the decision ends on the later output edge, each wiring capacitor is
+counted once), reads the sizes back from the schematic exactly, refuses a netlist
+without a follower, a garbled width, a corner outside the locked limits and a width
+just outside the table while it accepts one on its edge, checks that the extracted
+block is predicted slower and dearer than its schematic by the wiring it adds, and
+that the post script fails on a log without its figure.
