@@ -569,13 +569,13 @@ commit 4d8e4d8 gave:
      - 0.96
      - 0.96
 
-On the schematic the prediction is 11 to 12% slow (220, 347, 336 and 170 ps against
-196, 307, 294 and 149 ps) and 2 to 6% high in energy, because the output stage
+On the schematic the prediction is 12 to 14% slow (220, 347, 336 and 170 ps against
+196, 307, 294 and 149 ps) and 2 to 7% high in energy, because the output stage
 estimate is pessimistic by about that much, as the hand check shows. After extraction
 the stages before the output stage come out short instead (``t_xy_ps`` 106 against
 115 ps at tt, ``t_buffer_ps`` 187 against 204 ps), so the sum lands closer than its
-parts. These schematic figures come from ``bin/feltslicer predict`` and
-``bin/feltslicer bench`` at commit 4d8e4d8 (scratch runs).
+parts. These schematic figures come from ``bin/feltslicer predict`` at commit 4d8e4d8
+and ``bin/feltslicer bench`` on the schematic of the same sizes (scratch runs).
 
 ``tests/predict.test`` holds the stages and the energy to hand calculations on small
 made-up figures (the decision ends on the later output edge, each wiring capacitor is
