@@ -97,7 +97,10 @@ Cases of the plan
      - Every node counted.
      - ``tests/estimate.test`` case ``hand-energy``: the energy bench at tt on the
        extracted block against C*VDD^2 of P, Q, X, Y, tail, buffers and output latch
-       with their loads, within 0.7 to 1.4.
+       with their loads, within 0.7 to 1.4. Step 4 takes the supply charge of the
+       whole block from the step 2 bench and adds every wiring capacitor once
+       (``tests/predict.test`` case ``energy-hand``), and the row predict_energy
+       holds it to the energy bench at every corner in every sign-off run.
    * - R10
      - The offset budget left out the latch pair and the attenuation.
      - high

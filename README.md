@@ -46,12 +46,13 @@ The EDA tools and the PDK come with the chip machine image. `tools/setup` instal
 ```
 bin/feltslicer budget --ber 1e-12 --modulation qpsk --eye-mv 9.04
 bin/feltslicer characterise --input-w 1.6:2.4:2 --latch-n-w 1.2:1.8:2 --threads 3
+bin/feltslicer predict --corner ss_cold --netlist build/extracted/strongarm_slicer.spice
 bin/feltslicer netlist --sizes design/strongarm_slicer/sizes.txt --out build/cells/strongarm_slicer.spice
 bin/feltslicer bench delay --corner ss_cold --netlist build/extracted/strongarm_slicer.spice
 bin/feltslicer bench delay --corner tt --param vcm=0.6
 tools/cmsweep --netlist build/extracted/strongarm_slicer.spice --corner tt
 ```
 
-`budget` turns a BER, the modulation and either the eye half-height at the pins (`--eye-mv`) or the link's peak SNR (`--peak-snr-db`) into Q and the noise and residual-offset budgets, against the rows given by `--noise-mv` and `--offset-mv` (1.0 and 2.0 mV by default); `doc/tool.rst` defines the peak SNR it uses. `characterise` runs one short transient of the block at every point of a grid of the pair, latch and tail widths (`from:to:count` each) at every corner, reads t_int, A_int, tau, the supply charge and the capacitance on P, Q, X and Y, and writes `data/strongarm_slicer/characterise.csv` and `runs/characterise.rst`; a point that never decides is marked infeasible. `bench` runs one bench at one corner of `signoff/strongarm_slicer.limits.toml` through the runner and prints its figures. Without `--netlist` it simulates the schematic. `signoff extract signoff/strongarm_slicer.toml` writes the extracted netlist in seconds. Each `--param name=value` replaces the default of a `.param` line of the bench deck for that run, and can be repeated. The supply stays with the corner. `tools/cmsweep` runs the delay bench at input common modes from 0.6 to 1.5 V in 0.1 V steps (`--from`, `--to`, `--step`), four at a time unless `--threads` says otherwise, and prints the worst `tdec_ps` of each point, or `failed` where the slicer did not decide.
+`budget` turns a BER, the modulation and either the eye half-height at the pins (`--eye-mv`) or the link's peak SNR (`--peak-snr-db`) into Q and the noise and residual-offset budgets, against the rows given by `--noise-mv` and `--offset-mv` (1.0 and 2.0 mV by default); `doc/tool.rst` defines the peak SNR it uses. `characterise` runs one short transient of the block at every point of a grid of the pair, latch and tail widths (`from:to:count` each) at every corner, reads t_int, A_int, tau, the supply charge and the capacitance on P, Q, X and Y, and writes `data/strongarm_slicer/characterise.csv` and `runs/characterise.rst`; a point that never decides is marked infeasible. `predict` gives the delay stages at 1, 10 and 100 mV and the energy per decision of a netlist (or of the schematic of `--sizes`) at one corner from that table and the netlist's wiring, with one operating-point run; the delay and energy benches print the ratio of simulation to prediction in every sign-off run. `bench` runs one bench at one corner of `signoff/strongarm_slicer.limits.toml` through the runner and prints its figures. Without `--netlist` it simulates the schematic. `signoff extract signoff/strongarm_slicer.toml` writes the extracted netlist in seconds. Each `--param name=value` replaces the default of a `.param` line of the bench deck for that run, and can be repeated. The supply stays with the corner. `tools/cmsweep` runs the delay bench at input common modes from 0.6 to 1.5 V in 0.1 V steps (`--from`, `--to`, `--step`), four at a time unless `--threads` says otherwise, and prints the worst `tdec_ps` of each point, or `failed` where the slicer did not decide.
 
 The runner is called from Tcl as `::feltslicer::runner::run folder deck ?-seed N? ?-figures names? ?-per_decision names? ?-may_fail names?`. It returns a dict `{figures {name {values in order}} failed {allowed measures that failed} folder F status ok}`. A batch of decks goes through `::feltslicer::runner::sweep jobs ?-threads N? ?-runs N? ?-undecided kinds? ...`, each job being `folder deck ?seed?`, with `-threads` defaulting to the core count and `-runs` to 256. Points listed in `-undecided` (for example `failed:tdec_ps missing:tdec_ps`) come back with `status infeasible`, and any other failure stops the sweep with an error that names the run folder. Every failure message starts with `run FOLDER:`.
