@@ -459,3 +459,293 @@ The test also checks the regeneration fit on made-up traces (one point short of 
 window count, exactly the count, a stall and a dip inside the window), the readers on
 the tables in ``tests/cases/characterise/`` and the corner choices with each table in
 both orders, and that a point whose input pair never turns on comes back infeasible.
+
+Wiring model
+~~~~~~~~~~~~
+
+Step 4 predicts the extracted block from its sizes, before anything is drawn, so it
+needs the capacitance that the wiring of the layout adds to each node. We get it from
+the layout generator itself. A set of sizes is drawn with ``layout/strongarm_slicer.tcl``
+and extracted with ``signoff extract``, each in its own scratch folder under
+``build/wiring/``, and the wiring capacitance of each node is fitted against the widths
+that set its strip and wire lengths. ``::feltslicer::wiring::predict sizes`` then
+returns a dict of net to fF for P, Q, X, Y, SX, SY, OUT, OUTB and TAIL, plus ``x_y``
+and ``out_outb``.
+
+Only the ``C`` lines of the extracted netlist count. Device gate and junction
+capacitance come from the models and are left to the caller. The pieces of a net
+(``x__label10xn2`` and so on) are merged, and a capacitor between two nets counts on
+both, so the figure for X already holds its coupling to Y. The coupling between X and
+Y and between OUT and OUTB is also given on its own, because it counts twice when the
+two nodes move apart and a delay model must add it once more. A capacitor between two
+pieces of the same net would be no load and is dropped, although the extractor writes
+none today.
+
+Generated sizes
+^^^^^^^^^^^^^^^
+
+Ten sizes go into the fit and one more is held back to check it. Each is the committed
+``design/strongarm_slicer/sizes.txt`` with its widths and input finger count changed,
+and the committed sizes are one of the ten. The size ``small`` has every width at the
+low end of the table below and ``large`` every width at the high end, so the two span
+the range of every fitted term. The seven others (``wide_latch``, ``narrow_input``,
+``wide_input``, ``wide_keeper``, ``wide_buffer``, ``many_fingers`` and ``middle``,
+listed in ``::feltslicer::wiring::generated``) mix high and low widths so that no two
+groups move together. The held-back size lies inside the range and on
+no generated point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Size (um, fingers)
+     - Low
+     - High
+     - Committed
+     - Held back
+   * - ``input_w``
+     - 1.2
+     - 2.4
+     - 1.6
+     - 1.9
+   * - ``input_nf``
+     - 5
+     - 9
+     - 5
+     - 7
+   * - ``tail_w``
+     - 1.0
+     - 2.0
+     - 1.6
+     - 1.5
+   * - ``latch_n_w``
+     - 0.84
+     - 1.8
+     - 1.2
+     - 1.3
+   * - ``latch_p_w``
+     - 0.42
+     - 1.08
+     - 0.72
+     - 0.8
+   * - ``precharge_w``
+     - 0.42
+     - 1.08
+     - 0.72
+     - 0.8
+   * - ``buffer_n_w``
+     - 0.42
+     - 0.84
+     - 0.42
+     - 0.55
+   * - ``buffer_p_w``
+     - 0.72
+     - 1.5
+     - 1.0
+     - 1.1
+   * - ``pull_n_w``
+     - 0.84
+     - 1.8
+     - 1.2
+     - 1.4
+   * - ``keeper_n_w``
+     - 0.42
+     - 0.84
+     - 0.42
+     - 0.55
+   * - ``keeper_p_w``
+     - 0.72
+     - 1.5
+     - 1.0
+     - 1.1
+   * - ``follower_w``
+     - 0.6
+     - 1.2
+     - 0.84
+     - 0.95
+
+Every size keeps what the generator accepts: an odd input finger count, two tail
+fingers, one finger for every other group and a tail no wider than the input. Lengths
+stay at 0.15 um and the threshold flavours as committed. Note that three input fingers
+are not in the range although the generator draws them, because the extraction of that
+layout does not match the schematic (OUT and OUTB each gain a PMOS source or drain and
+VDD loses two).
+
+Fit form
+^^^^^^^^
+
+Several strips and wires follow the height of a whole row rather than of one device,
+so the fit may use the row heights as the generator names them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Widest of
+   * - ``core_top``
+     - ``input_w``, ``latch_n_w``
+   * - ``pfet_w``
+     - ``latch_p_w``, ``precharge_w``
+   * - ``upper_p_w``
+     - ``buffer_p_w``, ``keeper_p_w``
+   * - ``upper_n_w``
+     - ``buffer_n_w``, ``pull_n_w``, ``keeper_n_w``, ``follower_w``
+
+P, Q and TAIL may take ``input_w*input_nf``, ``input_nf``, ``input_w``, ``tail_w``,
+``latch_n_w``, ``core_top``, ``precharge_w`` and ``pfet_w``. X, Y and ``x_y`` may take
+``latch_n_w``, ``core_top``, ``latch_p_w``, ``precharge_w``, ``pfet_w``,
+``buffer_n_w``, ``buffer_p_w`` and ``upper_p_w``. The upper tier (SX, SY, OUT, OUTB
+and ``out_outb``) may take ``buffer_n_w``, ``buffer_p_w``, ``upper_p_w``,
+``upper_n_w``, ``keeper_n_w``, ``keeper_p_w``, ``pull_n_w``, ``follower_w`` and
+``1/upper_n_w``. The last one is there because the OUT and OUTB metal 3 tracks run one
+upper nfet row apart, so their coupling falls off with that height.
+
+Every fit is a constant plus a linear sum of terms. We try every set of one term, then
+of two and so on, up to four, and take the first set size whose best set brings all ten
+generated sizes within 2%. This gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring capacitance (fF, widths in um)
+     - Worst over the generated sizes
+     - Held back
+   * - P
+     - 0.149 + 0.176 ``input_w*input_nf`` + 0.0690 ``input_nf`` + 0.172 ``latch_n_w``
+     - -1.5%
+     - -0.6%
+   * - Q
+     - 0.140 + 0.176 ``input_w*input_nf`` + 0.0704 ``input_nf`` + 0.173 ``latch_n_w``
+     - -1.5%
+     - -0.6%
+   * - X
+     - 1.442 - 0.130 ``latch_n_w`` + 0.302 ``core_top`` + 0.140 ``upper_p_w``
+     - -0.8%
+     - -0.2%
+   * - Y
+     - 1.443 - 0.148 ``latch_n_w`` + 0.311 ``core_top`` + 0.145 ``upper_p_w``
+     - +0.6%
+     - -0.2%
+   * - SX
+     - 0.786 + 0.240 ``buffer_n_w`` + 0.108 ``buffer_p_w`` + 0.114 ``upper_p_w``
+     - +1.4%
+     - -0.8%
+   * - SY
+     - 0.776 + 0.240 ``buffer_n_w`` + 0.108 ``buffer_p_w`` + 0.113 ``upper_p_w``
+     - +1.4%
+     - -0.8%
+   * - OUT
+     - 2.352 + 0.258 ``upper_p_w`` + 0.197 ``follower_w``
+     - +1.6%
+     - +1.1%
+   * - OUTB
+     - 2.251 + 0.248 ``upper_p_w`` + 0.248 ``keeper_n_w`` + 0.219 ``follower_w``
+     - +1.1%
+     - +0.4%
+   * - TAIL
+     - -0.195 + 0.301 ``input_w*input_nf`` + 0.255 ``input_nf`` + 0.518 ``tail_w``
+     - -1.0%
+     - +0.7%
+   * - X to Y
+     - 0.415 + 0.0468 ``core_top`` + 0.0214 ``upper_p_w``
+     - +1.3%
+     - -0.8%
+   * - OUT to OUTB
+     - 0.403 + 0.0804 ``upper_n_w`` + 0.329/``upper_n_w`` - 0.0626 ``follower_w``
+     - +1.9%
+     - +1.8%
+
+The input pair sets most of the spread. P grows from 1.7 to 4.9 fF and TAIL from 3.4 to
+9.7 fF over the generated sizes, with their strap count and length, while every other
+node moves by less than 30%. The two halves are drawn as mirrors but not quite alike
+(the latch crossings and the output tracks sit at two heights), so each net has its own
+fit. At the held-back size the fit gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted (fF)
+     - Fitted (fF)
+     - Error
+   * - P
+     - 3.223
+     - 3.202
+     - -0.6%
+   * - Q
+     - 3.218
+     - 3.197
+     - -0.6%
+   * - X
+     - 2.005
+     - 2.001
+     - -0.2%
+   * - Y
+     - 2.006
+     - 2.002
+     - -0.2%
+   * - SX
+     - 1.170
+     - 1.161
+     - -0.8%
+   * - SY
+     - 1.160
+     - 1.151
+     - -0.8%
+   * - OUT
+     - 2.793
+     - 2.823
+     - +1.1%
+   * - OUTB
+     - 2.857
+     - 2.869
+     - +0.4%
+   * - TAIL
+     - 6.332
+     - 6.373
+     - +0.7%
+   * - X to Y
+     - 0.531
+     - 0.527
+     - -0.8%
+   * - OUT to OUTB
+     - 0.679
+     - 0.691
+     - +1.8%
+
+These figures are from the run that wrote the committed table, with the layout
+generator as of commit b983186.
+
+The table and the predictor
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``data/strongarm_slicer/wiring.csv`` is a generated file. Its first line names the
+command that made it, and each row after the header holds a term, its range over the
+generated sizes (``low``, ``high``) and its coefficient on every net, zero where a net
+does not use it. Every size of the sizes file has a row, used or not, and so do the
+constant and the derived terms. ``wiring::read`` rejects a table without one of these
+columns, a coefficient or range that is not a number, a term it cannot read and a
+table without a constant row, each with the file and line.
+
+``wiring::predict`` never extrapolates. A size must lie within the range of its row,
+so a length other than 0.15 um, another threshold flavour or a finger count outside the
+generated ones is refused until the fit is generated again with it varied. It also
+refuses sizes that lack a group the fit needs. It does not repeat the generator's own
+rules, so a size the generator refuses (an even input finger count, a tail wider than
+the input) must be caught before it gets here.
+
+To generate the table again, run from the repository root::
+
+    tclsh lib/feltslicer/wiring.tcl --out data/strongarm_slicer/wiring.csv
+
+It draws and extracts the ten sizes and the held-back one, one after the other, in about
+a minute, writes the table and prints the fit of every net with its worst error and the
+held-back comparison above. ``--folder`` moves the scratch folders from
+``build/wiring``. The generated and held-back sizes are in ``lib/feltslicer/wiring.tcl``.
+
+``tests/wiring.test`` draws and extracts the held-back size again and holds every net
+and both couplings to the committed table within 10%. It also checks the reader on a
+table with a column dropped and with a garbled coefficient, the predictor on sizes that
+lack the keeper nfet group and on input widths 5 nm either side of both range limits,
+the term selection on made-up data with its candidates in either order, and the
+capacitance sums on a small netlist.
