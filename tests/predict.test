@@ -150,6 +150,17 @@ test extracted-slower "the extracted block is predicted slower and dearer by its
         [expr {[dict get $after decision_fj] > [dict get $before decision_fj]}]
 } -result {1 1 1}
 
+test sizes-fitted "from sizes alone the fitted wiring predicts the drawn block" -setup {
+    if {![file exists $extracted]} {
+        exec signoff extract [file join $root signoff strongarm_slicer.toml] strongarm_slicer 2>@1
+    }
+} -body {
+    set drawn [::feltslicer::predict::run $extracted tt [file join $scratch drawn]]
+    set fitted [::feltslicer::predict::run $schematic tt [file join $scratch fitted] "" fit]
+    list [expr {abs([dict get $fitted tdec_ps] / [dict get $drawn tdec_ps] - 1.0) < 0.02}] \
+        [expr {abs([dict get $fitted decision_fj] / [dict get $drawn decision_fj] - 1.0) < 0.1}]
+} -result {1 1}
+
 # post script
 
 proc post {bench log} {

@@ -127,11 +127,13 @@ proc ::feltslicer::main {arguments} {
                 if {$folder eq ""} {
                     set folder [file join $root build runs predict-$corner]
                 }
+                set wiring_from netlist
                 if {$sizes_path ne ""} {
                     set netlist [file join $folder strongarm_slicer.spice]
                     write_file $netlist [netlist::strongarm_slicer [sizes::read $sizes_path]]
+                    set wiring_from fit
                 }
-                set result [predict::run $netlist $corner $folder [dict get $options table]]
+                set result [predict::run $netlist $corner $folder [dict get $options table] $wiring_from]
                 dict for {name value} $result {
                     puts "$name = [format %.4g $value]"
                 }

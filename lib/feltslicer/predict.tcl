@@ -308,8 +308,28 @@ proc ::feltslicer::predict::energy {figures wiring caps vdd} {
     return [expr {$charge * $vdd + $added * $vdd * $vdd}]
 }
 
-# Every figure of one corner for a netlist
-proc ::feltslicer::predict::run {netlist corner_name folder {table ""}} {
+# Wiring of the extracted block from the fit on the generator's layouts,
+# for a schematic: the capacitance between X and Y and between OUT and OUTB
+# as it is, and the rest of each net's wiring taken to a rail
+proc ::feltslicer::predict::fitted {sizes} {
+    set fit [::feltslicer::wiring::predict $sizes]
+    set nets [dict create]
+    set capacitors {}
+    set pairs [dict create xy [dict get $fit x_y] out [dict get $fit out_outb]]
+    lappend capacitors [list x y [dict get $fit x_y]] [list out outb [dict get $fit out_outb]]
+    foreach net {p q x y sx sy out outb tail} {
+        set total [dict get $fit $net]
+        dict set nets $net $total
+        set pair [expr {$net in {x y} ? [dict get $fit x_y] : ($net in {out outb} ? [dict get $fit out_outb] : 0.0)}]
+        lappend capacitors [list $net vss [expr {$total - $pair}]]
+    }
+    return [dict create nets $nets pairs $pairs capacitors $capacitors]
+}
+
+# Every figure of one corner for a netlist. With wiring_from set to fit, the
+# netlist is a schematic and the wiring comes from the fit, so the figures
+# are those of the block once drawn.
+proc ::feltslicer::predict::run {netlist corner_name folder {table ""} {wiring_from netlist}} {
     variable ::feltslicer::root
     if {$table eq ""} {
         set table [file join $root data strongarm_slicer characterise.csv]
@@ -325,8 +345,15 @@ proc ::feltslicer::predict::run {netlist corner_name folder {table ""}} {
 
     set sizes [sizes [devices $text]]
     set figures [table [::feltslicer::characterise::read $table $limits] $corner_name $sizes]
-    set wiring [wiring $text]
     set caps [::feltslicer::estimate::caps $text]
+    if {$wiring_from eq "fit"} {
+        set wiring [fitted $sizes]
+        dict for {net femto} [dict get $wiring nets] {
+            ::feltslicer::estimate::add caps $net $femto
+        }
+    } else {
+        set wiring [wiring $text]
+    }
     set vdd [dict get $corner vdd]
     set bias [::feltslicer::estimate::bias $sizes $corner $folder]
 
