@@ -4,7 +4,7 @@ Design review
 This table keeps every failing case found in the plan of the StrongARM slicer and in the
 block as it was built, with its fix and the test or run that covers it. R1 to R13 came
 with the plan. F1 to F8 were found while the first block was built, F9 to F14 while
-its floorplan was redrawn, and F15 to F17 while it was redrawn in two tiers. C1 to C5 are the
+its floorplan was redrawn, and F15 to F18 while it was redrawn in two tiers. C1 to C5 are the
 cases of the second review of the plan, and R14 to R18 those of the review of the plan
 as revised after the first block (allocation, sizing in the build, codes 0 and 31, trim
 range at every corner). Severity is high where a binding row or a
@@ -316,6 +316,18 @@ Cases found while building the block
      - ``tests/netlist.test`` case ``netlist-followers``, the delay and energy rows in
        every sign-off run, and the hand estimate of the output stage
        (``tests/estimate.test`` case ``hand-output``).
+
+   * - F18
+     - With three input fingers the core is narrower than the upper tier, but the
+       side substrate taps and the n-well were placed from the core's edge, so the
+       taps cut through the keeper PMOS and its VDD strip missed the rail. The
+       generator drew the block without complaint and LVS failed (found while the
+       wiring model was generated).
+     - medium
+     - The block's edge comes from the wider of the core and the upper tier, with
+       0.5 um of n-well beyond the keeper PMOS.
+     - ``tests/layout.test`` case ``input-fingers-three``: DRC and LVS pass at three
+       input fingers. The committed layout is unchanged.
 
 Second review of the plan
 -------------------------

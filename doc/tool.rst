@@ -473,7 +473,7 @@ ss_cold`` on the extracted netlist of commit 4d8e4d8). ``--sizes FILE`` writes t
 schematic of a sizes file and predicts the block as the generator would draw it, with
 the wiring of each net from the fit below (Wiring model). From the committed sizes it
 gives 295, 468, 448 and 227 ps and 158, 118, 136 and 220 fJ at tt, ss_cold, ss_hot and
-ff_hot, the same delay as the extracted netlist and 6 to 7% more energy, because the fit
+ff_hot, the same delay as the extracted netlist and 5 to 7% more energy, because the fit
 takes the coupling between P and TAIL to a rail (``bin/feltslicer predict --sizes
 design/strongarm_slicer/sizes.txt`` at each corner, scratch runs).
 

@@ -480,7 +480,8 @@ proc ::slicer_layout::build {sizes} {
     }
 
     route $size $rows $y [dict create x_x $x_x x_latch $x_latch x_sx $x_sx x_follower $x_follower \
-        x_keeper $x_keeper x_outb $x_outb x_pull $x_pull core_left $core_left pfet_left $pfet_left]
+        x_keeper $x_keeper x_outb $x_outb x_pull $x_pull core_left [expr {min($core_left, $pull_left - 0.5)}] \
+        pfet_left $pfet_left]
 }
 
 proc ::slicer_layout::route {size rows y at} {

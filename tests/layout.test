@@ -80,6 +80,26 @@ test wider-drc-lvs "wider devices and more fingers still pass drc and lvs" -setu
     file delete -force $scratch
 } -result {0 1 1 0 1}
 
+test input-fingers-three "three input fingers, with the upper tier wider than the core, pass drc and lvs" -setup {
+    file delete -force $scratch
+    set sizes [::feltslicer::sizes::read [file join $root design strongarm_slicer sizes.txt]]
+    dict set sizes input_nf 3
+    write_text [file join $scratch sizes.txt] [join [lmap {name value} $sizes {list $name $value}] \n]\n
+    scratch_config $scratch
+} -body {
+    exec make -C $root -f layout/layout.mk layout \
+        SIZES=[file join $scratch sizes.txt] LAYOUT_DIR=[file join $scratch build] 2>@1
+    set status [catch {
+        exec sh -c {cd "$1" && signoff run signoff/strongarm_slicer.toml --only drc,lvs 2>&1} sh $scratch
+    } output]
+    set lines [split $output \n]
+    list $status \
+        [llength [lsearch -all -regexp $lines {^PASS\s+drc\s}]] \
+        [llength [lsearch -all -regexp $lines {^PASS\s+lvs\s}]]
+} -cleanup {
+    file delete -force $scratch
+} -result {0 1 1}
+
 test input-fingers-even "an even input finger count is rejected by the floorplan" -setup {
     file delete -force $scratch
     set sizes [::feltslicer::sizes::read [file join $root design strongarm_slicer sizes.txt]]
