@@ -459,3 +459,275 @@ The test also checks the regeneration fit on made-up traces (one point short of 
 window count, exactly the count, a stall and a dip inside the window), the readers on
 the tables in ``tests/cases/characterise/`` and the corner choices with each table in
 both orders, and that a point whose input pair never turns on comes back infeasible.
+
+Noise and offset sigma
+~~~~~~~~~~~~~~~~~~~~~~
+
+``::feltslicer::noise::vn sizes corner`` predicts the input-referred rms noise of the
+core and ``::feltslicer::noise::offset_sigma sizes corner`` the sigma of its untrimmed
+offset, both in mV. Neither runs a transient. Each takes the step 2 table at the sizes
+and one ngspice run at the corner, and returns a dict whose first entry is ``vn_mv`` or
+``offset_sigma_mv`` and whose other entries are the parts below. The corner is a name
+from the locked limits (or a corner dict with that name). Options are ``-table`` (the
+committed table by default), ``-folder`` (``build/runs/predict/noise-CORNER`` by
+default), ``-limits``, ``-matching`` (the kit file of matching constants) and
+``-inputs``, which hands in the inputs of an earlier ``noise::inputs`` call so that one
+run serves both figures.
+
+Inputs
+^^^^^^
+
+From the table we take t_int, A_int, t_xy, C(P) and C(X), the last two as the larger of
+the two sides. Between grid points every width is interpolated linearly, so the figures
+come from up to 16 points of the cell around the sizes. A width that sits on a grid point
+takes that point alone, which lets a tail clipped to the input width go without a
+neighbour. A width outside the table's range at the corner is rejected with the range,
+and so is a cell with a missing or infeasible point. The table holds widths only, so
+lengths and finger counts must be those of the sizes the table was made with.
+
+The run sets up the pair at the start of evaluation, as ``estimate::bias`` does (P and
+Q at VDD, both gates at 0.9 V, CLK high), and reads the tail current and gm of one
+input device. A ``.noise`` analysis at 1 GHz then gives the density S of the difference
+of the two drain currents, taken through current-controlled sources so that the tail's
+noise, common to both sides, drops out. With 4kT*gamma*gm for each device,
+
+   gamma = S / (8 k T gm)
+
+which is the kit's own excess noise factor at this bias (1.49 to 1.88 over the four
+corners, not the long-channel 2/3). The same run holds a latch NMOS with gate and drain
+at VDD and 1 uA out of its source and reads its threshold ``vtn_on``, which includes the
+body effect at the moment the latch NMOS turns on.
+
+Two figures are derived from these. The integration window is t_int, or t_xy when that
+is shorter. This only happens at ss_cold, where the PMOS threshold is more than VDD/2
+and X or Y crosses VDD/2 before their common mode has fallen by it. The integration gain
+A is the table's A_int, but at most gm*window/C(P), because at ss_cold the table's gain
+already holds part of the regeneration.
+
+Noise
+^^^^^
+
+Each input device adds drain noise of 4kT*gamma*gm, which the window integrates onto
+P or Q in the same way as the signal current gm*dV/2. Against the signal charge
+gm*dV*window the two devices give
+
+   vn_pair^2 = 4 k T gamma / (gm window)
+
+The latch adds its regeneration noise, kT*gamma/C(X) on each of X and Y, which we refer
+back through the integration gain:
+
+   vn_latch^2 = 2 k T gamma / (C(X) A^2)
+
+and ``vn_mv`` is the root of the sum. We do not use the table's ``vn_mv`` column. That
+proxy takes A_int*C(P) for gm*t_int and so inherits the bench gain's errors at ss_cold
+and ff_hot, whereas gm here comes from the operating point.
+
+Offset
+^^^^^^
+
+The mismatch comes from ``libs.tech/combined/continuous/models_global.spice`` of the
+PDK. For every 1.8 V device ``continuous/models_fet.spice`` adds
+``sw_mm_vth0_<model>*AGAUSS(0,1,1)/sqrt(l*w*mult)`` to ``delvto``, with W and L in um,
+which is plain Pelgrom with a coefficient per device. The difference of a matched pair
+of total area W*L*nf therefore has
+
+   sigma(dVth) = sw_mm_vth0 * sqrt(2 / (W L nf))
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Model
+     - Parameter
+     - Value (V um)
+   * - input pair, latch NMOS
+     - ``sky130_fd_pr__nfet_01v8_lvt``
+     - ``sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt``
+     - 5.456e-3
+   * - latch PMOS
+     - ``sky130_fd_pr__pfet_01v8``
+     - ``sw_mm_vth0_sky130_fd_pr__pfet_01v8``
+     - 5.856e-3
+
+The tool reads the parameter of each group's model from that file, so a group switched
+to another device type picks up its own constant. The kit gives no current-factor
+mismatch for these devices (its ``mulu0`` and ``deltox`` mismatch lines are commented
+out), so none is added.
+
+The pair's sigma counts at the input as it is. A latch NMOS threshold shift changes the
+moment its side starts to pull X down. The input meets it with the charge it has put on
+P by then, and P has fallen by ``vtn_on``, so the gain to that point is
+
+   A_turn_on = gm * (vtn_on * C(P) / (I/2)) / C(P) = (gm / (I/2)) * vtn_on
+
+where I/2 is the current of one input device. The latch PMOS turns on at the end of
+integration and is referred through A. Then
+
+   offset_sigma^2 = sigma_pair^2 + (sigma_latch_n / A_turn_on)^2 + (sigma_latch_p / A)^2
+
+The precharge devices and the X and Y inverters act after the decision is set and are
+left out.
+
+Results
+^^^^^^^
+
+At the committed sizes and table, from ``noise::vn`` and ``noise::offset_sigma`` with
+their default run folders:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - gamma
+     - 1.60
+     - 1.49
+     - 1.88
+     - 1.75
+   * - window (ps)
+     - 67.6
+     - 115.4
+     - 101.5
+     - 40.1
+   * - A
+     - 27.1
+     - 40.1
+     - 22.8
+     - 6.73
+   * - pair noise (mV)
+     - 0.377
+     - 0.262
+     - 0.488
+     - 0.586
+   * - latch noise (mV)
+     - 0.058
+     - 0.034
+     - 0.085
+     - 0.277
+   * - ``vn_mv``
+     - 0.382
+     - 0.264
+     - 0.495
+     - 0.648
+   * - A_turn_on
+     - 6.82
+     - 10.79
+     - 6.72
+     - 3.86
+   * - pair offset (mV)
+     - 7.04
+     - 7.04
+     - 7.04
+     - 7.04
+   * - latch NMOS share (mV)
+     - 2.67
+     - 1.69
+     - 2.71
+     - 4.71
+   * - latch PMOS share (mV)
+     - 0.93
+     - 0.63
+     - 1.10
+     - 3.74
+   * - ``offset_sigma_mv``
+     - 7.59
+     - 7.27
+     - 7.63
+     - 9.27
+
+Of the two 125 C corners ff_hot is the noisier, 1.31 times ss_hot. The design review
+(R6) estimated about 1.2. The difference comes mainly from the latch share, which is
+large at ff_hot because integration ends there at a gain of only 6.7. The pair alone
+gives 1.20.
+
+Note that the pair alone gives 7.04 mV of offset sigma at every corner. That is above
+the bound of about 5 to 6 mV that the trim's range and unit set on the untrimmed sigma,
+so the committed sizes do not meet the offset budget yet.
+
+The block's netlist has no input network yet, so the pins are the pair's gates. Once the
+coupling capacitors are in, both figures must be divided by the coupling gain, and the
+bias network's kT/(Cc + Cin) added to the noise.
+
+Hand calculation at tt
+^^^^^^^^^^^^^^^^^^^^^^
+
+The run gives I = 0.568 mA, gm = 2.756 mS, a current-difference density of 1.209e-11
+A/sqrt(Hz) and ``vtn_on`` = 0.703 V. The table gives t_int = 67.62 ps, t_xy = 79.53 ps,
+A_int = 27.98, C(P) = 6.871 fF and C(X) = 5.357 fF. Then
+
+* gamma = (1.209e-11)^2 / (8 k 300.15 K x 2.756 mS) = 1.60
+* window = 67.62 ps, and A = min(27.98, 2.756 x 67.62 / 6.871) = 27.13
+* vn_pair^2 = 4 k 300.15 K x 1.60 / (2.756 mS x 67.62 ps) = 1.42e-7 V^2, so 0.377 mV
+* vn_latch = sqrt(2 k 300.15 K x 1.60 / 5.357 fF) / 27.13 = 1.573 / 27.13 = 0.058 mV
+* vn = sqrt(0.377^2 + 0.058^2) = 0.382 mV
+* pair: 5.456 x sqrt(2 / (1.6 x 0.15 x 5)) = 7.04 mV
+* latch NMOS: 5.456 x sqrt(2 / (1.2 x 0.15)) = 18.19 mV, over 2.756 / 0.284 x 0.703 = 6.82, so 2.67 mV
+* latch PMOS: 5.856 x sqrt(2 / (0.72 x 0.15)) = 25.20 mV, over 27.13, so 0.93 mV
+* offset_sigma = sqrt(7.04^2 + 2.67^2 + 0.93^2) = 7.59 mV
+
+Checks of the model
+^^^^^^^^^^^^^^^^^^^
+
+We checked the two latch gains with scratch transient runs, which are not kept. A 10 mV
+source was put in series with the gate of one device of the block (an input device, a
+latch NMOS or a latch PMOS), and the input trip point of the second of two decisions was
+found by 16 bisection steps, at each corner. The input device moved the trip point by
+10.0 mV everywhere. The gains below are 10 mV over the shift the latch device caused.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gain
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - latch NMOS, simulated
+     - 7.52
+     - 10.08
+     - 7.27
+     - 5.58
+   * - A_turn_on
+     - 6.82
+     - 10.79
+     - 6.72
+     - 3.86
+   * - latch PMOS, simulated
+     - 546
+     - 5460
+     - 420
+     - 80
+   * - A
+     - 27.1
+     - 40.1
+     - 22.8
+     - 6.73
+
+The turn-on gain is within 10% of the simulated one except at ff_hot, where it is 31%
+low. We think this is the 30 ps clock edge of the bench, which is long against the 9 ps
+that P takes to fall by ``vtn_on`` at ff_hot, so the pair integrates at a lower current
+and a higher gm/I_D than the operating point has. The PMOS share is far smaller than A
+makes it, most likely because the PMOS carries little current until the NMOS have built
+up most of the difference. Both gains err on the low side, so we keep them as bounds. With the
+simulated gains the offset sigma would be 7.45, 7.27, 7.48 and 7.77 mV, so the
+prediction is 0 to 2% high at tt, ss_cold and ss_hot and 19% high at ff_hot.
+
+We also checked the kit's mismatch form with scratch runs of one input pair alone under
+the kit's ``tt_mm`` section, one seed a run. With ``m=5 mult=5`` on each device, 60 seeds
+gave 7.07 mV for the threshold difference, against 7.04 mV from the formula. With
+``m=5`` alone, as ``netlist::device`` writes it, 90 seeds gave 15.5 mV, the figure of a
+single finger (15.75 mV). The kit's ``mult`` and ngspice's ``m`` are separate, and a
+Monte Carlo run of the netlist as written draws one threshold for all fingers of a
+device, which makes the pair's share sqrt(nf) times too large. The prediction follows the
+device area, so a Monte Carlo bench needs ``mult`` set to the finger count before the
+two can be compared.
+
+``tests/noise.test`` holds both figures at tt to the hand calculation above within 0.8
+to 1.25, which a factor of sqrt(2) (one side of the pair left out or counted twice)
+fails. It also checks the lookup on and between grid points and just inside and just
+outside the range, the window and gain limits in both orders, both models on made-up
+figures, the kit's constant and a missing or garbled kit file, and that ff_hot comes
+out noisier than ss_hot with the two in either order.

@@ -1,0 +1,413 @@
+# Input-referred noise and offset sigma of the StrongARM core
+
+namespace eval ::feltslicer::noise {
+    variable boltzmann 1.380649e-23
+    variable vcm 0.9
+
+    # white-noise frequency of the pair's drain current; flicker noise is
+    # gone well below it
+    variable frequency 1e9
+
+    # current at which the latch nfet is taken to conduct
+    variable conduction 1e-6
+
+    # swept groups of the characterisation table
+    variable swept {input latch_n latch_p tail}
+
+    # matching constants of the kit, V um, from one device's threshold
+    variable mismatch sky130A/libs.tech/combined/continuous/models_global.spice
+}
+
+# Corner and sizes
+
+# A corner name, or a corner dict whose name is looked up, as the locked
+# limits give it
+proc ::feltslicer::noise::corner {corner {limits ""}} {
+    variable ::feltslicer::root
+    if {$limits eq ""} {
+        set limits [file join $root signoff strongarm_slicer.limits.toml]
+    }
+    set name [expr {[llength $corner] > 1 ? [dict get $corner name] : $corner}]
+    return [::feltslicer::bench::corner [::feltslicer::bench::corners $limits] $name]
+}
+
+proc ::feltslicer::noise::check {sizes} {
+    variable swept
+    foreach group $swept {
+        foreach part {w l nf} {
+            set name ${group}_$part
+            if {![dict exists $sizes $name]} {
+                error "sizes: $name is missing"
+            }
+            set value [dict get $sizes $name]
+            if {![::feltslicer::runner::number $value] || $value <= 0} {
+                error "sizes: $name needs a positive number, got '$value'"
+            }
+        }
+    }
+    return [::feltslicer::sizes::require $sizes $swept]
+}
+
+# Table
+
+# Figures of the step 2 table at the sizes, interpolated linearly in each
+# width between the grid points around it. A width on a grid point takes
+# that point alone, so a tail clipped to the input width needs no
+# neighbour. C on P and X is the larger of the two sides.
+proc ::feltslicer::noise::lookup {rows sizes name} {
+    variable swept
+    set here {}
+    foreach row $rows {
+        if {[dict get $row corner] eq $name} {
+            lappend here $row
+        }
+    }
+    if {![llength $here]} {
+        error "the table has no row at corner $name"
+    }
+
+    # grid points around each width
+    set brackets {}
+    foreach group $swept {
+        set width [dict get $sizes ${group}_w]
+        set grid [lsort -real -unique [lmap row $here {dict get $row ${group}_w}]]
+        set low [lindex $grid 0]
+        set high [lindex $grid end]
+        if {$width < $low || $width > $high} {
+            error "sizes: ${group}_w $width um is outside the table's range at $name, $low to $high um"
+        }
+        set exact [lsearch -inline -real $grid $width]
+        if {$exact ne ""} {
+            lappend brackets [list [list $exact 1.0]]
+            continue
+        }
+        foreach value $grid {
+            if {$value < $width} {
+                set below $value
+            } elseif {$value > $width} {
+                set above $value
+                break
+            }
+        }
+        set share [expr {($width - $below) / double($above - $below)}]
+        lappend brackets [list [list $below [expr {1.0 - $share}]] [list $above $share]]
+    }
+
+    # weighted sum over the cell
+    set cell {{{} 1.0}}
+    foreach bracket $brackets {
+        set next {}
+        foreach item $cell {
+            lassign $item point weight
+            foreach pair $bracket {
+                lassign $pair value share
+                lappend next [list [concat $point $value] [expr {$weight * $share}]]
+            }
+        }
+        set cell $next
+    }
+    set names {t_int_ps a_int t_xy_ps c_p_ff c_x_ff}
+    set figures [dict create]
+    foreach figure $names {
+        dict set figures $figure 0.0
+    }
+    foreach item $cell {
+        lassign $item point weight
+        set found ""
+        foreach row $here {
+            set match 1
+            foreach group $swept value $point {
+                if {[dict get $row ${group}_w] != $value} {
+                    set match 0
+                    break
+                }
+            }
+            if {$match} {
+                set found $row
+                break
+            }
+        }
+        set label [join [lmap group $swept value $point {format "%s %s" $group $value}] ", "]
+        if {$found eq ""} {
+            error "the table has no point at $name with widths $label um, so the sizes cannot be interpolated"
+        }
+        if {[dict get $found status] ne "ok"} {
+            error "the table's point at $name with widths $label um is [dict get $found status], so the sizes cannot be interpolated"
+        }
+        set values [dict create \
+            t_int_ps [dict get $found t_int_ps] a_int [dict get $found a_int] t_xy_ps [dict get $found t_xy_ps] \
+            c_p_ff [expr {max([dict get $found c_p_ff], [dict get $found c_q_ff])}] \
+            c_x_ff [expr {max([dict get $found c_x_ff], [dict get $found c_y_ff])}]]
+        foreach figure $names {
+            dict set figures $figure [expr {[dict get $figures $figure] + $weight * [dict get $values $figure]}]
+        }
+    }
+    return $figures
+}
+
+# Kit
+
+# sw_mm_vth0_<model> of the kit: one device's threshold sigma is this over
+# sqrt(W*L*mult), W and L in um, so a pair's difference is sqrt(2) times that
+proc ::feltslicer::noise::coefficients {{path ""}} {
+    variable mismatch
+    if {$path eq ""} {
+        if {![info exists ::env(PDK_ROOT)]} {
+            error "PDK_ROOT is not set"
+        }
+        set path [file join $::env(PDK_ROOT) $mismatch]
+    }
+    if {![file readable $path]} {
+        error "cannot read the kit's matching constants $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set coefficients [dict create]
+    foreach {- model value} [regexp -all -inline -line {^\+\s*sw_mm_vth0_(\S+)\s*=\s*(\S+)} $text] {
+        if {![::feltslicer::runner::number $value] || $value <= 0} {
+            error "$path: sw_mm_vth0_$model is not a positive number, got '$value'"
+        }
+        dict set coefficients $model $value
+    }
+    if {![dict size $coefficients]} {
+        error "$path holds no sw_mm_vth0 matching constant"
+    }
+    return $coefficients
+}
+
+proc ::feltslicer::noise::coefficient {coefficients model} {
+    if {![dict exists $coefficients $model]} {
+        error "the kit gives no threshold matching constant for $model"
+    }
+    return [dict get $coefficients $model]
+}
+
+# Operating point
+
+# The pair at the start of evaluation (P and Q at VDD, gates at VCM, CLK
+# high): the tail current, gm of one input device, and the noise density of
+# the difference of the two drain currents, from which gamma follows. The
+# difference is taken through a current-controlled source, so the tail's own
+# noise, which is common to both sides, drops out. Also the threshold of a
+# latch nfet with its gate and drain at VDD and 1 uA out of its source, so
+# its body effect is that of the moment it turns on.
+proc ::feltslicer::noise::bias {sizes corner folder} {
+    variable vcm
+    variable frequency
+    variable conduction
+    variable boltzmann
+    set device ::feltslicer::netlist::device
+    set input [::feltslicer::netlist::model $sizes input nfet]
+    set nmos [::feltslicer::netlist::model $sizes latch_n nfet]
+    set lines [list \
+        "* input pair gm and drain noise at the start of evaluation, latch nfet turn-on" \
+        [::feltslicer::bench::header $corner] \
+        ".param vdd=[dict get $corner vdd]" \
+        "VDD vdd 0 {vdd}" \
+        "VCM cm 0 $vcm AC 1" \
+        "VSENSEP vdd p 0" \
+        "VSENSEQ vdd q 0" \
+        [$device XMTAIL tail vdd 0 0 nfet $sizes tail] \
+        [$device XMINP p cm tail 0 nfet $sizes input] \
+        [$device XMINN q cm tail 0 nfet $sizes input] \
+        "HP sensep 0 VSENSEP 1" \
+        "HQ senseq 0 VSENSEQ 1" \
+        "EDIFFERENCE difference 0 sensep senseq 1" \
+        [$device XMTURN vdd vdd turn 0 nfet $sizes latch_n] \
+        "ITURN turn 0 $conduction" \
+        ".control" \
+        "op" \
+        "let current_ma = 1000*(i(vsensep) + i(vsenseq))" \
+        "let gm_input_ms = 1000*@m.xminp.m$input\[gm\]" \
+        "let vtn_on = @m.xmturn.m$nmos\[vth\]" \
+        "echo \"current_ma = \$&current_ma\"" \
+        "echo \"gm_input_ms = \$&gm_input_ms\"" \
+        "echo \"vtn_on = \$&vtn_on\"" \
+        "noise v(difference) vcm lin 1 $frequency $frequency" \
+        "setplot noise1" \
+        "let density = onoise_spectrum" \
+        "echo \"density = \$&density\"" \
+        ".endc" \
+        ".end"]
+    set names {current_ma gm_input_ms vtn_on density}
+    set result [::feltslicer::runner::run $folder [join $lines \n] -figures $names]
+    set bias [dict create]
+    foreach name $names {
+        set value [lindex [dict get $result figures $name] end]
+        if {$value <= 0} {
+            error "run $folder: $name must be above zero, got $value"
+        }
+        dict set bias $name $value
+    }
+
+    # two devices, 4kT*gamma*gm each
+    set kelvin [expr {[dict get $corner temp] + 273.15}]
+    dict set bias gamma [expr {[dict get $bias density] ** 2
+        / (8 * $boltzmann * $kelvin * [dict get $bias gm_input_ms] * 1e-3)}]
+    return $bias
+}
+
+proc ::feltslicer::noise::options {arguments} {
+    variable ::feltslicer::root
+    set options [dict create -table [file join $root data strongarm_slicer characterise.csv] \
+        -folder "" -limits "" -inputs "" -matching ""]
+    if {[llength $arguments] % 2} {
+        error "option '[lindex $arguments end]' has no value"
+    }
+    foreach {name value} $arguments {
+        if {![dict exists $options $name]} {
+            error "unknown option '$name', expected one of: [join [dict keys $options] {, }]"
+        }
+        dict set options $name $value
+    }
+    return $options
+}
+
+# Inputs of both models: the table's figures at the sizes, the bias run, the
+# corner's temperature, and the window and gain derived from them. The table
+# is read first, so sizes it cannot serve fail before any run.
+proc ::feltslicer::noise::inputs {sizes corner args} {
+    variable ::feltslicer::root
+    set options [options $args]
+    set corner [corner $corner [dict get $options -limits]]
+    set name [dict get $corner name]
+    check $sizes
+    set rows [::feltslicer::characterise::read [dict get $options -table] [dict get $options -limits]]
+    set figures [lookup $rows $sizes $name]
+
+    set folder [dict get $options -folder]
+    if {$folder eq ""} {
+        set folder [file join $root build runs predict noise-$name]
+    }
+    set inputs [dict merge $figures [bias $sizes $corner $folder]]
+    dict set inputs temp [dict get $corner temp]
+    dict set inputs corner $name
+    return [derive $inputs]
+}
+
+# Inputs given with -inputs, from an earlier call, or from a run. The corner
+# and the sizes are checked either way.
+proc ::feltslicer::noise::given {sizes corner arguments} {
+    set options [options $arguments]
+    set name [dict get [corner $corner [dict get $options -limits]] name]
+    check $sizes
+    set inputs [dict get $options -inputs]
+    if {$inputs eq ""} {
+        return [inputs $sizes $corner {*}[dict remove $options -inputs -matching]]
+    }
+    if {[dict exists $inputs corner] && [dict get $inputs corner] ne $name} {
+        error "the inputs given are for corner [dict get $inputs corner], not $name"
+    }
+    return $inputs
+}
+
+# The pair integrates until X and Y have come down by a PMOS threshold, or
+# until one of them crosses VDD/2 if that is sooner: at ss_cold the PMOS
+# threshold is more than VDD/2 and the decision is made first. The gain is
+# the table's A_int, but at most the pair's own gm*window/C(P), because at
+# ss_cold the table's gain already holds part of the regeneration.
+proc ::feltslicer::noise::derive {inputs} {
+    require $inputs {t_int_ps t_xy_ps a_int c_p_ff gm_input_ms}
+    set window [expr {min([dict get $inputs t_int_ps], [dict get $inputs t_xy_ps])}]
+    # mS * ps / fF
+    set charge_gain [expr {[dict get $inputs gm_input_ms] * $window / [dict get $inputs c_p_ff]}]
+    dict set inputs window_ps $window
+    dict set inputs gain [expr {min([dict get $inputs a_int], $charge_gain)}]
+    return $inputs
+}
+
+proc ::feltslicer::noise::require {inputs names} {
+    foreach name $names {
+        if {![dict exists $inputs $name]} {
+            error "the noise inputs have no $name"
+        }
+        set value [dict get $inputs $name]
+        if {![string is double -strict $value] || ($value <= 0 && $name ne "temp")} {
+            error "the noise input $name must be a positive number, got '$value'"
+        }
+    }
+}
+
+# Noise
+
+# Input-referred rms noise, mV. The pair: both drain noise currents,
+# 4kT*gamma*gm each, integrated over the window against the signal charge
+# gm*dV*window, give 4kT*gamma/(gm*window). The latch: kT*gamma/C(X) on each
+# of X and Y as it regenerates, referred back through the integration gain.
+proc ::feltslicer::noise::vn {sizes corner args} {
+    return [vn_model [given $sizes $corner $args]]
+}
+
+proc ::feltslicer::noise::vn_model {inputs} {
+    variable boltzmann
+    require $inputs {temp gamma gm_input_ms window_ps gain c_x_ff}
+    foreach name {temp gamma gm_input_ms window_ps gain c_x_ff} {
+        set $name [dict get $inputs $name]
+    }
+    set kelvin [expr {$temp + 273.15}]
+    if {$kelvin <= 0} {
+        error "the noise input temp must be above absolute zero, got $temp"
+    }
+    set thermal [expr {4 * $boltzmann * $kelvin * $gamma}]
+    set pair [expr {sqrt($thermal / ($gm_input_ms * 1e-3 * $window_ps * 1e-12))}]
+    set latch [expr {sqrt(2 * $boltzmann * $kelvin * $gamma / ($c_x_ff * 1e-15)) / $gain}]
+    return [dict create vn_mv [expr {1e3 * hypot($pair, $latch)}] \
+        pair_mv [expr {1e3 * $pair}] latch_mv [expr {1e3 * $latch}] \
+        gamma $gamma window_ps $window_ps gain $gain]
+}
+
+# Offset
+
+# Offset sigma at the input pins, mV, from the kit's threshold mismatch and
+# the device areas. The pair counts at the gate. A latch nfet threshold shift
+# moves the moment its side starts to pull X down, which the input meets
+# with the charge on P when the latch nfet turns on: P has then fallen by its
+# threshold, so the gain is that threshold times gm/I_D of the pair. The
+# latch pfet turns on at the end of integration and counts through the
+# integration gain. The kit gives no current-factor mismatch for the 1.8 V
+# devices, so none is added.
+proc ::feltslicer::noise::offset_sigma {sizes corner args} {
+    set coefficients [coefficients [dict get [options $args] -matching]]
+    return [offset_model $sizes [given $sizes $corner $args] $coefficients]
+}
+
+proc ::feltslicer::noise::offset_model {sizes inputs coefficients} {
+    check $sizes
+    require $inputs {current_ma gm_input_ms vtn_on gain}
+    set sigmas [dict create]
+    foreach {group kind} {input nfet latch_n nfet latch_p pfet} {
+        set model [::feltslicer::netlist::model $sizes $group $kind]
+        set constant [coefficient $coefficients $model]
+        set area [expr {[dict get $sizes ${group}_w] * [dict get $sizes ${group}_l] * [dict get $sizes ${group}_nf]}]
+        dict set sigmas $group [expr {1e3 * $constant * sqrt(2.0 / $area)}]
+    }
+    set turn_on [expr {[dict get $inputs gm_input_ms] / ([dict get $inputs current_ma] / 2.0)
+        * [dict get $inputs vtn_on]}]
+    set gain [dict get $inputs gain]
+    set pair [dict get $sigmas input]
+    set latch_n [expr {[dict get $sigmas latch_n] / $turn_on}]
+    set latch_p [expr {[dict get $sigmas latch_p] / $gain}]
+    return [dict create offset_sigma_mv [expr {sqrt($pair**2 + $latch_n**2 + $latch_p**2)}] \
+        pair_mv $pair latch_n_mv $latch_n latch_p_mv $latch_p \
+        latch_n_gate_mv [dict get $sigmas latch_n] latch_p_gate_mv [dict get $sigmas latch_p] \
+        turn_on_gain $turn_on gain $gain]
+}
+
+# Corner with the larger figure, from the figures alone
+proc ::feltslicer::noise::noisiest {figures} {
+    set worst ""
+    dict for {name value} $figures {
+        if {![::feltslicer::runner::number $value]} {
+            error "the figure at $name is not a number: '$value'"
+        }
+        if {$worst eq "" || $value > $largest} {
+            set worst $name
+            set largest $value
+        }
+    }
+    if {$worst eq ""} {
+        error "no corner to compare"
+    }
+    return $worst
+}
