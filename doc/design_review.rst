@@ -4,7 +4,7 @@ Design review
 This table keeps every failing case found in the plan of the StrongARM slicer and in the
 block as it was built, with its fix and the test or run that covers it. R1 to R13 came
 with the plan. F1 to F8 were found while the first block was built, F9 to F14 while
-its floorplan was redrawn, and F15 to F18 while it was redrawn in two tiers. C1 to C5 are the
+its floorplan was redrawn, F15 to F18 while it was redrawn in two tiers, and F19 while its offset was modelled. C1 to C5 are the
 cases of the second review of the plan, and R14 to R18 those of the review of the plan
 as revised after the first block (allocation, sizing in the build, codes 0 and 31, trim
 range at every corner). Severity is high where a binding row or a
@@ -105,7 +105,12 @@ Cases of the plan
      - The offset budget left out the latch pair and the attenuation.
      - high
      - Offset referred to the pins with the latch share.
-     - Not built yet (``brief:tool:predict``, ``brief:bench:offset``).
+     - ``::feltslicer::noise::offset_sigma`` refers the latch NMOS through the gain P
+       has built when it turns on and the latch PMOS through the integration gain;
+       ``tests/noise.test`` holds it to a hand calculation at tt within 0.8 to 1.25
+       (pair 7.04 mV, latch NMOS 2.67 mV, latch PMOS 0.93 mV, 7.59 mV in all). The
+       offset bench is not built yet (``brief:bench:offset``). At the committed
+       sizes the prediction is 7.3 to 9.3 mV, above the 5 to 6 mV bound of R15.
    * - R11
      - trnoise ignores the seed.
      - high
@@ -328,6 +333,19 @@ Cases found while building the block
        0.5 um of n-well beyond the keeper PMOS.
      - ``tests/layout.test`` case ``input-fingers-three``: DRC and LVS pass at three
        input fingers. The committed layout is unchanged.
+
+   * - F19
+     - The netlist writer gives a group of fingers as one instance with ``m``, and
+       the kit scales its threshold mismatch by ``mult``, not ``m``. A Monte Carlo
+       of the schematic therefore draws one threshold for all the fingers of a
+       group: one input pair with m=5 gave 15.5 mV over 90 seeds, the single-finger
+       figure, and with mult=5 as well 7.07 mV over 60 seeds against 7.04 mV by
+       Pelgrom (scratch runs of the noise and offset model's work, not kept).
+     - medium
+     - Not fixed. The extracted block has one instance a finger and is not
+       affected; the offset bench must run on it or give the schematic ``mult``
+       (``brief:bench:offset``).
+     - The offset bench, when it is built.
 
 Second review of the plan
 -------------------------

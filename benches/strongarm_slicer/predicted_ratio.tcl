@@ -47,7 +47,7 @@ set simulated [tcl::mathfunc::max {*}$values]
 
 if {[catch {
     ::feltslicer::predict::run $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_CORNER) \
-        [file join $::env(SIGNOFF_DIR) predict]
+        [file join $::env(SIGNOFF_DIR) predict] "" netlist 0
 } result]} {
     fail $result
 }

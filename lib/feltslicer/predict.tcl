@@ -328,8 +328,9 @@ proc ::feltslicer::predict::fitted {sizes} {
 
 # Every figure of one corner for a netlist. With wiring_from set to fit, the
 # netlist is a schematic and the wiring comes from the fit, so the figures
-# are those of the block once drawn.
-proc ::feltslicer::predict::run {netlist corner_name folder {table ""} {wiring_from netlist}} {
+# are those of the block once drawn. noise 0 leaves out the noise and offset
+# run, which the benches' post script does not need.
+proc ::feltslicer::predict::run {netlist corner_name folder {table ""} {wiring_from netlist} {noise 1}} {
     variable ::feltslicer::root
     if {$table eq ""} {
         set table [file join $root data strongarm_slicer characterise.csv]
@@ -359,5 +360,16 @@ proc ::feltslicer::predict::run {netlist corner_name folder {table ""} {wiring_f
 
     set result [delay $figures $wiring $caps $bias $vdd]
     dict set result decision_fj [energy $figures $wiring $caps $vdd]
+
+    # noise and offset sigma share one operating-point and noise run
+    if {!$noise} {
+        return $result
+    }
+    set inputs [::feltslicer::noise::inputs $sizes $corner_name -table $table \
+        -folder [file join $folder noise]]
+    dict set result vn_mv [dict get [::feltslicer::noise::vn $sizes $corner_name \
+        -inputs $inputs -table $table] vn_mv]
+    dict set result offset_sigma_mv [dict get [::feltslicer::noise::offset_sigma $sizes \
+        $corner_name -inputs $inputs -table $table] offset_sigma_mv]
     return $result
 }
