@@ -482,7 +482,10 @@ design/strongarm_slicer/sizes.txt`` at each corner, scratch runs).
 Delay
 ~~~~~
 
-The step 2 table gives the schematic's crossing of X and Y through VDD/2 (``t_xy``),
+The delay uses the table's measured crossing of X and Y and its tau rather than t_int
+and A_int, because A_int misses the pair's gm*t_int/C(P) by factors of 6 and 0.4 at
+ss_cold and ff_hot (Step 2). The step 2 table gives the schematic's crossing of X and
+Y through VDD/2 (``t_xy``),
 the regeneration time constant tau and the large-signal capacitance on P and X, each
 interpolated between the grid points that bracket the sizes. A width outside the
 table's range is refused. Wiring slows the common-mode fall of P and X in proportion

@@ -1,4 +1,6 @@
 * strongarm_slicer energy per decision over one PRBS7 period
+* signoff's post script divides decision_fj by the energy that feltslicer
+* predict gives for this netlist and corner (predicted_ratio)
 .include $ROOT/build/cells/strongarm_slicer.spice
 .include $ROOT/benches/strongarm_slicer/prbs7.inc
 
