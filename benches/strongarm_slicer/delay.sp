@@ -1,6 +1,7 @@
 * strongarm_slicer decision delay at 1 mV past the trip point
-* signoff's post script divides the largest tdec_ps of the run, the slowest reported decision, by the delay that
-* feltslicer predict gives for this netlist and corner (predicted_ratio)
+* signoff's post script divides the largest tdec_ps of the run, the slowest
+* reported decision, by the delay that feltslicer predict gives for this
+* netlist and corner (predicted_ratio)
 .include $ROOT/build/cells/strongarm_slicer.spice
 
 .param vdd=1.8
