@@ -468,10 +468,13 @@ of a netlist at one corner without a transient, and its input-referred noise and
 offset sigma. It reads the block's sizes back from its devices, takes the step 2
 figures at those sizes, reads the wiring capacitance of every net from the netlist's
 capacitors, and corrects the figures for it. One prediction takes two ngspice runs: an
-operating point for the output stage's currents (``estimate::bias``), 1.6 s, and an
-operating point with a noise analysis for the noise and offset models, about 13 s
-(``bin/feltslicer predict`` on the extracted netlist at ss_cold and tt, scratch runs).
-The benches' post script skips the second run. ``--sizes FILE`` writes the
+operating point for the output stage's currents (``estimate::bias``) and an operating
+point with a noise analysis for the noise and offset models. Each takes about 0.5 s at
+ss_cold, and 6 to 9 s at tt, where ngspice reads the kit's whole typical section; a
+whole prediction took 1.1 s at ss_cold and 16 s at tt (``bin/feltslicer predict`` on the
+extracted netlist, scratch runs). The benches' post script skips the second run, and
+within one process the first run is made once for a set of sizes and a corner, so a
+schematic and its extracted netlist share it. ``--sizes FILE`` writes the
 schematic of a sizes file and predicts the block as the generator would draw it, with
 the wiring of each net from the fit below (Wiring model). From the committed sizes it
 gives 295, 468, 448 and 227 ps and 158, 118, 136 and 220 fJ at tt, ss_cold, ss_hot and

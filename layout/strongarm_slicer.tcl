@@ -480,7 +480,7 @@ proc ::slicer_layout::build {sizes} {
     }
 
     route $size $rows $y [dict create x_x $x_x x_latch $x_latch x_sx $x_sx x_follower $x_follower \
-        x_keeper $x_keeper x_outb $x_outb x_pull $x_pull core_left [expr {min($core_left, $pull_left - 0.5)}] \
+        x_keeper $x_keeper x_outb $x_outb x_pull $x_pull outer_left [expr {min($core_left, $pull_left - 0.5)}] \
         pfet_left $pfet_left]
 }
 
@@ -489,7 +489,7 @@ proc ::slicer_layout::route {size rows y at} {
     dict with at {}
     set input_w [dict get $size input w]
     set core_top [expr {max($input_w, [dict get $size latch_n w])}]
-    set edge [expr {$core_left - 0.6}]
+    set edge [expr {$outer_left - 0.6}]
 
     foreach side {-1 1} {
         set flip [expr {$side < 0 ? 1 : -1}]

@@ -103,11 +103,11 @@ test range-inside "widths on the table's edges are accepted" -body {
 
 test range-below "a width just under the table's range is refused" -body {
     ::feltslicer::predict::table $rows tt [dict replace $design input_w 1.59]
-} -returnCodes error -result "input_w 1.59 um is outside the table's range 1.6 to 2.4 um at tt"
+} -returnCodes error -result "sizes: input_w 1.59 um is outside the table's range at tt, 1.6 to 2.4 um"
 
 test range-above "a width just over the table's range is refused" -body {
     ::feltslicer::predict::table $rows tt [dict replace $design input_w 2.41]
-} -returnCodes error -result "input_w 2.41 um is outside the table's range 1.6 to 2.4 um at tt"
+} -returnCodes error -result "sizes: input_w 2.41 um is outside the table's range at tt, 1.6 to 2.4 um"
 
 test table-midpoint "half way between two grid points gives the mean of their figures" -body {
     set middle [::feltslicer::predict::table $rows tt [dict replace $design input_w 2.0]]
@@ -137,8 +137,8 @@ test extracted-slower "the extracted block is predicted slower and dearer by its
         exec signoff extract [file join $root signoff strongarm_slicer.toml] strongarm_slicer 2>@1
     }
 } -body {
-    set before [::feltslicer::predict::run $schematic tt [file join $scratch schematic]]
-    set after [::feltslicer::predict::run $extracted tt [file join $scratch extracted]]
+    set before [::feltslicer::predict::run $schematic tt [file join $scratch schematic] "" netlist 0]
+    set after [::feltslicer::predict::run $extracted tt [file join $scratch extracted] "" netlist 0]
     set figures [::feltslicer::predict::table $rows tt $design]
     set nets [wiring_of $extracted]
     set c_p [dict get $figures c_p_ff]
@@ -155,8 +155,8 @@ test sizes-fitted "from sizes alone the fitted wiring predicts the drawn block" 
         exec signoff extract [file join $root signoff strongarm_slicer.toml] strongarm_slicer 2>@1
     }
 } -body {
-    set drawn [::feltslicer::predict::run $extracted tt [file join $scratch drawn]]
-    set fitted [::feltslicer::predict::run $schematic tt [file join $scratch fitted] "" fit]
+    set drawn [::feltslicer::predict::run $extracted tt [file join $scratch drawn] "" netlist 0]
+    set fitted [::feltslicer::predict::run $schematic tt [file join $scratch fitted] "" fit 0]
     list [expr {abs([dict get $fitted tdec_ps] / [dict get $drawn tdec_ps] - 1.0) < 0.02}] \
         [expr {abs([dict get $fitted decision_fj] / [dict get $drawn decision_fj] - 1.0) < 0.1}]
 } -result {1 1}
@@ -188,7 +188,7 @@ test post-no-energy "the post script fails on a log with no decision_fj" -body {
 
 test post-ratio "the post script divides the largest delay by the prediction" -body {
     lassign [post delay "tdec_ps = 150\ntdec_ps = 250\n"] status line
-    set predicted [dict get [::feltslicer::predict::run $schematic tt [file join $scratch again]] tdec_ps]
+    set predicted [dict get [::feltslicer::predict::run $schematic tt [file join $scratch again] "" netlist 0] tdec_ps]
     list $status [expr {abs([lindex [split $line " "] 2] - $predicted) / $predicted < 1e-3}]
 } -result {0 1}
 

@@ -707,6 +707,96 @@ proc ::feltslicer::characterise::read {path {limits ""}} {
     return $rows
 }
 
+# Figures of the step 2 table at the sizes, interpolated linearly in each
+# width between the grid points around it. A width on a grid point takes
+# that point alone, so a tail clipped to the input width needs no
+# neighbour. A width outside the grid is refused rather than extrapolated.
+proc ::feltslicer::characterise::interpolate {rows sizes name names} {
+    variable swept
+    set here {}
+    foreach row $rows {
+        if {[dict get $row corner] eq $name} {
+            lappend here $row
+        }
+    }
+    if {![llength $here]} {
+        error "the table has no row at corner $name"
+    }
+
+    # grid points around each width
+    set brackets {}
+    foreach group $swept {
+        set width [dict get $sizes ${group}_w]
+        set grid [lsort -real -unique [lmap row $here {dict get $row ${group}_w}]]
+        set low [lindex $grid 0]
+        set high [lindex $grid end]
+        if {$width < $low || $width > $high} {
+            error "sizes: ${group}_w $width um is outside the table's range at $name, $low to $high um"
+        }
+        set exact [lsearch -inline -real $grid $width]
+        if {$exact ne ""} {
+            lappend brackets [list [list $exact 1.0]]
+            continue
+        }
+        foreach value $grid {
+            if {$value < $width} {
+                set below $value
+            } elseif {$value > $width} {
+                set above $value
+                break
+            }
+        }
+        set share [expr {($width - $below) / double($above - $below)}]
+        lappend brackets [list [list $below [expr {1.0 - $share}]] [list $above $share]]
+    }
+
+    # weighted sum over the cell
+    set cell {{{} 1.0}}
+    foreach bracket $brackets {
+        set next {}
+        foreach item $cell {
+            lassign $item point weight
+            foreach pair $bracket {
+                lassign $pair value share
+                lappend next [list [concat $point $value] [expr {$weight * $share}]]
+            }
+        }
+        set cell $next
+    }
+    set figures [dict create]
+    foreach figure $names {
+        dict set figures $figure 0.0
+    }
+    foreach item $cell {
+        lassign $item point weight
+        set found ""
+        foreach row $here {
+            set match 1
+            foreach group $swept value $point {
+                if {[dict get $row ${group}_w] != $value} {
+                    set match 0
+                    break
+                }
+            }
+            if {$match} {
+                set found $row
+                break
+            }
+        }
+        set label [join [lmap group $swept value $point {format "%s %s" $group $value}] ", "]
+        if {$found eq ""} {
+            error "the table has no point at $name with widths $label um, so the sizes cannot be interpolated"
+        }
+        if {[dict get $found status] ne "ok"} {
+            error "the table's point at $name with widths $label um is [dict get $found status], so the sizes cannot be interpolated"
+        }
+        foreach figure $names {
+            dict set figures $figure [expr {[dict get $figures $figure] + $weight * [dict get $found $figure]}]
+        }
+    }
+    return $figures
+}
+
 # Corner with the largest mean of a figure over the sizes that are ok at
 # every corner of the rows, so corners are compared size for size
 proc ::feltslicer::characterise::worst {rows figure} {

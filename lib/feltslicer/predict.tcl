@@ -12,9 +12,6 @@ namespace eval ::feltslicer::predict {
     # share of C*VDD^2 that the wiring on each net draws on a PRBS7 decision
     variable activity {p 1 q 1 x 0.75 y 0.75 tail 0.25 sx 0.5 sy 0.5 out 0.5 outb 0.5}
 
-    # the table's swept widths
-    variable swept {input_w latch_n_w latch_p_w tail_w}
-
     # device groups by what their terminals connect: kind, gate, drain or
     # source nets (either orientation), and whether the sizes file counts the
     # fingers of the whole group, of one side, or of each of the four
@@ -32,10 +29,6 @@ namespace eval ::feltslicer::predict {
         keeper_n  {nfet {out outb} {out outb} {} side}
         keeper_p  {pfet {out outb} {out outb} {} side}
     }
-}
-
-proc ::feltslicer::predict::base {net} {
-    return [string tolower [regsub {__.*$} $net ""]]
 }
 
 # Devices of a flat netlist: name, kind, lvt, nets and W, L and m
@@ -67,7 +60,8 @@ proc ::feltslicer::predict::devices {text} {
             }
         }
         lappend devices [dict create name $name kind $kind lvt [expr {$lvt ne ""}] \
-            drain [base $drain] gate [base $gate] source [base $source] \
+            drain [::feltslicer::estimate::base $drain] gate [::feltslicer::estimate::base $gate] \
+            source [::feltslicer::estimate::base $source] \
             w [dict get $parameters w] l [dict get $parameters l] m [dict get $parameters m]]
     }
     if {![llength $devices]} {
@@ -124,32 +118,22 @@ proc ::feltslicer::predict::sizes {devices} {
     return $sizes
 }
 
-# Wiring capacitance of each net from the capacitor lines, fF, and the
-# capacitance between the two nets of each pair that part in a decision
+# Wiring capacitance of each net from the capacitor lines, fF, every
+# capacitor with its two nets, and the capacitance between the two nets of
+# each pair that part in a decision
 proc ::feltslicer::predict::wiring {text} {
     set nets [dict create]
     set pairs [dict create xy 0.0 out 0.0]
-    set capacitors {}
-    set joined [regsub -all {\n\+} $text " "]
-    foreach line [split $joined \n] {
-        set line [string trim $line]
-        if {![string match -nocase c* $line]} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] < 4} {
-            error "cannot read the capacitor line '$line'"
-        }
-        set femto [expr {[::feltslicer::estimate::value [lindex $words 3]] * 1e15}]
-        set ends [lsort [list [base [lindex $words 1]] [base [lindex $words 2]]]]
-        lappend capacitors [list {*}$ends $femto]
-        foreach net $ends {
+    set capacitors [::feltslicer::wiring::capacitors $text]
+    foreach capacitor $capacitors {
+        lassign $capacitor first second femto
+        foreach net [list $first $second] {
             set before [expr {[dict exists $nets $net] ? [dict get $nets $net] : 0.0}]
             dict set nets $net [expr {$before + $femto}]
         }
-        if {$ends eq {x y}} {
+        if {[list $first $second] eq {x y}} {
             dict set pairs xy [expr {[dict get $pairs xy] + $femto}]
-        } elseif {$ends eq {out outb}} {
+        } elseif {[list $first $second] eq {out outb}} {
             dict set pairs out [expr {[dict get $pairs out] + $femto}]
         }
     }
@@ -161,91 +145,10 @@ proc ::feltslicer::predict::wire {wiring net} {
     return [expr {[dict exists $nets $net] ? [dict get $nets $net] : 0.0}]
 }
 
-# Step 2 figures at the sizes, interpolated between the grid points of the
-# corner's rows. A size outside the grid is refused rather than extrapolated.
+# Step 2 figures at the sizes
 proc ::feltslicer::predict::table {rows corner sizes} {
-    variable swept
-    set points [lmap row $rows {
-        expr {[dict get $row corner] eq $corner && [dict get $row status] eq "ok" ? $row : [continue]}
-    }]
-    if {![llength $points]} {
-        error "the table has no decided row at $corner"
-    }
-
-    # bracket of each swept width
-    set brackets {}
-    foreach column $swept {
-        set key [string map {_w ""} $column]
-        if {![dict exists $sizes ${key}_w]} {
-            error "the sizes have no ${key}_w"
-        }
-        set value [dict get $sizes ${key}_w]
-        set grid [lsort -unique -real [lmap row $points {dict get $row $column}]]
-        set low [lindex $grid 0]
-        set high [lindex $grid end]
-        if {$value < $low - 1e-9 || $value > $high + 1e-9} {
-            error "$column $value um is outside the table's range $low to $high um at $corner"
-        }
-        set below $low
-        set above $high
-        foreach point $grid {
-            if {$point <= $value + 1e-9} {
-                set below $point
-            }
-            if {$point >= $value - 1e-9 && $point < $above + 1e-9} {
-                set above $point
-                break
-            }
-        }
-        set fraction [expr {$above > $below ? ($value - $below) / ($above - $below) : 0.0}]
-        lappend brackets [list $column $below $above $fraction]
-    }
-
-    # multilinear weights over the corners of the bracket
-    set figures {t_int_ps a_int tau_ps t_xy_ps charge_fc c_p_ff c_q_ff c_x_ff c_y_ff}
-    set result [dict create]
-    foreach figure $figures {
-        dict set result $figure 0.0
-    }
-    set count [llength $brackets]
-    for {set mask 0} {$mask < (1 << $count)} {incr mask} {
-        set weight 1.0
-        set want {}
-        for {set index 0} {$index < $count} {incr index} {
-            lassign [lindex $brackets $index] column below above fraction
-            if {$mask & (1 << $index)} {
-                set weight [expr {$weight * $fraction}]
-                lappend want $column $above
-            } else {
-                set weight [expr {$weight * (1.0 - $fraction)}]
-                lappend want $column $below
-            }
-        }
-        if {$weight == 0.0} {
-            continue
-        }
-        set match ""
-        foreach row $points {
-            set same 1
-            foreach {column value} $want {
-                if {abs([dict get $row $column] - $value) > 1e-9} {
-                    set same 0
-                    break
-                }
-            }
-            if {$same} {
-                set match $row
-                break
-            }
-        }
-        if {$match eq ""} {
-            error "the table has no decided row at $corner for [join $want { }]"
-        }
-        foreach figure $figures {
-            dict set result $figure [expr {[dict get $result $figure] + $weight * [dict get $match $figure]}]
-        }
-    }
-    return $result
+    return [::feltslicer::characterise::interpolate $rows $sizes $corner \
+        {t_int_ps a_int tau_ps t_xy_ps charge_fc c_p_ff c_q_ff c_x_ff c_y_ff}]
 }
 
 # Delay at 1, 10 and 100 mV and its stages, ps. The table gives the
@@ -326,6 +229,18 @@ proc ::feltslicer::predict::fitted {sizes} {
     return [dict create nets $nets pairs $pairs capacitors $capacitors]
 }
 
+# Output stage currents at the sizes and corner. A schematic and its
+# extracted netlist have the same sizes, so one operating-point run serves
+# both within a process; the run takes most of a prediction's time.
+proc ::feltslicer::predict::bias {sizes corner folder} {
+    variable biases
+    set key [list [lsort -stride 2 $sizes] [dict get $corner name]]
+    if {![info exists biases] || ![dict exists $biases $key]} {
+        dict set biases $key [::feltslicer::estimate::bias $sizes $corner $folder]
+    }
+    return [dict get $biases $key]
+}
+
 # Every figure of one corner for a netlist. With wiring_from set to fit, the
 # netlist is a schematic and the wiring comes from the fit, so the figures
 # are those of the block once drawn. noise 0 leaves out the noise and offset
@@ -356,7 +271,7 @@ proc ::feltslicer::predict::run {netlist corner_name folder {table ""} {wiring_f
         set wiring [wiring $text]
     }
     set vdd [dict get $corner vdd]
-    set bias [::feltslicer::estimate::bias $sizes $corner $folder]
+    set bias [bias $sizes $corner $folder]
 
     set result [delay $figures $wiring $caps $bias $vdd]
     dict set result decision_fj [energy $figures $wiring $caps $vdd]

@@ -59,6 +59,30 @@ namespace eval ::feltslicer::wiring {
 
 # Extracted netlist to wiring capacitance
 
+# Capacitor lines of a netlist as {net net fF}, the two nets in order with
+# their pieces (NET__*) merged. One between two pieces of the same net is no
+# load on it and is left out.
+proc ::feltslicer::wiring::capacitors {text} {
+    set capacitors {}
+    set joined [regsub -all {\n\+} $text " "]
+    foreach line [split $joined \n] {
+        set line [string trim $line]
+        if {![string match -nocase c* $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] < 4} {
+            error "cannot read the capacitor line '$line'"
+        }
+        set femto [expr {[::feltslicer::estimate::value [lindex $words 3]] * 1e15}]
+        set ends [lsort [lmap net [lrange $words 1 2] {::feltslicer::estimate::base $net}]]
+        if {[lindex $ends 0] ne [lindex $ends 1]} {
+            lappend capacitors [list {*}$ends $femto]
+        }
+    }
+    return $capacitors
+}
+
 # Wiring capacitance on each net of an extracted netlist, fF, with its pieces
 # (NET__*) merged, and the capacitance between X and Y and between OUT and
 # OUTB. A capacitor between two nets counts on both. One between two pieces
@@ -71,21 +95,9 @@ proc ::feltslicer::wiring::caps {text} {
         dict set sums $name 0.0
     }
     set found {}
-    set joined [regsub -all {\n\+} $text " "]
-    foreach line [split $joined \n] {
-        set line [string trim $line]
-        if {![string match -nocase c* $line]} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] < 4} {
-            error "cannot read the capacitor line '$line'"
-        }
-        set femto [expr {[::feltslicer::estimate::value [lindex $words 3]] * 1e15}]
-        set ends [lmap net [lrange $words 1 2] {::feltslicer::estimate::base $net}]
-        if {[lindex $ends 0] eq [lindex $ends 1]} {
-            continue
-        }
+    foreach capacitor [capacitors $text] {
+        lassign $capacitor first second femto
+        set ends [list $first $second]
         foreach net $ends {
             if {$net in $nets} {
                 dict set sums $net [expr {[dict get $sums $net] + $femto}]
