@@ -9,9 +9,6 @@ namespace eval ::feltslicer::predict {
     # output load of the benches, fF
     variable load 5.0
 
-    # share of C*VDD^2 that the wiring on each net draws on a PRBS7 decision
-    variable activity {p 1 q 1 x 0.75 y 0.75 tail 0.25 sx 0.5 sy 0.5 out 0.5 outb 0.5}
-
     # device groups by what their terminals connect: kind, gate, drain or
     # source nets (either orientation), and whether the sizes file counts the
     # fingers of the whole group, of one side, or of each of the four
@@ -194,7 +191,7 @@ proc ::feltslicer::predict::delay {figures wiring caps bias vdd} {
 # both ends switch, because two nets that fall and rise together draw little
 # through the capacitor between them.
 proc ::feltslicer::predict::energy {figures wiring caps vdd} {
-    variable activity
+    variable ::feltslicer::estimate::activity
     variable load
     set out_devices [expr {[::feltslicer::estimate::cap $caps out] - [wire $wiring out]}]
     set charge [expr {[dict get $figures charge_fc] - 0.5 * ($out_devices + $load) * $vdd}]
