@@ -57,3 +57,43 @@ proc ::feltslicer::sizes::require {sizes groups} {
     }
     return $sizes
 }
+
+# Design input
+
+namespace eval ::feltslicer::sizes {
+    # figures of the design input that are not device sizes
+    variable targets {ber eye_mv noise_mv offset_mv vote_margin_mv trim_units coverage_sigma
+        coupling_gain delay_ps energy_fj}
+
+    # sizes that feltslicer size chooses
+    variable chosen {input_w input_l latch_n_w latch_p_w tail_w}
+}
+
+# The design input as {sizes targets}: the fixed sizes, and every target,
+# each of which must be given
+proc ::feltslicer::sizes::design {path} {
+    variable targets
+    variable chosen
+    set all [read $path]
+    set fixed [dict create]
+    set goals [dict create]
+    dict for {name value} $all {
+        if {$name in $targets} {
+            dict set goals $name $value
+        } elseif {$name in $chosen} {
+            error "$path: $name is chosen by feltslicer size and cannot be given"
+        } else {
+            dict set fixed $name $value
+        }
+    }
+    foreach name $targets {
+        if {![dict exists $goals $name]} {
+            error "$path: the design input has no $name"
+        }
+    }
+    return [list $fixed $goals]
+}
+
+proc ::feltslicer::sizes::format_sizes {sizes} {
+    return [join [lmap {name value} $sizes {format "%-17s %s" $name $value}] \n]\n
+}
