@@ -622,15 +622,20 @@ none today.
 Generated sizes
 ^^^^^^^^^^^^^^^
 
-Ten sizes go into the fit and one more is held back to check it. Each is the committed
-``design/strongarm_slicer/sizes.txt`` with its widths and input finger count changed,
-and the committed sizes are one of the ten. The size ``small`` has every width at the
-low end of the table below and ``large`` every width at the high end, so the two span
-the range of every fitted term. The seven others (``wide_latch``, ``narrow_input``,
-``wide_input``, ``wide_keeper``, ``wide_buffer``, ``many_fingers`` and ``middle``,
-listed in ``::feltslicer::wiring::generated``) mix high and low widths so that no two
-groups move together. The held-back size lies inside the range and on
-no generated point.
+Fourteen sizes go into the fit and one more is held back to check it. Each starts from
+the fixed sizes of the design input (``::feltslicer::sizes::design
+design/strongarm_slicer/design.txt``), less the trim unit finger, which the layout does
+not draw. It must then give every size that ``feltslicer size`` chooses (``input_w``,
+``input_l``, ``latch_n_w``, ``latch_p_w``, ``tail_w``) and may change other widths
+and the input finger count. ``committed`` gives the hand sizes (1.6, 0.15, 1.2, 0.72
+and 1.6 um) and nothing else. The size ``small`` has every size at the low end of the
+table below and ``large`` every size at the high end, so the two span the range of
+every fitted term. The other eleven (listed in ``::feltslicer::wiring::generated``)
+mix high and low widths so that no two groups move together. The input gate length
+is 0.15 um in five of the fourteen, 0.25 um in four and 0.35 um in five, each time
+with other widths and finger counts. The held-back size lies inside the
+range and on no generated point, with an input length of 0.3 um and five fingers, as
+the design input fixes.
 
 .. list-table::
    :header-rows: 1
@@ -645,11 +650,16 @@ no generated point.
      - 2.4
      - 1.6
      - 1.9
+   * - ``input_l``
+     - 0.15
+     - 0.35
+     - 0.15
+     - 0.3
    * - ``input_nf``
      - 5
      - 9
      - 5
-     - 7
+     - 5
    * - ``tail_w``
      - 1.0
      - 2.0
@@ -702,11 +712,11 @@ no generated point.
      - 0.95
 
 Every size keeps what the generator accepts: an odd input finger count, two tail
-fingers, one finger for every other group and a tail no wider than the input. Lengths
-stay at 0.15 um and the threshold flavours as committed. Note that three input fingers
-are not in the range although the generator draws them, because the extraction of that
-layout does not match the schematic (OUT and OUTB each gain a PMOS source or drain and
-VDD loses two).
+fingers, one finger for every other group and a tail no wider than the input. Every
+length other than ``input_l`` stays at 0.15 um and the threshold flavours as in the
+design input. Note that three input fingers are not in the range although the
+generator draws them, because the extraction of that layout does not match the
+schematic (OUT and OUTB each gain a PMOS source or drain and VDD loses two).
 
 Fit form
 ^^^^^^^^
@@ -728,8 +738,12 @@ so the fit may use the row heights as the generator names them:
    * - ``upper_n_w``
      - ``buffer_n_w``, ``pull_n_w``, ``keeper_n_w``, ``follower_w``
 
-P, Q and TAIL may take ``input_w*input_nf``, ``input_nf``, ``input_w``, ``tail_w``,
-``latch_n_w``, ``core_top``, ``precharge_w`` and ``pfet_w``. X, Y and ``x_y`` may take
+A term is a size or row height, a product of two or three of them, or the inverse of
+one. P, Q and TAIL may take ``input_w*input_nf``, ``input_nf``, ``input_w``,
+``tail_w``, ``latch_n_w``, ``core_top``, ``precharge_w``, ``pfet_w``,
+``input_nf*input_l``, ``input_w*input_nf*input_l`` and ``input_l``. The input gate
+length sets the pitch of the P and TAIL strips in the core row, so it moves their
+coupling, while no row height depends on it. X, Y and ``x_y`` may take
 ``latch_n_w``, ``core_top``, ``latch_p_w``, ``precharge_w``, ``pfet_w``,
 ``buffer_n_w``, ``buffer_p_w`` and ``upper_p_w``. The upper tier (SX, SY, OUT, OUTB
 and ``out_outb``) may take ``buffer_n_w``, ``buffer_p_w``, ``upper_p_w``,
@@ -738,66 +752,70 @@ and ``out_outb``) may take ``buffer_n_w``, ``buffer_p_w``, ``upper_p_w``,
 upper nfet row apart, so their coupling falls off with that height.
 
 Every fit is a constant plus a linear sum of terms. We try every set of one term, then
-of two and so on, up to four, and take the first set size whose best set brings all ten
-generated sizes within 2%. This gives:
+of two and so on, up to five, and take the first set size whose best set brings all
+fourteen generated sizes within 2%. This gives:
 
 .. list-table::
    :header-rows: 1
 
    * - Net
-     - Wiring capacitance (fF, widths in um)
+     - Wiring capacitance (fF, sizes in um)
      - Worst over the generated sizes
      - Held back
    * - P
-     - 0.149 + 0.176 ``input_w*input_nf`` + 0.0690 ``input_nf`` + 0.172 ``latch_n_w``
-     - -1.5%
-     - -0.6%
+     - 0.241 + 0.184 ``input_w*input_nf`` + 0.0749 ``input_nf`` + 0.103 ``precharge_w`` + 0.124 ``pfet_w`` - 0.113 ``input_w*input_nf*input_l``
+     - -1.8%
+     - -0.1%
    * - Q
-     - 0.140 + 0.176 ``input_w*input_nf`` + 0.0704 ``input_nf`` + 0.173 ``latch_n_w``
-     - -1.5%
-     - -0.6%
+     - 0.236 + 0.184 ``input_w*input_nf`` + 0.0756 ``input_nf`` + 0.102 ``precharge_w`` + 0.124 ``pfet_w`` - 0.113 ``input_w*input_nf*input_l``
+     - -1.9%
+     - -0.1%
    * - X
-     - 1.442 - 0.130 ``latch_n_w`` + 0.302 ``core_top`` + 0.140 ``upper_p_w``
-     - -0.8%
-     - -0.2%
+     - 1.470 - 0.143 ``latch_n_w`` + 0.308 ``core_top`` + 0.118 ``upper_p_w``
+     - +1.7%
+     - +0.2%
    * - Y
-     - 1.443 - 0.148 ``latch_n_w`` + 0.311 ``core_top`` + 0.145 ``upper_p_w``
-     - +0.6%
-     - -0.2%
-   * - SX
-     - 0.786 + 0.240 ``buffer_n_w`` + 0.108 ``buffer_p_w`` + 0.114 ``upper_p_w``
-     - +1.4%
-     - -0.8%
-   * - SY
-     - 0.776 + 0.240 ``buffer_n_w`` + 0.108 ``buffer_p_w`` + 0.113 ``upper_p_w``
-     - +1.4%
-     - -0.8%
-   * - OUT
-     - 2.352 + 0.258 ``upper_p_w`` + 0.197 ``follower_w``
-     - +1.6%
-     - +1.1%
-   * - OUTB
-     - 2.251 + 0.248 ``upper_p_w`` + 0.248 ``keeper_n_w`` + 0.219 ``follower_w``
-     - +1.1%
-     - +0.4%
-   * - TAIL
-     - -0.195 + 0.301 ``input_w*input_nf`` + 0.255 ``input_nf`` + 0.518 ``tail_w``
-     - -1.0%
-     - +0.7%
-   * - X to Y
-     - 0.415 + 0.0468 ``core_top`` + 0.0214 ``upper_p_w``
-     - +1.3%
-     - -0.8%
-   * - OUT to OUTB
-     - 0.403 + 0.0804 ``upper_n_w`` + 0.329/``upper_n_w`` - 0.0626 ``follower_w``
-     - +1.9%
+     - 1.470 - 0.160 ``latch_n_w`` + 0.316 ``core_top`` + 0.123 ``upper_p_w``
      - +1.8%
+     - +0.2%
+   * - SX
+     - 0.788 + 0.224 ``buffer_n_w`` + 0.117 ``buffer_p_w`` + 0.113 ``upper_p_w``
+     - +1.8%
+     - -0.6%
+   * - SY
+     - 0.777 + 0.223 ``buffer_n_w`` + 0.118 ``buffer_p_w`` + 0.113 ``upper_p_w``
+     - +1.8%
+     - -0.6%
+   * - OUT
+     - 2.296 + 0.217 ``upper_p_w`` + 0.195 ``keeper_n_w`` + 0.181 ``follower_w``
+     - -1.1%
+     - +0.5%
+   * - OUTB
+     - 2.288 + 0.246 ``upper_p_w`` + 0.215 ``keeper_n_w`` + 0.196 ``follower_w``
+     - -1.4%
+     - +0.1%
+   * - TAIL
+     - 0.030 + 0.315 ``input_w*input_nf`` + 0.268 ``input_nf`` + 0.387 ``tail_w`` - 0.184 ``input_w*input_nf*input_l``
+     - -1.7%
+     - +0.8%
+   * - X to Y
+     - 0.419 + 0.0486 ``core_top`` + 0.0340 ``pfet_w`` - 0.0098 ``buffer_p_w``
+     - +1.9%
+     - -0.7%
+   * - OUT to OUTB
+     - 0.563 + 0.225/``upper_n_w`` + 0.0406 ``keeper_n_w`` - 0.0575 ``follower_w``
+     - +1.8%
+     - +1.9%
 
-The input pair sets most of the spread. P grows from 1.7 to 4.9 fF and TAIL from 3.4 to
-9.7 fF over the generated sizes, with their strap count and length, while every other
-node moves by less than 30%. The two halves are drawn as mirrors but not quite alike
-(the latch crossings and the output tracks sit at two heights), so each net has its own
-fit. At the held-back size the fit gives:
+The input pair sets most of the spread. P grows from 1.7 to 4.7 fF and TAIL from 3.3 to
+9.1 fF over the generated sizes, with their strap count and length, while every other
+node moves by less than 30%. A longer input gate lowers P and TAIL, because the P and
+TAIL strips move apart and their coupling (about 0.17 fF per um of input width and
+finger at 0.15 um, 0.12 fF at 0.35 um) falls by more than the coupling of the longer
+gates to INP and INN rises. At the committed widths, 0.35 um takes 9% off P and 7% off
+TAIL. No other net needs a term in the input length. The two halves are drawn as
+mirrors but not quite alike (the latch crossings and the output tracks sit at two
+heights), so each net has its own fit. At the held-back size the fit gives:
 
 .. list-table::
    :header-rows: 1
@@ -807,52 +825,59 @@ fit. At the held-back size the fit gives:
      - Fitted (fF)
      - Error
    * - P
-     - 3.223
-     - 3.202
-     - -0.6%
+     - 2.225
+     - 2.223
+     - -0.1%
    * - Q
-     - 3.218
-     - 3.197
-     - -0.6%
+     - 2.219
+     - 2.217
+     - -0.1%
    * - X
-     - 2.005
-     - 2.001
-     - -0.2%
+     - 1.993
+     - 1.997
+     - +0.2%
    * - Y
-     - 2.006
-     - 2.002
-     - -0.2%
+     - 1.994
+     - 1.998
+     - +0.2%
    * - SX
      - 1.170
-     - 1.161
-     - -0.8%
+     - 1.164
+     - -0.6%
    * - SY
      - 1.160
-     - 1.151
-     - -0.8%
+     - 1.153
+     - -0.6%
    * - OUT
-     - 2.793
-     - 2.823
-     - +1.1%
+     - 2.798
+     - 2.813
+     - +0.5%
    * - OUTB
-     - 2.857
-     - 2.869
-     - +0.4%
+     - 2.860
+     - 2.862
+     - +0.1%
    * - TAIL
-     - 6.332
-     - 6.373
-     - +0.7%
+     - 4.375
+     - 4.412
+     - +0.8%
    * - X to Y
      - 0.531
-     - 0.527
-     - -0.8%
+     - 0.528
+     - -0.7%
    * - OUT to OUTB
      - 0.679
      - 0.691
-     - +1.8%
+     - +1.9%
 
-These figures are from the run that wrote the committed table, with the layout
-generator as of commit b983186.
+These figures are from the run that wrote the committed table (``tclsh
+lib/feltslicer/wiring.tcl --out data/strongarm_slicer/wiring.csv``), with the layout
+generator as of commit 7785249.
+
+Seven of the fourteen generated sizes, and none of the held-back one, fail DRC by a
+few tens of nm (mcon and metal 1 spacing on the X column of the pfet row where
+``latch_p_w`` and ``precharge_w`` differ, mcon and poly spacing in the upper tier for
+some widths). They fail the same way with the input length at 0.15 um, and every one
+passes LVS, so their wiring is taken as drawn.
 
 The table and the predictor
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -860,33 +885,38 @@ The table and the predictor
 ``data/strongarm_slicer/wiring.csv`` is a generated file. Its first line names the
 command that made it, and each row after the header holds a term, its range over the
 generated sizes (``low``, ``high``) and its coefficient on every net, zero where a net
-does not use it. Every size of the sizes file has a row, used or not, and so do the
-constant and the derived terms. ``wiring::read`` rejects a table without one of these
-columns, a coefficient or range that is not a number, a term it cannot read and a
-table without a constant row, each with the file and line.
+does not use it. Every size of the generated sizes has a row, used or not, and so do
+the constant and the derived terms. ``wiring::read`` rejects a table without one of
+these columns, a coefficient or range that is not a number, a term it cannot read and
+a table without a constant row, each with the file and line.
 
 ``wiring::predict`` never extrapolates. A size must lie within the range of its row,
-so a length other than 0.15 um, another threshold flavour or a finger count outside the
-generated ones is refused until the fit is generated again with it varied. It also
-refuses sizes that lack a group the fit needs. It does not repeat the generator's own
-rules, so a size the generator refuses (an even input finger count, a tail wider than
-the input) must be caught before it gets here.
+so an input length outside 0.15 to 0.35 um, any other length than 0.15 um, another
+threshold flavour or a finger count outside the generated ones is refused until the
+fit is generated again with it varied. It also refuses sizes that lack a group the fit
+needs. Sizes may carry more than the fit needs (the ``unit_*`` sizes of the design
+input, for example). It does not repeat the generator's own rules, so a size the
+generator refuses (an even input finger count, a tail wider than the input) must be
+caught before it gets here.
 
 To generate the table again, run from the repository root::
 
     tclsh lib/feltslicer/wiring.tcl --out data/strongarm_slicer/wiring.csv
 
-It draws and extracts the ten sizes and the held-back one, one after the other, in about
-a minute, writes the table and prints the fit of every net with its worst error and the
-held-back comparison above. ``--folder`` moves the scratch folders from
+It draws and extracts the fourteen sizes and the held-back one, one after the other, in
+about two minutes, writes the table and prints the fit of every net with its worst
+error and the held-back comparison above. ``--folder`` moves the scratch folders from
 ``build/wiring``. The generated and held-back sizes are in ``lib/feltslicer/wiring.tcl``.
 
 ``tests/wiring.test`` draws and extracts the held-back size again and holds every net
 and both couplings to the committed table within 10%. It also checks the reader on a
 table with a column dropped and with a garbled coefficient, the predictor on sizes that
-lack the keeper nfet group and on input widths 5 nm either side of both range limits,
-the term selection on made-up data with its candidates in either order, and the
-capacitance sums on a small netlist.
+lack the keeper nfet group and on input widths and lengths 5 nm either side of both
+range limits, that P, Q and TAIL fall and X stays as the input length grows, that
+every generated size gives every chosen size and takes the rest from the design input,
+the term forms (a product of four and the inverse of a product are refused), the term
+selection on made-up data with its candidates in either order, and the capacitance
+sums on a small netlist.
 
 Noise and offset sigma
 ~~~~~~~~~~~~~~~~~~~~~~

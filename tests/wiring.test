@@ -8,7 +8,9 @@ package require feltslicer
 set root $::feltslicer::root
 set table [file join $root data strongarm_slicer wiring.csv]
 set scratch [file join $root build tests wiring-[pid]]
-set committed [::feltslicer::sizes::read [file join $root design strongarm_slicer sizes.txt]]
+# fixed sizes of the design input with the hand-chosen sizes
+lassign [::feltslicer::sizes::design [file join $root design strongarm_slicer design.txt]] fixed
+set committed [dict merge $fixed {input_w 1.6 input_l 0.15 latch_n_w 1.2 latch_p_w 0.72 tail_w 1.6}]
 
 proc read_text {path} {
     set channel [open $path r]
@@ -81,12 +83,48 @@ test term-rows "a row height is the widest of its groups" -body {
     list [::feltslicer::wiring::value core_top {input_w 1.6 latch_n_w 1.8}] \
         [::feltslicer::wiring::value core_top {input_w 1.8 latch_n_w 1.6}] \
         [::feltslicer::wiring::value input_w*input_nf {input_w 1.5 input_nf 5}] \
+        [::feltslicer::wiring::value input_w*input_nf*input_l {input_w 1.5 input_nf 5 input_l 0.2}] \
         [::feltslicer::wiring::value 1/input_w {input_w 0.5}]
-} -result {1.8 1.8 7.5 2.0}
+} -result {1.8 1.8 7.5 1.5 2.0}
 
 test term-garbled "a term outside the forms is rejected" -body {
     ::feltslicer::wiring::names max(input_w,latch_n_w)
 } -returnCodes error -result "cannot read the term 'max(input_w,latch_n_w)'"
+
+test term-four "a product of four is one past the forms and is rejected" -body {
+    ::feltslicer::wiring::names input_w*input_nf*input_l*tail_w
+} -returnCodes error -result "cannot read the term 'input_w*input_nf*input_l*tail_w'"
+
+test term-inverse-product "the inverse of a product is rejected" -body {
+    ::feltslicer::wiring::names 1/input_w*input_l
+} -returnCodes error -result "cannot read the term '1/input_w*input_l'"
+
+# generated sizes
+
+test generated-chosen "every generated size and the held-back one give every chosen size" -body {
+    set misses {}
+    foreach {name changes} [concat $::feltslicer::wiring::generated [list held $::feltslicer::wiring::held]] {
+        foreach size $::feltslicer::sizes::chosen {
+            if {![dict exists $changes $size]} {
+                lappend misses $name:$size
+            }
+        }
+    }
+    set misses
+} -result {}
+
+test generated-base "a generated size is the design input's fixed sizes, less the trim unit, with the changes" -body {
+    set sizes [::feltslicer::wiring::sizes_with [dict get $::feltslicer::wiring::generated committed]]
+    set drawn [dict filter $committed script {name value} {expr {![string match unit_* $name]}}]
+    list [expr {[lsort -stride 2 $sizes] eq [lsort -stride 2 $drawn]}] \
+        [llength [dict filter $sizes key unit_*]] \
+        [dict get [::feltslicer::wiring::sizes_with {input_w 2 input_l 0.3 latch_n_w 1 latch_p_w 1 tail_w 1
+            precharge_w 0.5}] precharge_w]
+} -result {1 0 0.5}
+
+test generated-missing-chosen "changes without a chosen size are rejected" -body {
+    ::feltslicer::wiring::sizes_with {input_w 1.6 latch_n_w 1.2 latch_p_w 0.72 tail_w 1.6}
+} -returnCodes error -result "generated sizes: input_l is chosen by feltslicer size and must be given"
 
 # samples of figure = 1 + 2a + effect*b at spread values of a and b
 proc samples {effect} {
@@ -178,9 +216,34 @@ test range-fingers "an input finger count past the generated ones is rejected" -
     ::feltslicer::wiring::predict [dict merge $committed {input_nf 11}]
 } -returnCodes error -result "input_nf 11 lies outside the generated sizes, 5 to 9, and the wiring fit does not extrapolate"
 
+foreach {name length accepted} {
+    above-long 0.355 0
+    below-long 0.345 1
+    above-short 0.155 1
+    below-short 0.145 0
+} {
+    test length-$name "an input length of $length is [expr {$accepted ? "accepted" : "rejected"}]" -body {
+        if {[catch {::feltslicer::wiring::predict [dict merge $committed [dict create input_l $length]]} message]} {
+            set message
+        } else {
+            dict size $message
+        }
+    } -result [expr {$accepted ? 11 :
+        "input_l $length lies outside the generated sizes, 0.15 to 0.35, and the wiring fit does not extrapolate"}]
+}
+
+test length-term "P, Q and TAIL fall as the input length grows, and X stays" -body {
+    set short [::feltslicer::wiring::predict $committed]
+    set long [::feltslicer::wiring::predict [dict merge $committed {input_l 0.35}]]
+    lmap net {p q tail x} {
+        set ratio [expr {[dict get $long $net] / [dict get $short $net]}]
+        expr {$ratio < 0.95 ? "falls" : ($ratio == 1.0 ? "stays" : $ratio)}
+    }
+} -result {falls falls falls stays}
+
 # the held-back size, drawn and extracted afresh
 
-test held-back "the fit gives the held-back size within 10% on every net" -body {
+test held-back "the fit gives the held-back size, at input length 0.3, within 10% on every net" -body {
     set sizes [::feltslicer::wiring::sizes_with $::feltslicer::wiring::held]
     set extracted [::feltslicer::wiring::extract $sizes [file join $scratch held]]
     set predicted [::feltslicer::wiring::predict $sizes]

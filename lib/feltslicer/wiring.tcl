@@ -15,7 +15,11 @@ namespace eval ::feltslicer::wiring {
 
     # Terms a net's fit may take, from the strips and wires that reach it.
     # The OUT and OUTB tracks run one upper nfet row apart, hence 1/upper_n_w.
-    variable core {input_w*input_nf input_nf input_w tail_w latch_n_w core_top precharge_w pfet_w}
+    # The input gate length sets the pitch of the core row's P and TAIL
+    # strips, so it moves their coupling and the bars that join them, but it
+    # leaves every row height alone.
+    variable core {input_w*input_nf input_nf input_w tail_w latch_n_w core_top precharge_w pfet_w
+        input_nf*input_l input_w*input_nf*input_l input_l}
     variable latch {latch_n_w core_top latch_p_w precharge_w pfet_w buffer_n_w buffer_p_w upper_p_w}
     variable upper {buffer_n_w buffer_p_w upper_p_w upper_n_w 1/upper_n_w keeper_n_w keeper_p_w
         pull_n_w follower_w}
@@ -25,35 +29,44 @@ namespace eval ::feltslicer::wiring {
     # A fit takes the fewest terms that bring every generated size within
     # tolerance, never more than most besides the constant.
     variable tolerance 0.02
-    variable most 4
+    variable most 5
 
-    # Generated sizes, each the committed sizes with these widths and input
-    # fingers changed. Lengths, threshold flavours and the other finger counts
-    # stay as committed, so the fit holds for those values only.
+    # Generated sizes, each the fixed sizes of the design input with the
+    # chosen sizes given and some widths and the input fingers changed. Every
+    # other length, the threshold flavours and the other finger counts stay
+    # as in the design input, so the fit holds for those values only.
     variable generated {
-        committed {}
-        small {input_w 1.2 input_nf 5 tail_w 1.0 latch_n_w 0.84 latch_p_w 0.42 precharge_w 0.42
+        committed {input_w 1.6 input_l 0.15 latch_n_w 1.2 latch_p_w 0.72 tail_w 1.6}
+        small {input_w 1.2 input_l 0.15 input_nf 5 tail_w 1.0 latch_n_w 0.84 latch_p_w 0.42 precharge_w 0.42
             buffer_n_w 0.42 buffer_p_w 0.72 pull_n_w 0.84 keeper_n_w 0.42 keeper_p_w 0.72 follower_w 0.6}
-        large {input_w 2.4 input_nf 9 tail_w 2.0 latch_n_w 1.8 latch_p_w 1.08 precharge_w 1.08
+        large {input_w 2.4 input_l 0.35 input_nf 9 tail_w 2.0 latch_n_w 1.8 latch_p_w 1.08 precharge_w 1.08
             buffer_n_w 0.84 buffer_p_w 1.5 pull_n_w 1.8 keeper_n_w 0.84 keeper_p_w 1.5 follower_w 1.2}
-        wide_latch {input_w 2.0 input_nf 5 tail_w 1.2 latch_n_w 1.8 latch_p_w 0.72 precharge_w 1.08
+        wide_latch {input_w 2.0 input_l 0.25 input_nf 5 tail_w 1.2 latch_n_w 1.8 latch_p_w 0.72 precharge_w 1.08
             buffer_n_w 0.6 buffer_p_w 1.5 pull_n_w 0.84 keeper_n_w 0.42 keeper_p_w 0.72 follower_w 1.2}
-        narrow_input {input_w 1.2 input_nf 7 tail_w 1.2 latch_n_w 1.5 latch_p_w 1.08 precharge_w 0.42
+        narrow_input {input_w 1.2 input_l 0.35 input_nf 7 tail_w 1.2 latch_n_w 1.5 latch_p_w 1.08 precharge_w 0.42
             buffer_n_w 0.84 buffer_p_w 0.72 pull_n_w 1.5 keeper_n_w 0.6 keeper_p_w 1.5 follower_w 0.6}
-        wide_input {input_w 2.4 input_nf 9 tail_w 1.0 latch_n_w 0.84 latch_p_w 0.42 precharge_w 0.9
+        wide_input {input_w 2.4 input_l 0.15 input_nf 9 tail_w 1.0 latch_n_w 0.84 latch_p_w 0.42 precharge_w 0.9
             buffer_n_w 0.42 buffer_p_w 1.2 pull_n_w 1.8 keeper_n_w 0.84 keeper_p_w 1.0 follower_w 0.84}
-        wide_keeper {input_w 1.8 input_nf 5 tail_w 1.8 latch_n_w 1.2 latch_p_w 0.9 precharge_w 0.6
+        wide_keeper {input_w 1.8 input_l 0.35 input_nf 5 tail_w 1.8 latch_n_w 1.2 latch_p_w 0.9 precharge_w 0.6
             buffer_n_w 0.72 buffer_p_w 1.0 pull_n_w 1.2 keeper_n_w 0.84 keeper_p_w 1.2 follower_w 1.0}
-        wide_buffer {input_w 1.4 input_nf 7 tail_w 1.4 latch_n_w 1.8 latch_p_w 0.6 precharge_w 1.08
+        wide_buffer {input_w 1.4 input_l 0.25 input_nf 7 tail_w 1.4 latch_n_w 1.8 latch_p_w 0.6 precharge_w 1.08
             buffer_n_w 0.6 buffer_p_w 1.5 pull_n_w 0.84 keeper_n_w 0.6 keeper_p_w 0.72 follower_w 0.72}
-        many_fingers {input_w 2.2 input_nf 9 tail_w 1.6 latch_n_w 1.0 latch_p_w 0.84 precharge_w 0.5
+        many_fingers {input_w 2.2 input_l 0.25 input_nf 9 tail_w 1.6 latch_n_w 1.0 latch_p_w 0.84 precharge_w 0.5
             buffer_n_w 0.5 buffer_p_w 0.84 pull_n_w 1.6 keeper_n_w 0.5 keeper_p_w 1.4 follower_w 1.1}
-        middle {input_w 1.6 input_nf 7 tail_w 1.4 latch_n_w 1.4 latch_p_w 1.0 precharge_w 0.8
+        middle {input_w 1.6 input_l 0.15 input_nf 7 tail_w 1.4 latch_n_w 1.4 latch_p_w 1.0 precharge_w 0.8
             buffer_n_w 0.8 buffer_p_w 1.3 pull_n_w 1.0 keeper_n_w 0.7 keeper_p_w 0.9 follower_w 0.9}
+        long_input {input_w 2.4 input_l 0.35 input_nf 5 tail_w 2.0 latch_n_w 1.0 latch_p_w 0.6 precharge_w 0.9
+            buffer_n_w 0.5 buffer_p_w 0.84 pull_n_w 1.0 keeper_n_w 0.72 keeper_p_w 0.84 follower_w 0.72}
+        short_wide {input_w 2.4 input_l 0.15 input_nf 5 tail_w 1.2 latch_n_w 1.8 latch_p_w 0.42 precharge_w 0.42
+            buffer_n_w 0.84 buffer_p_w 0.72 pull_n_w 1.2 keeper_n_w 0.42 keeper_p_w 1.5 follower_w 0.6}
+        long_narrow {input_w 1.2 input_l 0.35 input_nf 5 tail_w 1.0 latch_n_w 0.84 latch_p_w 1.08 precharge_w 1.08
+            buffer_n_w 0.42 buffer_p_w 1.5 pull_n_w 0.84 keeper_n_w 0.84 keeper_p_w 0.72 follower_w 1.2}
+        mid_length {input_w 2.0 input_l 0.25 input_nf 9 tail_w 1.8 latch_n_w 1.2 latch_p_w 0.42 precharge_w 0.6
+            buffer_n_w 0.72 buffer_p_w 1.0 pull_n_w 1.5 keeper_n_w 0.6 keeper_p_w 1.0 follower_w 0.84}
     }
 
     # held back from the fit and used to check it
-    variable held {input_w 1.9 input_nf 7 tail_w 1.5 latch_n_w 1.3 latch_p_w 0.8 precharge_w 0.8
+    variable held {input_w 1.9 input_l 0.3 input_nf 5 tail_w 1.5 latch_n_w 1.3 latch_p_w 0.8 precharge_w 0.8
         buffer_n_w 0.55 buffer_p_w 1.1 pull_n_w 1.4 keeper_n_w 0.55 keeper_p_w 1.1 follower_w 0.95}
 }
 
@@ -134,11 +147,21 @@ proc ::feltslicer::wiring::read_text {path} {
     return $text
 }
 
-# The committed sizes with the changes given
+# The fixed sizes of the design input with the changes given, which must
+# hold every chosen size. The trim unit finger is dropped because the layout
+# does not draw it, and the table would otherwise ask predict for its sizes.
 proc ::feltslicer::wiring::sizes_with {changes} {
-    set sizes [::feltslicer::sizes::read \
-        [file join $::feltslicer::root design strongarm_slicer sizes.txt]]
-    return [dict merge $sizes $changes]
+    lassign [::feltslicer::sizes::design \
+        [file join $::feltslicer::root design strongarm_slicer design.txt]] fixed
+    set chosen [dict create]
+    foreach name $::feltslicer::sizes::chosen {
+        if {![dict exists $changes $name]} {
+            error "generated sizes: $name is chosen by feltslicer size and must be given"
+        }
+        dict set chosen $name [dict get $changes $name]
+    }
+    set fixed [dict filter $fixed script {name value} {expr {![string match unit_* $name]}}]
+    return [dict merge $chosen $fixed $changes]
 }
 
 # Draws the sizes in folder and extracts them there. Signoff takes its paths
@@ -175,23 +198,24 @@ proc ::feltslicer::wiring::extract {sizes folder} {
     return [caps [read_text [file join $folder build extracted strongarm_slicer.spice]]]
 }
 
-# Terms: constant, a size or row height, a product of two, or 1/ one
+# Terms: constant, a size or row height, a product of two or three, or 1/ one
+
+proc ::feltslicer::wiring::factors {term} {
+    set word {[a-z][a-z0-9_]*}
+    if {![regexp "^(1/)?(${word}(\\*${word}){0,2})\$" $term -> inverse body]
+            || ($inverse ne "" && [string first * $body] >= 0)} {
+        error "cannot read the term '$term'"
+    }
+    return [list [expr {$inverse ne ""}] [split $body *]]
+}
 
 proc ::feltslicer::wiring::names {term} {
     variable rows
     if {$term eq "constant"} {
         return {}
     }
-    set word {[a-z][a-z0-9_]*}
-    if {![regexp "^(1/)?($word)(\\*($word))?\$" $term -> inverse first - second]
-            || ($inverse ne "" && $second ne "")} {
-        error "cannot read the term '$term'"
-    }
     set result {}
-    foreach name [list $first $second] {
-        if {$name eq ""} {
-            continue
-        }
+    foreach name [lindex [factors $term] 1] {
         if {[dict exists $rows $name]} {
             lappend result {*}[dict get $rows $name]
         } else {
@@ -214,12 +238,9 @@ proc ::feltslicer::wiring::value {term sizes} {
     if {$term eq "constant"} {
         return 1.0
     }
-    regexp {^(1/)?([^*]+)\*?(.*)$} $term -> inverse first second
+    lassign [factors $term] inverse names
     set result 1.0
-    foreach name [list $first $second] {
-        if {$name eq ""} {
-            continue
-        }
+    foreach name $names {
         if {[dict exists $rows $name]} {
             set widest 0.0
             foreach group [dict get $rows $name] {
@@ -230,7 +251,7 @@ proc ::feltslicer::wiring::value {term sizes} {
             set result [expr {$result * [dict get $sizes $name]}]
         }
     }
-    if {$inverse ne ""} {
+    if {$inverse} {
         set result [expr {1.0 / $result}]
     }
     return $result
