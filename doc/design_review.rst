@@ -64,14 +64,16 @@ Cases of the plan
        noisier.
      - medium
      - Slowest and noisiest corners come from the tables.
-     - ``characterise::slowest`` and ``characterise::noisiest`` read the corner from the
-       figures of ``data/strongarm_slicer/characterise.csv`` alone:
-       ``tests/characterise.test`` cases ``slowest-tau``, ``slowest-delay``,
-       ``noisiest-hot`` and ``noisiest-swapped``, each table in both orders. The sizing
-       step that uses them is not built yet (``brief:tool:size``). The table itself
-       shows the trap again: by ``t_xy_ps`` the slowest corner is ss_hot, by ``tau_ps``
-       it is ss_cold, and the whole block is slowest at ss_cold, so step 3 must name
-       the figure it sizes for (``doc/tool.rst``, Step 2).
+     - ``feltslicer size`` predicts every candidate at every corner from the table and
+       takes its slowest, noisiest and hungriest corner from those figures alone
+       (``size::corners``, ``size::pick``). ``tests/size.test`` cases ``pick-first``,
+       ``pick-second`` and ``pick-least`` (made-up figures in both orders),
+       ``slowest-tau`` and ``slowest-tau-swapped`` (two corners of equal t_xy and
+       unequal tau, table and corner list in both orders), ``noisiest-hot`` and
+       ``noisiest-hot-swapped`` (ss_hot and ff_hot, both at 125 C, with unequal
+       gamma). Every row is predicted at every corner before the sizes are written
+       (``accept-*`` cases), and the ``fastest_corner`` fault shows the acceptance
+       stopping a tool that sizes at the fastest corner.
    * - R7
      - ngspice 45 keeps a failed measure's old value, prints errors on standard error
        only and exits 0.

@@ -186,8 +186,9 @@ Y carry their real inverters and the output latch flips behind them.
 The bench
 ~~~~~~~~~
 
-The bench instantiates ``::feltslicer::netlist::strongarm_slicer`` with the widths of
-the point and every other size from ``design/strongarm_slicer/sizes.txt``. The inputs
+The bench instantiates ``::feltslicer::netlist::strongarm_slicer`` with the sizes of
+the point and every other size from the design input,
+``design/strongarm_slicer/design.txt``. The inputs
 sit at 0.9 V common mode, 1 mV apart, and each output carries 5 fF as in the delay
 bench. CLK has a 2 ns period and 30 ps edges. We clock the core three times. The first
 decision only brings the tail node and the output latch to the state they have in
@@ -199,7 +200,22 @@ folder, where Tcl reads them.
 
 Before the transient the deck runs an operating point in precharge and prints the
 threshold of the latch PMOS (``@m.xdut.xmlpx...[vth]``, at zero drain and body bias)
-as ``vtp``. For each of the two reported decisions it also checks that the lower of X
+as ``vtp``. The same operating point covers a few devices on a supply of their own,
+so they add nothing to the supply charge of the block: the input pair at the start of
+evaluation (drains at VDD, gates at 0.9 V, tail on), a latch NMOS with its gate and
+drain at VDD and 1 uA out of its source (its threshold as it turns on), and the output
+stage's devices at the terminal voltages the output-stage estimate uses. One ``noise``
+point at 1 GHz then gives the density of the difference of the two drain currents of
+the pair, taken through current-controlled sources so the tail's own noise drops out.
+With these columns the later steps need no simulation of their own.
+
+The deck also holds five copies of the core and its inverters without the output
+latch, each with one trim unit finger beside each input device: the finger under P
+has its gate at 0.9 V (on) and the one under Q at VSS (off), so both sides carry the
+same drain junction and only the on finger's current and channel differ, as between
+two trim codes. The five copies differ only in the finger's length (0.15, 0.2, 0.25,
+0.3 and 0.35 um, width and flavour from the design input). Their inputs are tied
+together, and each runs beside the main core on the same clock. For each of the two reported decisions it also checks that the lower of X
 and Y falls through VDD/2 and that X and Y are at least 0.8 VDD apart when CLK starts
 to fall. Where either fails it prints ``t_xy_ps = failed``, and the sweep marks the
 point infeasible instead of stopping.
@@ -241,6 +257,21 @@ capacitance comes from the decision in which that node falls.
    * - ``vn_mv``
      - noise proxy
      - see below
+   * - ``current_ma``, ``gm_input_ms``
+     - tail current and gm of one input device
+     - operating point, pair at the start of evaluation
+   * - ``density``, ``gamma``
+     - drain noise of the pair and its excess noise factor
+     - noise point; gamma = density^2 / (8kT gm)
+   * - ``vtn_on``
+     - latch NMOS threshold as it turns on
+     - operating point
+   * - ``buffer_p_ma`` to ``follower_early_ma``
+     - output stage currents
+     - operating point, as ``estimate::bias``
+   * - ``unit_mv_0.15`` to ``unit_mv_0.35``
+     - input that one trim unit finger stands for, at the gate
+     - see below
 
 The regeneration window starts at the first sample after the clock edge where
 abs(V(X) - V(Y)) reaches 2% of VDD and ends at the last sample before it passes 20%.
@@ -264,6 +295,15 @@ The supply charge covers the whole block: the core, the X and Y inverters and on
 of the output latch with its 5 fF loads. The clock source is not counted. Multiply by
 the corner's VDD for the energy. Note that a PRBS pattern flips the output latch on
 only half of its decisions, so the energy bench sees less.
+
+The trim unit is read in the first two decisions. At the moment abs(V(X) - V(Y)) of
+the main core reaches 10 mV, both it and the copy with the finger are still in their
+linear range, so the copy's difference over the main core's, times the 1 mV input,
+is the input the on finger stands for. The sign of each decision is taken out, and the
+two decisions are averaged. A finger that speeds P reads positive. A long finger whose
+channel, once P falls, slows its side more than its current speeds it reads negative.
+This is a linear-range figure from one moment of the decision, not a trip point. The
+trim bench over all 32 codes will measure the real steps.
 
 Models behind the figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -301,18 +341,22 @@ bench will replace it.
 The grid
 ~~~~~~~~
 
-Four widths are swept, each per finger with the finger counts of the sizes file. A
-grid is given as ``from:to:count``, so ``--input-w 1.2:2.0:3`` is 1.2, 1.6 and 2.0 um.
+Four widths and the input pair's length are swept, each width per finger with the
+finger counts of the design input. A grid is given as ``from:to:count``, so
+``--input-w 1.2:2.0:3`` is 1.2, 1.6 and 2.0 um.
 
 .. list-table::
    :header-rows: 1
 
    * - Option
-     - Group
+     - Size
      - Default
    * - ``--input-w``
-     - input pair
-     - 1.6:2.4:2
+     - input pair width
+     - 1.6:2.4:3
+   * - ``--input-l``
+     - input pair length
+     - 0.15:0.25:3
    * - ``--latch-n-w``
      - latch NMOS
      - 1.2:1.8:2
@@ -321,44 +365,46 @@ grid is given as ``from:to:count``, so ``--input-w 1.2:2.0:3`` is 1.2, 1.6 and 2
      - 0.72:1.08:2
    * - ``--tail-w``
      - tail
-     - 1.2:1.6:2
+     - 1.2:2.0:3
 
-Every default grid starts at the width of the sizes file, so the table holds the
-current design as one of its points. The tail may not be wider per finger than the
-input. A wider tail is clipped to the input width, the command says at how many grid
-points it did so, and a point that then repeats another is run only once.
-``--corner`` (repeatable) narrows the corners, and ``--threads`` sets how many runs go
-at once, one ngspice thread each (the core count by default). The run folders go under
-``build/runs/characterise``.
+The tail finger sits in the input row, so it may not be wider than an input finger. A
+wider tail is clipped to the input width, the command says at how many grid points it
+did so, and a point that then repeats another is run only once. The default grid
+therefore has no point with a 2.0 um tail beside 1.6 um input fingers, and sizes in
+that corner of the grid cannot be interpolated. ``--corner`` (repeatable) narrows the
+corners, and ``--threads`` sets how many runs go at once, one ngspice thread each (the
+core count by default). The run folders go under ``build/runs/characterise``.
 
 The table and its readers
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table is a CSV file, by default ``data/strongarm_slicer/characterise.csv``, whose
 first line is a comment holding the command that made it, with every grid spelled out.
-The next line names the columns. A row of an infeasible point has ``status``
-infeasible and empty figures. A short report of the run goes to
-``runs/characterise.rst`` (``--report``).
+The second line lists the fixed sizes the table was made with, from the design input,
+so that ``feltslicer size`` can refuse a table made with other fixed parts. The next
+line names the columns. A row of an infeasible point has ``status`` infeasible and
+empty figures. A short report of the run goes to ``runs/characterise.rst``
+(``--report``).
 
 ``characterise::read`` returns the rows as dicts. It rejects a table without one of
-the columns above, a width or a figure of an ok row that is not a number, a status
+the columns above, a size or a figure of an ok row that is not a number, a status
 other than ok or infeasible, and a corner that is not in the locked limits, each with
-the file and line.
-
-``characterise::slowest rows ?figure?`` and ``characterise::noisiest rows`` pick a
-corner from the figures alone, never from its name or its place in the file. Corners
-are compared size for size: only the sizes that are ok at every corner of the rows
-count, and the corner with the largest mean of the figure over them is chosen.
-``slowest`` takes ``t_xy_ps`` unless told otherwise (for example ``tau_ps``), and
-``noisiest`` takes ``vn_mv``.
+the file and line. ``characterise::interpolate`` gives any figure at sizes inside the
+grid, linearly in each swept size between the grid points around it, and refuses sizes
+outside the grid or a cell with a missing or infeasible point. ``characterise::index``
+sorts the rows by corner and point once, so a search interpolates without scanning
+the table.
 
 Results
 ~~~~~~~
 
-The committed table holds 16 sizes at 4 corners, 64 runs in 82 s on 3 cores, as
-``runs/characterise.rst`` records with its command. Every point decided. At the sizes
-of ``design/strongarm_slicer/sizes.txt`` (input 1.6 um, latch NMOS 1.2 um, latch PMOS
-0.72 um, tail 1.6 um) it gives:
+The committed table holds 96 sizes at 4 corners, 384 runs in 562 s with 6 at a time
+on 8 cores, as ``runs/characterise.rst`` records with its command. That is about
+9 s of one core a run, so the same table takes about 28 minutes on 2 cores, over the
+15 minutes the plan allows a characterisation; a run costs about a fifth more since
+the five trim-unit cores joined the deck. Every point decided. At the hand sizes of
+the first block (input 1.6 um by 0.15 um, latch NMOS 1.2 um, latch PMOS 0.72 um, tail
+1.6 um) it gives:
 
 .. list-table::
    :header-rows: 1
@@ -418,18 +464,50 @@ of ``design/strongarm_slicer/sizes.txt`` (input 1.6 um, latch NMOS 1.2 um, latch
      - 0.07
      - 0.32
      - 0.69
+   * - tail current (mA)
+     - 0.568
+     - 0.362
+     - 0.336
+     - 0.800
+   * - gm of one input device (mS)
+     - 2.76
+     - 2.42
+     - 1.71
+     - 2.80
+   * - gamma
+     - 1.60
+     - 1.49
+     - 1.88
+     - 1.75
+   * - trim unit, 0.15 um finger (mV)
+     - 2.59
+     - 1.35
+     - 2.09
+     - 2.94
+   * - trim unit, 0.25 um finger (mV)
+     - 2.26
+     - 2.11
+     - 2.52
+     - 2.13
+   * - trim unit, 0.35 um finger (mV)
+     - 1.72
+     - 2.07
+     - 2.22
+     - 1.31
 
-Over the whole table the readers pick ss_hot as the slowest corner by ``t_xy_ps``
-(mean 153 ps against 130 ps at ss_cold), ss_cold as the slowest by ``tau_ps`` (32.7 ps
-against 32.1 ps), and ff_hot as the noisiest. The two slow corners swap places
-depending on the figure, so the sizing step must name the figure it sizes for. The
-whole block is slowest at ss_cold (``doc/strongarm_slicer.rst``), which comes from the
-output chain behind X and Y that this table does not cover.
+The trim unit does not follow the pair's overdrive alone. A finger as short as the
+pair (0.15 um) behaves as the hand estimate says: its unit is smallest at ss_cold and
+largest at ff_hot, a ratio k of 2.2. A longer finger turns on weaker at the fast
+corners and its channel, once P falls, slows its side more there, so at 0.25 um the
+unit is nearly flat over the corners (k of 1.2) and at 0.35 um it is smallest at
+ff_hot. A 1.0 um finger moved the decision the wrong way at tt (a scratch run before
+the table). The finger length is therefore a design choice that step 3 makes, and the
+table carries five of them.
 
 Checks
 ~~~~~~
 
-``tests/characterise.test`` runs two points of the committed table again (the default
+``tests/characterise.test`` runs two points of the committed table again (the hand
 sizes at tt and one point at ff_hot) and holds every figure to the table within 1%. The
 tt point then goes against both models, within 25%. In the test run of the commit that
 added this step (``tclsh tests/all.tcl -file characterise.test``):
@@ -455,10 +533,225 @@ low at ss_hot and misses by a factor of 6 at ss_cold and 0.4 at ff_hot, for the 
 given above. These come from the table rows at the default sizes against
 ``characterise::latch`` and ``estimate::bias`` at each corner (scratch runs, not kept).
 
+Two more cases hold the new columns to a second simulation. The pair's current and
+gm and the six output stage currents of the table agree with a separate operating
+point (``estimate::bias``) within 1%. For the trim unit, the tt point is run again
+with its 2.263 mV (0.25 um finger) applied against the finger at the inputs of the
+copies; the same reading then leaves +0.180 mV, 8% of the unit, where a factor of 2
+or a wrong sign would leave 100% or more (test run of the commit that added the
+columns).
+
 The test also checks the regeneration fit on made-up traces (one point short of the
 window count, exactly the count, a stall and a dip inside the window), the readers on
-the tables in ``tests/cases/characterise/`` and the corner choices with each table in
-both orders, and that a point whose input pair never turns on comes back infeasible.
+the tables in ``tests/cases/characterise/``, and that a point whose input pair never
+turns on comes back infeasible.
+
+Step 3, size
+------------
+
+``feltslicer size`` chooses the input pair's width and length, the latch NMOS and
+PMOS widths, the tail width and the trim unit finger's length, with no simulation. It
+reads the design input ``design/strongarm_slicer/design.txt``, the step 2 table, the
+wiring fit and the locked limits, and writes ``build/sizes/strongarm_slicer.txt``.
+``make`` runs it before the netlist writer and the layout generator, which both read
+that file through ``sizes::read``. ``make sizes`` copies it over the committed
+``design/strongarm_slicer/sizes.txt``, whose first line names the command, and a
+``[[rebuilt]]`` entry in ``signoff/strongarm_slicer.toml`` holds the two equal. To get
+other sizes we change the design input or the tables, never the sizes file.
+
+The design input
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Value
+     - Use
+   * - fixed sizes
+     - precharge, inverters, output latch, finger counts, lengths and flavours
+     - every device group the tool does not size; the table must have been made with
+       the same values, or the step stops and asks for a new characterisation
+   * - ``unit_w``, ``unit_nf``, ``unit_lvt``
+     - 0.42 um, 1, low threshold
+     - the trim unit finger, whose length the step picks
+   * - ``ber``, ``eye_mv``
+     - 1e-12, 10 mV
+     - step 1 checks that ``noise_mv`` and ``offset_mv`` fit the eye at that BER
+   * - ``noise_mv``, ``offset_mv``
+     - 1.0 mV, 2.0 mV
+     - noise and residual offset budgets at the pins
+   * - ``vote_margin_mv``
+     - 0.9 mV
+     - margin a 15-vote majority needs at 1.0 mV rms, so the unit limit is
+       2 (2.0 - 0.9) = 2.2 mV
+   * - ``trim_units``, ``coverage_sigma``
+     - 15, 3.5
+     - the trim range must cover 3.5 sigma of the untrimmed offset at every corner
+   * - ``coupling_gain``
+     - 0.9
+     - the front end's least gain; noise, offset and trim unit are divided by it, and
+       the delay is taken at 0.9 mV on the gates
+   * - ``delay_ps``, ``energy_fj``
+     - 475 ps, 225 fJ
+     - the core's allocation, see below
+
+The search
+~~~~~~~~~~
+
+The candidates are the table's grid points and the points half way between them in
+every swept size, rounded to 0.01 um, with the tail no wider than the input. With the
+committed table that is 990 candidates, of which 945 can be interpolated (the others
+need a 2.0 um tail beside 1.6 um input fingers, which the table does not hold).
+For each candidate the step predicts every corner with step 4's model and the wiring
+fit, as the block will be drawn and extracted: the delay at 1 mV on the pins, the
+energy per decision, the noise and the offset sigma at the pins, and the trim unit of
+each finger length.
+
+The slowest, the noisiest and the hungriest corner are then taken from those figures
+(``size::pick``), never from a corner's name or its place in the file. A candidate must
+meet four constraints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Where
+     - Limit
+   * - delay
+     - slowest corner
+     - ``delay_ps``
+   * - energy
+     - hungriest corner
+     - ``energy_fj``
+   * - noise
+     - noisiest corner
+     - ``noise_mv``
+   * - trim coverage
+     - every corner
+     - 3.5 sigma within 15 units
+
+For the coverage the step tries every finger length of the table. It takes the
+length's largest unit over the corners at the 2.2 mV limit and the other corners in
+the table's ratio to it, because the trim will set the finger's width for that limit
+and a finger's current and channel charge both scale with its width. 15 of those
+units must then reach 3.5 times the offset sigma at every corner, and the length that
+covers the worst corner best is kept. A length whose unit moves the wrong way at a
+corner is not used. Among the candidates that meet all four, the one of least energy
+at its hungriest corner wins; ties go to the first in the lattice.
+
+The step prints the corners of the chosen sizes, how many candidates it weighed on
+how many table points, the sizes, the binding constraint and every figure at every
+corner. The binding constraint is the one that the most cheaper candidates fail
+alone. Where no candidate meets all four, the step stops and names each constraint
+that stands alone in the way, with the best figure the candidates meeting the others
+reach.
+
+Acceptance
+~~~~~~~~~~
+
+Before it writes the sizes, the step predicts every locked row it can at every
+corner: delay against 500 ps, energy against 250 fJ, noise against 1.0 mV, and the
+offset_residual row as the trim rule at the row's own unit limit (a unit of at most
+2 (2.0 - 0.9) mV, and 15 units covering 3.5 sigma). Where one fails it stops, with the
+row, the corner and the figure, and writes nothing, so ``make`` stops too.
+
+The committed sizes
+~~~~~~~~~~~~~~~~~~~
+
+From the committed inputs (``bin/feltslicer size``, run by ``make``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delay (ps)
+     - Energy (fJ)
+     - Noise (mV)
+     - Offset sigma (mV)
+     - 15 units cover (mV)
+     - Unit (mV)
+   * - tt
+     - 305.9
+     - 159.3
+     - 0.440
+     - 7.83
+     - 8.38
+     - 1.96
+   * - ss_cold
+     - 472.0
+     - 119.8
+     - 0.306
+     - 7.45
+     - 8.03
+     - 1.87
+   * - ss_hot
+     - 459.3
+     - 137.7
+     - 0.565
+     - 7.91
+     - 9.19
+     - 2.14
+   * - ff_hot
+     - 240.9
+     - 220.8
+     - 0.704
+     - 9.28
+     - 9.43
+     - 2.20
+
+It weighed 945 candidates on the 384 table points in 12 s and chose the input pair at
+1.6 um by 0.18 um, the latch at 1.2 and 0.72 um, the tail at 1.6 um and a trim finger
+0.35 um long. The binding constraint is delay at ss_cold, 472 ps against 475 ps (3
+cheaper candidates fail it alone), and the coverage at ff_hot is close behind at 0.98
+of the trim range. Only the pair's length differs from the hand sizes of the first
+block: 0.18 um against 0.15 um, which takes the predicted offset sigma at the gates
+from 7.3 to 9.3 mV down to 6.7 to 8.4 mV at the same delay and energy.
+``doc/strongarm_slicer.rst`` compares the two after extraction.
+
+The allocation
+~~~~~~~~~~~~~~
+
+The plan gives the core without trim 400 ps and 185 fJ. No candidate of the table
+comes near, with or without the trim coverage: the fastest reaches 439 ps (at 258 fJ)
+and the cheapest 217 fJ (at 497 ps), and along the front between them a picosecond
+costs about 0.7 fJ (scratch listing of all 945 candidates from the committed table).
+The coverage itself costs little here: half the candidates meet it, and the cheapest
+of those draws 218 fJ. The distance to the plan is the block's own, as the first
+block's sign-off showed (472 ps and 200 fJ after extraction). The design input
+therefore carries 475 ps and 225 fJ, about 5% inside the delay row and a tenth inside
+the energy row. That leaves the trim fingers about 28 ps and 29 fJ before the rows,
+against the 50 ps and 40 fJ the plan sets aside for them, so the trim issue must win
+delay or energy back elsewhere or the rows will not hold with the fingers in.
+
+The fastest_corner fault
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/faults/fastest_corner.patch`` makes ``size::corners`` take the corner of least
+delay as the slowest. The search then holds 475 ps at ff_hot, where every candidate
+is fast, and picks the cheapest candidate that covers the trim: the tail shrinks to
+1.2 um and everything else stays. Its acceptance predicts 496 ps at ss_cold and
+498 ps at ss_hot, inside the 500 ps row, so it writes the sizes and the fault is not
+caught (scratch run of the patched step, which prints the figures above). Drawn,
+extracted and simulated (scratch runs of the delay bench at ss_cold and ss_hot and the
+energy bench at ff_hot on the extracted netlist), that block reaches 481 ps at
+ss_cold, 453 ps at ss_hot and 202 fJ at ff_hot: it holds the rows too. The fault entry
+stays in ``signoff/strongarm_slicer.toml`` and the fault stays listed. The design is
+not made slower to catch it.
+
+Checks
+~~~~~~
+
+``tests/size.test`` picks corners from made-up figures in both orders, and from two
+corners given the same tt rows with tau (or gamma) scaled at one of them, with the
+table and the corner list in both orders. It refuses tables with a missing corner, a
+missing column, a garbled cell, a corner outside the locked limits or other fixed
+sizes, and design inputs without a target, with a chosen size or with an eye too small
+for the budgets. The acceptance is tried just past each row at one corner. Against the
+committed table it finds the least delay any candidate meeting the other constraints
+reaches, then asks for 1 ps less (the step stops with delay named) and 1 ps more (it
+passes, bound by delay), and an energy target no candidate meets. Last, the step run
+twice from the committed inputs writes the committed sizes file both times.
 
 Step 4, predict
 ---------------
@@ -467,20 +760,17 @@ Step 4, predict
 of a netlist at one corner without a transient, and its input-referred noise and
 offset sigma. It reads the block's sizes back from its devices, takes the step 2
 figures at those sizes, reads the wiring capacitance of every net from the netlist's
-capacitors, and corrects the figures for it. One prediction takes two ngspice runs: an
-operating point for the output stage's currents (``estimate::bias``) and an operating
-point with a noise analysis for the noise and offset models. Each takes about 0.5 s at
-ss_cold, and 6 to 9 s at tt, where ngspice reads the kit's whole typical section; a
-whole prediction took 1.1 s at ss_cold and 16 s at tt (``bin/feltslicer predict`` on the
-extracted netlist, scratch runs). The benches' post script skips the second run, and
-within one process the first run is made once for a set of sizes and a corner, so a
-schematic and its extracted netlist share it. ``--sizes FILE`` writes the
-schematic of a sizes file and predicts the block as the generator would draw it, with
-the wiring of each net from the fit below (Wiring model). From the committed sizes it
-gives 295, 468, 448 and 227 ps and 158, 118, 136 and 220 fJ at tt, ss_cold, ss_hot and
-ff_hot, the same delay as the extracted netlist and 5 to 7% more energy, because the fit
-takes the coupling between P and TAIL to a rail (``bin/feltslicer predict --sizes
-design/strongarm_slicer/sizes.txt`` at each corner, scratch runs).
+capacitors, and corrects the figures for it. It runs no simulation: the operating
+point of the pair, the latch NMOS and the output stage comes from the table's columns
+at the same sizes, so one prediction takes about 0.16 s at any corner. ``--sizes FILE``
+writes the schematic of a sizes file and predicts the block as the generator would
+draw it, with the wiring of each net from the fit below (Wiring model). From the
+committed sizes (the tool's, ``design/strongarm_slicer/sizes.txt``) it gives 303, 467,
+455 and 239 ps and 159, 120, 138 and 221 fJ at tt, ss_cold, ss_hot and ff_hot
+(``bin/feltslicer predict --sizes design/strongarm_slicer/sizes.txt`` at each corner,
+scratch runs). These delays are at 1 mV on the gates. ``feltslicer size`` predicts
+them at 1 mV on the pins through a coupling gain of 0.9, which adds tau ln(1/0.9),
+3 to 5 ps, to each.
 
 Delay
 ~~~~~

@@ -1,12 +1,15 @@
 # Layout of the StrongARM slicer, included by the top Makefile and run from the
-# repository root. SIZES and LAYOUT_DIR can be set to build another set of sizes
-# into a scratch folder, for example
+# repository root. The sizes come from feltslicer size; SIZES and LAYOUT_DIR can
+# be set to build another set of sizes into a scratch folder, for example
 #   make -f layout/layout.mk SIZES=build/scratch/sizes.txt LAYOUT_DIR=build/scratch layout
 
 PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
-SIZES ?= design/strongarm_slicer/sizes.txt
+SIZES_BUILT := build/sizes/strongarm_slicer.txt
+SIZES ?= $(SIZES_BUILT)
 LAYOUT_DIR ?= build
+SIZE_SOURCES := design/strongarm_slicer/design.txt data/strongarm_slicer/characterise.csv \
+    data/strongarm_slicer/wiring.csv signoff/strongarm_slicer.limits.toml $(wildcard lib/feltslicer/*.tcl)
 
 LAYOUT_MAG := $(LAYOUT_DIR)/mag/strongarm_slicer.mag
 LAYOUT_GDS := $(LAYOUT_DIR)/gds/strongarm_slicer.gds
@@ -14,8 +17,16 @@ LAYOUT_SPICE := $(LAYOUT_DIR)/cells/strongarm_slicer.spice
 LAYOUT_SOURCES := layout/strongarm_slicer.tcl layout/build_strongarm_slicer.tcl lib/feltslicer/sizes.tcl
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout
+.PHONY: layout sizes
 layout: $(LAYOUT_MAG) $(LAYOUT_GDS) $(LAYOUT_SPICE)
+
+# step 3 from the committed tables, no simulation
+$(SIZES_BUILT): $(SIZE_SOURCES)
+	bin/feltslicer size --out $@
+
+# the committed copy, which signoff holds equal to the built one
+sizes: $(SIZES_BUILT)
+	cp $(SIZES_BUILT) design/strongarm_slicer/sizes.txt
 
 $(LAYOUT_MAG) $(LAYOUT_GDS) &: $(SIZES) $(LAYOUT_SOURCES)
 	SLICER_SIZES=$(abspath $(SIZES)) SLICER_LAYOUT_DIR=$(abspath $(LAYOUT_DIR)) \

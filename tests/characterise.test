@@ -10,7 +10,9 @@ set cases [file join $root tests cases characterise]
 set scratch [file join $root build tests characterise-[pid]]
 set limits [file join $root signoff strongarm_slicer.limits.toml]
 set corners [::feltslicer::bench::corners $limits]
-set sizes [::feltslicer::sizes::read [file join $root design strongarm_slicer sizes.txt]]
+# the hand sizes of the first block on the design input's fixed parts
+set sizes [dict merge [lindex [::feltslicer::sizes::design [file join $root design strongarm_slicer design.txt]] 0] \
+    {input_w 1.6 input_l 0.15 latch_n_w 1.2 latch_p_w 0.72 tail_w 1.6}]
 
 proc case {name} {
     ::feltslicer::characterise::read [file join $::cases $name.csv]
@@ -30,12 +32,16 @@ test grid-narrow "a width below the 0.42 um minimum is rejected" -body {
     ::feltslicer::characterise::grid 0.41:1.0:2 --tail-w
 } -returnCodes error -result "--tail-w '0.41:1.0:2': a width must be a number of at least 0.42 um, got '0.41'"
 
+test grid-short "a length below the 0.15 um minimum is rejected" -body {
+    ::feltslicer::characterise::grid 0.14:0.3:2 --input-l 0.15
+} -returnCodes error -result "--input-l '0.14:0.3:2': a length must be a number of at least 0.15 um, got '0.14'"
+
 test grid-garbled "a grid that is not from:to:count is rejected" -body {
     ::feltslicer::characterise::grid 1.2:2.0 --latch-n-w
 } -returnCodes error -result "--latch-n-w takes from:to:count, got '1.2:2.0'"
 
 test points-clip "a tail wider than the input is clipped and the repeated point dropped" -body {
-    set grids {input {1.6} latch_n {1.2} latch_p {0.72} tail {1.2 1.6 2.0}}
+    set grids {input_w {1.6} input_l {0.15} latch_n_w {1.2} latch_p_w {0.72} tail_w {1.2 1.6 2.0}}
     lassign [::feltslicer::characterise::points $sizes $grids] points clipped
     list $clipped [lmap point $points {dict get $point tail_w}] [dict get [lindex $points 0] input_nf]
 } -result {1 {1.2 1.6} 5}
@@ -110,21 +116,29 @@ proc waves_file {header lines} {
     return $path
 }
 
+# a waves line: time, X, Y, the rest at 0.5
+proc waves_line {time x y {count ""}} {
+    if {$count eq ""} {
+        set count [llength $::feltslicer::characterise::traces]
+    }
+    join [concat $time $x $y [lrepeat [expr {$count - 3}] 0.5]]
+}
+
 test waves-good "a waves file reads with its times in ps" -body {
     set header [join $::feltslicer::characterise::traces]
-    set waves [::feltslicer::characterise::waves [waves_file $header {
-        "0 1.8 1.8 1.8 1.8 0.4 0 0 0 0 0" "2e-12 1.7 1.8 1.8 1.8 0.4 0 0 0 0 0"}]]
-    list [dict get $waves time] [dict get $waves x]
-} -result {{0.0 2.0} {1.8 1.7}}
+    set waves [::feltslicer::characterise::waves [waves_file $header [list \
+        [waves_line 0 1.8 1.8] [waves_line 2e-12 1.7 1.8]]]]
+    list [dict get $waves time] [dict get $waves x] [dict get $waves unit_y_0.35]
+} -result {{0.0 2.0} {1.8 1.7} {0.5 0.5}}
 
 test waves-columns "a waves file without the tail column is rejected" -body {
-    set header [join [lsearch -all -inline -not -exact $::feltslicer::characterise::traces tail]]
-    ::feltslicer::characterise::waves [waves_file $header {"0 1.8 1.8 1.8 1.8 0 0 0 0 0"}]
-} -returnCodes error -match glob -result "*/waves.txt: expected the columns time x y p q tail supply into_x into_y into_p into_q, got 'time x y *'"
+    set traces [lsearch -all -inline -not -exact $::feltslicer::characterise::traces tail]
+    ::feltslicer::characterise::waves [waves_file [join $traces] [list [waves_line 0 1.8 1.8 [llength $traces]]]]
+} -returnCodes error -match glob -result "*/waves.txt: expected the columns time x y p q tail supply *, got 'time x y p q supply *'"
 
 test waves-garbled "a value that is not a number is rejected" -body {
     set header [join $::feltslicer::characterise::traces]
-    ::feltslicer::characterise::waves [waves_file $header {"0 1.8 1.8 1.8 1.8 0.4 0 0 0 0 0" "2e-12 1.7 nan 1.8 1.8 0.4 0 0 0 0 0"}]
+    ::feltslicer::characterise::waves [waves_file $header [list [waves_line 0 1.8 1.8] [waves_line 2e-12 1.7 nan]]]
 } -returnCodes error -match glob -result "*/waves.txt:3: 'nan' is not a number"
 
 # noise proxy
@@ -163,48 +177,9 @@ test read-empty "a table with no rows is rejected" -body {
     ::feltslicer::characterise::read $path
 } -returnCodes error -match glob -result "*/empty.csv: the table has no rows"
 
-# slowest and noisiest corners. In slow.csv ss_cold has the larger tau and
-# ss_hot the later t_xy; the size that is infeasible at ss_hot would pull
-# ss_cold's mean tau below ss_hot's if it were counted.
-
-test slowest-tau "the corner of larger tau is the slowest, in both orders" -body {
-    set rows [case slow]
-    list [::feltslicer::characterise::slowest $rows tau_ps] \
-        [::feltslicer::characterise::slowest [lreverse $rows] tau_ps]
-} -result {ss_cold ss_cold}
-
-test slowest-delay "the corner of later t_xy is the slowest by default, in both orders" -body {
-    set rows [case slow]
-    list [::feltslicer::characterise::slowest $rows] [::feltslicer::characterise::slowest [lreverse $rows]]
-} -result {ss_hot ss_hot}
-
-test noisiest-hot "of two 125 C corners the noisier is chosen, in both orders" -body {
-    set rows [case hot]
-    list [::feltslicer::characterise::noisiest $rows] [::feltslicer::characterise::noisiest [lreverse $rows]]
-} -result {ff_hot ff_hot}
-
-test noisiest-swapped "the choice follows the figure, not the corner name" -body {
-    set rows [lmap row [case hot] {
-        dict set row corner [expr {[dict get $row corner] eq "ff_hot" ? "ss_hot" : "ff_hot"}]
-    }]
-    list [::feltslicer::characterise::noisiest $rows] [::feltslicer::characterise::noisiest [lreverse $rows]]
-} -result {ss_hot ss_hot}
-
-test worst-unknown "a figure the table does not have is rejected" -body {
-    ::feltslicer::characterise::worst [case hot] delay_ps
-} -returnCodes error -match glob -result "no figure 'delay_ps'; there are *"
-
-test worst-no-common "corners with no size ok at both cannot be compared" -body {
-    set rows [lrange [case slow] 2 5]
-    ::feltslicer::characterise::slowest [lmap row $rows {
-        if {[dict get $row input_w] == 1.6} {dict set row status infeasible}
-        set row
-    }]
-} -returnCodes error -result "no size is ok at every corner of the table, so the corners cannot be compared"
-
 # benches. Two points of the committed table run again, the first at the
-# sizes of design/strongarm_slicer/sizes.txt at tt; its figures also go
-# against the latch and input pair operating points.
+# hand sizes at tt; its figures also go against the latch and input pair
+# operating points.
 
 set table [file join $root data strongarm_slicer characterise.csv]
 
@@ -215,10 +190,12 @@ proc committed {} {
         if {[dict get $row status] ne "ok"} {
             continue
         }
-        set default [expr {[dict get $row input_w] == [dict get $::sizes input_w]
-            && [dict get $row latch_n_w] == [dict get $::sizes latch_n_w]
-            && [dict get $row latch_p_w] == [dict get $::sizes latch_p_w]
-            && [dict get $row tail_w] == [dict get $::sizes tail_w]}]
+        set default 1
+        foreach column $::feltslicer::characterise::swept {
+            if {[dict get $row $column] != [dict get $::sizes $column]} {
+                set default 0
+            }
+        }
         if {$default && [dict get $row corner] eq "tt"} {
             set chosen [linsert $chosen 0 $row]
         } elseif {!$default && [dict get $row corner] eq "ff_hot" && [llength $chosen] < 2} {
@@ -236,7 +213,7 @@ proc rerun {} {
         set pairs {}
         foreach row [committed] {
             set point $::sizes
-            foreach column {input_w latch_n_w latch_p_w tail_w} {
+            foreach column $::feltslicer::characterise::swept {
                 dict set point $column [dict get $row $column]
             }
             lappend pairs [list [::feltslicer::bench::corner $::corners [dict get $row corner]] $point]
@@ -296,8 +273,40 @@ test bench-undecided "a point whose input pair never turns on is marked infeasib
     } finally {
         set ::feltslicer::characterise::vcm $saved
     }
-    list [dict get $row status] [::feltslicer::characterise::format_row $row]
-} -result {infeasible tt,1.6,1.2,0.72,1.6,,,,,,,,,,,,infeasible}
+    set empty [string repeat , [llength $::feltslicer::characterise::figures]]
+    list [dict get $row status] [expr {[::feltslicer::characterise::format_row $row] eq "tt,1.6,0.15,1.2,0.72,1.6${empty},infeasible"}]
+} -result {infeasible 1}
+
+test unit-cancelled "an input of minus the table's unit at tt cancels the finger within a tenth" -body {
+    set row [lindex [rerun] 0]
+    set unit [dict get $row unit_mv_0.25]
+    set typical [::feltslicer::bench::corner $corners tt]
+    set saved $::feltslicer::characterise::unit_input
+    set ::feltslicer::characterise::unit_input [expr {-$unit * 1e-3}]
+    try {
+        set again [lindex [::feltslicer::characterise::sweep [list [list $typical $sizes]] \
+            [file join $scratch cancelled] 1] 0]
+    } finally {
+        set ::feltslicer::characterise::unit_input $saved
+    }
+    set left [dict get $again unit_mv_0.25]
+    puts "    unit 0.25 um at tt: [format %.3f $unit] mV; with [format %.3f $unit] mV against it\
+        [format %+.3f $left] mV is left"
+    expr {abs($left) < 0.1 * $unit}
+} -result 1
+
+test operating-second-run "the table's pair current, gm and output stage currents agree with a separate operating point within 1%" -body {
+    set row [lindex [rerun] 0]
+    set typical [::feltslicer::bench::corner $corners tt]
+    set bias [::feltslicer::estimate::bias $sizes $typical [file join $scratch bias-again]]
+    set misses {}
+    foreach name {current_ma gm_input_ms buffer_p_ma pull_n_ma keeper_p_ma keeper_n_ma follower_ma follower_early_ma} {
+        if {abs([dict get $row $name] / [dict get $bias $name] - 1) > 0.01} {
+            lappend misses "$name [dict get $row $name] against [dict get $bias $name]"
+        }
+    }
+    set misses
+} -result {}
 
 file delete -force $scratch
 cleanupTests

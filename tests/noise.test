@@ -8,7 +8,8 @@ package require feltslicer
 set root $::feltslicer::root
 set scratch [file join $root build tests noise-[pid]]
 set table [file join $root data strongarm_slicer characterise.csv]
-set sizes [::feltslicer::sizes::read [file join $root design strongarm_slicer sizes.txt]]
+set sizes [dict merge [lindex [::feltslicer::sizes::design [file join $root design strongarm_slicer design.txt]] 0] \
+    {input_w 1.6 input_l 0.15 latch_n_w 1.2 latch_p_w 0.72 tail_w 1.6}]
 set rows [::feltslicer::characterise::read $table]
 file mkdir $scratch
 
@@ -53,7 +54,7 @@ test corner-unknown "a corner outside the locked limits is rejected before any r
 
 test option-unknown "an unknown option is rejected" -body {
     ::feltslicer::noise::vn $sizes tt -seed 3
-} -returnCodes error -result "unknown option '-seed', expected one of: -table, -folder, -limits, -inputs, -matching"
+} -returnCodes error -result "unknown option '-seed', expected one of: -table, -limits, -inputs, -matching"
 
 test table-garbled "a garbled table is rejected with its line" -body {
     ::feltslicer::noise::vn $sizes tt -table [file join $root tests cases characterise garbled.csv]
@@ -63,16 +64,21 @@ test table-garbled "a garbled table is rejected with its line" -body {
 
 test lookup-grid "a size on the grid takes that point alone" -body {
     figures [::feltslicer::noise::lookup $rows $sizes tt]
-} -result {67.6200 27.9800 79.5300 6.8710 5.3570}
+} -result {67.6200 27.9800 79.5300 6.8710 5.3570 0.5681 2.7563 0.7027 1.6003}
 
 test lookup-middle "an input width half way between two points takes their mean" -body {
-    # t_int (67.62 + 74.09)/2, A_int (27.98 + 41.42)/2, C(P) (6.871 + 9.426)/2
+    # t_int (67.62 + 70.53)/2, A_int (27.98 + 34.39)/2, t_xy (79.53 + 82.31)/2,
+    # C(P) (6.871 + 8.149)/2, C(X) (5.357 + 5.350)/2, gm (2.7563 + 3.2739)/2
+    figures [::feltslicer::noise::lookup $rows [dict replace $sizes input_w 1.8] tt]
+} -result {69.0750 31.1850 80.9200 7.5100 5.3535 0.5969 3.0151 0.7027 1.6462}
+
+test lookup-number-form "a size written 2.0 takes the grid point written 2 alone" -body {
     figures [::feltslicer::noise::lookup $rows [dict replace $sizes input_w 2.0] tt]
-} -result {70.8550 34.7000 82.6600 8.1485 5.3525}
+} -result {70.5300 34.3900 82.3100 8.1490 5.3500 0.6257 3.2739 0.7027 1.6920}
 
 test lookup-inside "an input width just inside the range is accepted" -body {
     format %.3f [dict get [::feltslicer::noise::lookup $rows [dict replace $sizes input_w 2.39] tt] t_int_ps]
-} -result 74.009
+} -result 74.001
 
 test lookup-above "an input width just above the range is rejected" -body {
     ::feltslicer::noise::lookup $rows [dict replace $sizes input_w 2.41] tt
@@ -80,27 +86,28 @@ test lookup-above "an input width just above the range is rejected" -body {
 
 test lookup-below "a tail width just below the range is rejected" -body {
     ::feltslicer::noise::lookup $rows [dict replace $sizes tail_w 1.19] ff_hot
-} -returnCodes error -result "sizes: tail_w 1.19 um is outside the table's range at ff_hot, 1.2 to 1.6 um"
+} -returnCodes error -result "sizes: tail_w 1.19 um is outside the table's range at ff_hot, 1.2 to 2 um"
 
 test lookup-outside-run "a size outside the range fails the prediction before any run" -body {
-    ::feltslicer::noise::vn [dict replace $sizes latch_p_w 1.1] ss_hot -folder [file join $scratch never]
+    ::feltslicer::noise::vn [dict replace $sizes latch_p_w 1.1] ss_hot
 } -returnCodes error -result "sizes: latch_p_w 1.1 um is outside the table's range at ss_hot, 0.72 to 1.08 um"
 
 test lookup-hole "a point of the cell missing from the table is named" -setup {
     set lines [read_lines $table]
-    set path [write_text hole.csv [join [lsearch -all -inline -not -glob $lines tt,2.4,1.2,0.72,1.6,*] \n]]
+    set path [write_text hole.csv [join [lsearch -all -inline -not -glob $lines tt,2,0.15,1.2,0.72,1.6,*] \n]]
 } -body {
-    ::feltslicer::noise::lookup [::feltslicer::characterise::read $path] [dict replace $sizes input_w 2.0] tt
-} -returnCodes error -result "the table has no point at tt with widths input 2.4, latch_n 1.2, latch_p 0.72, tail 1.6 um, so the sizes cannot be interpolated"
+    ::feltslicer::noise::lookup [::feltslicer::characterise::read $path] [dict replace $sizes input_w 1.8] tt
+} -returnCodes error -result "the table has no point at tt with input_w 2, input_l 0.15, latch_n_w 1.2, latch_p_w 0.72, tail_w 1.6 um, so the sizes cannot be interpolated"
 
 test lookup-infeasible "an infeasible point of the cell is named" -setup {
     set lines [read_lines $table]
-    set index [lsearch -glob $lines tt,1.6,1.2,0.72,1.6,*]
-    lset lines $index "tt,1.6,1.2,0.72,1.6,,,,,,,,,,,,infeasible"
+    set index [lsearch -glob $lines tt,1.6,0.15,1.2,0.72,1.6,*]
+    set empty [string repeat , [llength $::feltslicer::characterise::figures]]
+    lset lines $index "tt,1.6,0.15,1.2,0.72,1.6${empty},infeasible"
     set path [write_text infeasible.csv [join $lines \n]]
 } -body {
     ::feltslicer::noise::lookup [::feltslicer::characterise::read $path] $sizes tt
-} -returnCodes error -result "the table's point at tt with widths input 1.6, latch_n 1.2, latch_p 0.72, tail 1.6 um is infeasible, so the sizes cannot be interpolated"
+} -returnCodes error -result "the table's point at tt with input_w 1.6, input_l 0.15, latch_n_w 1.2, latch_p_w 0.72, tail_w 1.6 um is infeasible, so the sizes cannot be interpolated"
 
 # window and gain, each limit in both orders
 
@@ -144,7 +151,7 @@ test kit-constant "the lvt nfet matching constant comes from the kit" -body {
 } -result 5.456e-03
 
 test kit-missing "a kit that is not there fails before any run" -body {
-    ::feltslicer::noise::offset_sigma $sizes tt -folder [file join $scratch never] \
+    ::feltslicer::noise::offset_sigma $sizes tt \
         -matching [file join $::env(PDK_ROOT) nokit libs.tech combined continuous models_global.spice]
 } -returnCodes error -match glob -result "cannot read the kit's matching constants */nokit/libs.tech/combined/continuous/models_global.spice"
 
@@ -157,38 +164,13 @@ test kit-no-pfet "sizes whose latch pfet the constants do not cover are rejected
     ::feltslicer::noise::offset_model $sizes {current_ma 0.5 gm_input_ms 2.5 vtn_on 0.7 gain 25} $constants
 } -returnCodes error -result "the kit gives no threshold matching constant for sky130_fd_pr__pfet_01v8"
 
-# corner choice, unequal figures in both orders
-
-test noisiest-first "the larger figure wins when it comes first" -body {
-    ::feltslicer::noise::noisiest {ff_hot 0.65 ss_hot 0.50}
-} -result ff_hot
-
-test noisiest-second "the larger figure wins when it comes second" -body {
-    ::feltslicer::noise::noisiest {ff_hot 0.50 ss_hot 0.65}
-} -result ss_hot
-
-test noisiest-garbled "a figure that is not a number is rejected" -body {
-    ::feltslicer::noise::noisiest {ff_hot 0.65 ss_hot failed}
-} -returnCodes error -result "the figure at ss_hot is not a number: 'failed'"
-
-# one bias run a corner, kept for the cases after it
-
-set runs [dict create]
+# inputs a corner from the table
 
 proc run_inputs {corner} {
-    if {![dict exists $::runs $corner]} {
-        dict set ::runs $corner [catch {
-            ::feltslicer::noise::inputs $::sizes $corner -folder [file join $::scratch $corner]
-        } result] $result
-    }
-    lassign [dict get $::runs $corner] code result
-    if {$code} {
-        error $result
-    }
-    return $result
+    ::feltslicer::noise::inputs $::sizes $corner
 }
 
-# hand checks at tt on the committed sizes. The band 0.8 to 1.25 catches a
+# hand checks at tt on the hand sizes. The band 0.8 to 1.25 catches a
 # factor of sqrt(2) either way, so one side of the pair left out or counted
 # twice fails it.
 
@@ -217,15 +199,6 @@ test offset-tt-hand "offset sigma at tt against the hand figure" -body {
 test inputs-other-corner "inputs of one corner are not taken for another" -body {
     ::feltslicer::noise::vn $sizes ff_hot -inputs [run_inputs tt]
 } -returnCodes error -result "the inputs given are for corner tt, not ff_hot"
-
-test noisiest-hot "of the two 125 C corners ff_hot comes out noisier" -body {
-    set figures [dict create]
-    foreach corner {ss_hot ff_hot} {
-        dict set figures $corner [dict get [::feltslicer::noise::vn $sizes $corner -inputs [run_inputs $corner]] vn_mv]
-    }
-    set reversed [dict create ff_hot [dict get $figures ff_hot] ss_hot [dict get $figures ss_hot]]
-    list [::feltslicer::noise::noisiest $figures] [::feltslicer::noise::noisiest $reversed]
-} -result {ff_hot ff_hot}
 
 file delete -force $scratch
 cleanupTests

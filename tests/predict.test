@@ -32,10 +32,10 @@ proc rounded {result names} {
 
 # hand cases
 
-set figures {t_xy_ps 100 tau_ps 20 c_p_ff 6 c_x_ff 4 charge_fc 50}
+set figures {t_xy_ps 100 tau_ps 20 c_p_ff 6 c_x_ff 4 charge_fc 50
+    buffer_p_ma 0.1 pull_n_ma 0.5 keeper_p_ma 0.25 keeper_n_ma 0.15 follower_ma 0.05 follower_early_ma 0.2}
 set wiring {nets {p 2 x 1 out 1} pairs {xy 0.5 out 0} capacitors {{p vss 1.0} {p tail 1.0} {x y 0.5}}}
 set caps {sx 2 outb 3 out 5}
-set bias {buffer_p_ma 0.1 pull_n_ma 0.5 keeper_p_ma 0.25 keeper_n_ma 0.15 follower_ma 0.05 follower_early_ma 0.2}
 
 test delay-hand "delay stages at 1, 10 and 100 mV by hand" -body {
     # t_xy 100 * (6 + 4 + 2 + 1) / (6 + 4) = 130; tau 20 * (4 + 1 + 0.5) / 4 =
@@ -44,18 +44,24 @@ test delay-hand "delay stages at 1, 10 and 100 mV by hand" -body {
     # the SX ramp (33 ps), 65 ps, and OUT rises by 93 ps (1.6 fC on the
     # follower, then 8.4 fC at 0.3 mA). t_pq 130 * 8 / 13 = 80. At 10 mV the
     # regeneration is (2.8 - ln 10) * 27.5 = 13.68 ps, at 100 mV none.
-    set result [::feltslicer::predict::delay $figures $wiring $caps $bias 2.0]
+    set result [::feltslicer::predict::delay $figures $wiring $caps 2.0]
     rounded $result {t_pq_ps t_xy_ps t_buffer_ps t_first_ps t_last_ps tdec_ps tdec_10mv_ps tdec_100mv_ps}
 } -result {80.00 130.00 207.00 272.00 300.00 300.00 236.68 223.00}
 
 test delay-later-edge "the decision ends on the later output edge" -body {
     # a follower of 2 mA lifts OUT in 10 fC / 1.85 mA after half the SX ramp,
     # 38 ps, before OUTB has fallen at 65 ps
-    set result [::feltslicer::predict::delay $figures $wiring $caps \
-        [dict replace $bias follower_early_ma 2.0] 2.0]
+    set result [::feltslicer::predict::delay [dict replace $figures follower_early_ma 2.0] $wiring $caps 2.0]
     expr {[dict get $result tdec_ps] == [dict get $result t_first_ps]
         && [dict get $result t_first_ps] > [dict get $result t_buffer_ps]}
 } -result 1
+
+test delay-coupling "a coupling gain of 0.9 adds tau times ln(1/0.9) to the 1 mV decision" -body {
+    set plain [::feltslicer::predict::delay $figures $wiring $caps 2.0]
+    set coupled [::feltslicer::predict::delay $figures $wiring $caps 2.0 0.9]
+    # 27.5 ps * ln(1/0.9) = 2.897 ps
+    format %.3f [expr {[dict get $coupled tdec_ps] - [dict get $plain tdec_ps]}]
+} -result 2.897
 
 test energy-hand "energy counts each wiring capacitor once" -body {
     # 50 fC less half of (5 fF device + 5 fF load) * 2 V = 40 fC, 80 fJ at 2 V.
@@ -69,6 +75,9 @@ test energy-hand "energy counts each wiring capacitor once" -body {
 test sizes-schematic "the sizes come back from the schematic's devices" -body {
     set sizes [::feltslicer::predict::sizes [::feltslicer::predict::devices [read_text $schematic]]]
     set file [::feltslicer::sizes::read [file join $root design strongarm_slicer sizes.txt]]
+    foreach name [dict keys $file unit_*] {
+        dict unset file $name
+    }
     set differ {}
     dict for {name value} $sizes {
         if {![dict exists $file $name] || abs([dict get $file $name] - $value) > 1e-9} {
@@ -89,11 +98,12 @@ test sizes-garbled "a garbled width is rejected" -body {
 } -returnCodes error -result "device XMTAIL: w is not a number: '1.6.0'"
 
 test corner-unknown "a corner that is not in the locked limits is rejected" -body {
-    ::feltslicer::predict::run $schematic hot_and_wet [file join $scratch unknown]
+    ::feltslicer::predict::run $schematic hot_and_wet
 } -returnCodes error -match glob -result "no corner 'hot_and_wet'; there are *"
 
 set rows [::feltslicer::characterise::read $table $limits]
-set design [::feltslicer::sizes::read [file join $root design strongarm_slicer sizes.txt]]
+set design [dict merge [lindex [::feltslicer::sizes::design [file join $root design strongarm_slicer design.txt]] 0] \
+    {input_w 1.6 input_l 0.15 latch_n_w 1.2 latch_p_w 0.72 tail_w 1.6}]
 
 test range-inside "widths on the table's edges are accepted" -body {
     set low [::feltslicer::predict::table $rows tt [dict replace $design input_w 1.6]]
@@ -110,13 +120,21 @@ test range-above "a width just over the table's range is refused" -body {
 } -returnCodes error -result "sizes: input_w 2.41 um is outside the table's range at tt, 1.6 to 2.4 um"
 
 test table-midpoint "half way between two grid points gives the mean of their figures" -body {
-    set middle [::feltslicer::predict::table $rows tt [dict replace $design input_w 2.0]]
+    set middle [::feltslicer::predict::table $rows tt [dict replace $design input_w 1.8]]
     set low [::feltslicer::predict::table $rows tt [dict replace $design input_w 1.6]]
-    set high [::feltslicer::predict::table $rows tt [dict replace $design input_w 2.4]]
+    set high [::feltslicer::predict::table $rows tt [dict replace $design input_w 2.0]]
     format %.6f [expr {[dict get $middle tau_ps] - ([dict get $low tau_ps] + [dict get $high tau_ps]) / 2.0}]
 } -result 0.000000
 
-# schematic against its extracted netlist
+# schematic against its extracted netlist, extracted again when the layout
+# is newer
+
+proc stale_extraction {} {
+    set layout [file join $::root build mag strongarm_slicer.mag]
+    if {![file exists $::extracted] || [file mtime $::extracted] < [file mtime $layout]} {
+        exec signoff extract [file join $::root signoff strongarm_slicer.toml] strongarm_slicer 2>@1
+    }
+}
 
 proc wiring_of {path} {
     set nets [dict create]
@@ -133,13 +151,12 @@ proc wiring_of {path} {
 }
 
 test extracted-slower "the extracted block is predicted slower and dearer by its wiring" -setup {
-    if {![file exists $extracted]} {
-        exec signoff extract [file join $root signoff strongarm_slicer.toml] strongarm_slicer 2>@1
-    }
+    stale_extraction
 } -body {
-    set before [::feltslicer::predict::run $schematic tt [file join $scratch schematic] "" netlist 0]
-    set after [::feltslicer::predict::run $extracted tt [file join $scratch extracted] "" netlist 0]
-    set figures [::feltslicer::predict::table $rows tt $design]
+    set before [::feltslicer::predict::run $schematic tt "" netlist 0]
+    set after [::feltslicer::predict::run $extracted tt "" netlist 0]
+    set built [::feltslicer::predict::sizes [::feltslicer::predict::devices [read_text $schematic]]]
+    set figures [::feltslicer::predict::table $rows tt $built]
     set nets [wiring_of $extracted]
     set c_p [dict get $figures c_p_ff]
     set c_x [dict get $figures c_x_ff]
@@ -151,12 +168,10 @@ test extracted-slower "the extracted block is predicted slower and dearer by its
 } -result {1 1 1}
 
 test sizes-fitted "from sizes alone the fitted wiring predicts the drawn block" -setup {
-    if {![file exists $extracted]} {
-        exec signoff extract [file join $root signoff strongarm_slicer.toml] strongarm_slicer 2>@1
-    }
+    stale_extraction
 } -body {
-    set drawn [::feltslicer::predict::run $extracted tt [file join $scratch drawn] "" netlist 0]
-    set fitted [::feltslicer::predict::run $schematic tt [file join $scratch fitted] "" fit 0]
+    set drawn [::feltslicer::predict::run $extracted tt "" netlist 0]
+    set fitted [::feltslicer::predict::run $schematic tt "" fit 0]
     list [expr {abs([dict get $fitted tdec_ps] / [dict get $drawn tdec_ps] - 1.0) < 0.02}] \
         [expr {abs([dict get $fitted decision_fj] / [dict get $drawn decision_fj] - 1.0) < 0.1}]
 } -result {1 1}
@@ -188,7 +203,7 @@ test post-no-energy "the post script fails on a log with no decision_fj" -body {
 
 test post-ratio "the post script divides the largest delay by the prediction" -body {
     lassign [post delay "tdec_ps = 150\ntdec_ps = 250\n"] status line
-    set predicted [dict get [::feltslicer::predict::run $schematic tt [file join $scratch again] "" netlist 0] tdec_ps]
+    set predicted [dict get [::feltslicer::predict::run $schematic tt "" netlist 0] tdec_ps]
     list $status [expr {abs([lindex [split $line " "] 2] - $predicted) / $predicted < 1e-3}]
 } -result {0 1}
 

@@ -46,8 +46,7 @@ if {![llength $values]} {
 set simulated [tcl::mathfunc::max {*}$values]
 
 if {[catch {
-    ::feltslicer::predict::run $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_CORNER) \
-        [file join $::env(SIGNOFF_DIR) predict] "" netlist 0
+    ::feltslicer::predict::run $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_CORNER) "" netlist 0
 } result]} {
     fail $result
 }

@@ -13,13 +13,15 @@ namespace eval ::feltslicer::bench {
     }
 }
 
-# [[corner]] tables of a limits file, as a list of dicts
-proc ::feltslicer::bench::corners {path} {
+# [[kind]] tables of a limits file, as a list of dicts. A value is a number
+# or a quoted string; in tables other than corners a list or a flag is kept
+# as written.
+proc ::feltslicer::bench::tables {path kind} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
 
-    set corners {}
+    set tables {}
     set current {}
     set inside 0
     set number 0
@@ -31,9 +33,9 @@ proc ::feltslicer::bench::corners {path} {
         }
         if {[regexp {^\[\[?([a-z_]+)\]\]?$} $line -> table]} {
             if {$inside} {
-                lappend corners [corner_checked $current $path]
+                lappend tables $current
             }
-            set inside [expr {$table eq "corner"}]
+            set inside [expr {$table eq $kind}]
             set current [dict create]
             continue
         }
@@ -45,14 +47,21 @@ proc ::feltslicer::bench::corners {path} {
         }
         if {[regexp {^"([^"]*)"$} $value -> text]} {
             set value $text
-        } elseif {![string is double -strict $value]} {
+        } elseif {![string is double -strict $value]
+                && ($kind eq "corner" || ![regexp {^(\[.*\]|true|false)$} $value])} {
             error "$path:$number: $key takes a number or a quoted string, got '$value'"
         }
         dict set current $key $value
     }
     if {$inside} {
-        lappend corners [corner_checked $current $path]
+        lappend tables $current
     }
+    return $tables
+}
+
+# [[corner]] tables of a limits file, as a list of dicts
+proc ::feltslicer::bench::corners {path} {
+    set corners [lmap corner [tables $path corner] {corner_checked $corner $path}]
     if {![llength $corners]} {
         error "$path: no \[\[corner\]\] table"
     }

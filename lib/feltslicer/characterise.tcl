@@ -17,29 +17,54 @@ namespace eval ::feltslicer::characterise {
     variable gamma 1.0
     variable boltzmann 1.380649e-23
 
-    # swept groups and their default grids, from:to:count of the width per finger
-    variable swept {input latch_n latch_p tail}
-    variable grids {input 1.6:2.4:2 latch_n 1.2:1.8:2 latch_p 0.72:1.08:2 tail 1.2:1.6:2}
+    # swept sizes and their default grids, from:to:count
+    variable swept {input_w input_l latch_n_w latch_p_w tail_w}
+    variable grids {input_w 1.6:2.4:3 input_l 0.15:0.25:3 latch_n_w 1.2:1.8:2 latch_p_w 0.72:1.08:2
+        tail_w 1.2:2.0:3}
 
-    variable columns {corner input_w latch_n_w latch_p_w tail_w vtp_v t_int_ps a_int tau_ps t_xy_ps
-        charge_fc c_p_ff c_q_ff c_x_ff c_y_ff vn_mv status}
-    variable figures {vtp_v t_int_ps a_int tau_ps t_xy_ps charge_fc c_p_ff c_q_ff c_x_ff c_y_ff vn_mv}
+    # lengths of the trim unit finger, each read in its own copy of the core
+    variable lengths {0.15 0.2 0.25 0.3 0.35}
+
+    # figures of the transient, and of the operating point before it: the
+    # input pair at the start of evaluation, the latch nfet as it turns on,
+    # the output stage's currents, and the trim unit at each length
+    variable transient {vtp_v t_int_ps a_int tau_ps t_xy_ps charge_fc c_p_ff c_q_ff c_x_ff c_y_ff vn_mv}
+    variable operating {current_ma gm_input_ms vtn_on density buffer_p_ma pull_n_ma keeper_p_ma
+        keeper_n_ma follower_ma follower_early_ma}
+    variable units [lmap length $lengths {string cat unit_mv_ $length}]
+    variable figures [concat $transient gamma $operating $units]
+    variable columns [concat corner $swept $figures status]
+
+    # most runs of one characterisation
+    variable runs_limit 1024
+
+    # |V(X)-V(Y)| at which the trim unit's share is read, V, and the input
+    # the cores with a unit finger see (zero but in the unit's own check)
+    variable unit_level 0.01
+    variable unit_input 0.0
+
+    # current at which the latch nfet is taken to conduct, and the frequency
+    # of the pair's white noise, well above its flicker corner
+    variable conduction 1e-6
+    variable frequency 1e9
 
     # waveform columns the bench writes
-    variable traces {time x y p q tail supply into_x into_y into_p into_q}
+    variable traces [concat {time x y p q tail supply into_x into_y into_p into_q} \
+        [concat {*}[lmap length $lengths {list unit_x_$length unit_y_$length}]]]
 }
 
 # Grids
 
-proc ::feltslicer::characterise::grid {text {name width}} {
+proc ::feltslicer::characterise::grid {text {name width} {minimum 0.42}} {
+    set kind [expr {$minimum == 0.15 ? "length" : "width"}]
     set parts [split $text :]
     if {[llength $parts] != 3} {
         error "$name takes from:to:count, got '$text'"
     }
     lassign $parts from to count
     foreach value [list $from $to] {
-        if {![::feltslicer::runner::number $value] || $value < 0.42} {
-            error "$name '$text': a width must be a number of at least 0.42 um, got '$value'"
+        if {![::feltslicer::runner::number $value] || $value < $minimum} {
+            error "$name '$text': a $kind must be a number of at least $minimum um, got '$value'"
         }
     }
     if {![string is entier -strict $count] || $count < 1} {
@@ -67,11 +92,11 @@ proc ::feltslicer::characterise::grid {text {name width}} {
 proc ::feltslicer::characterise::points {sizes grids} {
     variable swept
     set combinations [list {}]
-    foreach group $swept {
+    foreach name $swept {
         set next {}
         foreach combination $combinations {
-            foreach width [dict get $grids $group] {
-                lappend next [concat $combination [list ${group}_w $width]]
+            foreach value [dict get $grids $name] {
+                lappend next [concat $combination [list $name $value]]
             }
         }
         set combinations $next
@@ -97,6 +122,105 @@ proc ::feltslicer::characterise::points {sizes grids} {
 
 # Bench deck
 
+# The core and its buffers with one trim unit finger of the given length
+# beside each input device, the one under P on (gate on the TRIM port) and
+# the one under Q off (gate on VSS), so both sides carry the same drain
+# junction and only the current and the channel of the on finger differ, as
+# between two codes of the trim. The output latch is left out: the unit is
+# read before it moves.
+proc ::feltslicer::characterise::unit_block {sizes length name} {
+    foreach part {w nf} {
+        if {![dict exists $sizes unit_$part]} {
+            error "sizes: unit_$part of the trim unit finger is missing"
+        }
+    }
+    set finger [dict replace $sizes unit_l $length]
+    set lines [list "* core with a trim unit finger $length um long, written by feltslicer characterise" \
+        ".subckt $name INP INN CLK VDD VSS TRIM"]
+    set kept 0
+    foreach line [split [::feltslicer::netlist::strongarm_slicer $sizes] \n] {
+        if {[regexp {^XM(TAIL|INP|INN|LN|LP|PRE|BP|BN)} $line]} {
+            lappend lines $line
+            incr kept
+        }
+    }
+    if {$kept != 15} {
+        error "the block netlist has changed its form: $kept core and buffer devices where 15 were expected"
+    }
+    lappend lines \
+        [::feltslicer::netlist::device XMUNITP P TRIM TAIL VSS nfet $finger unit] \
+        [::feltslicer::netlist::device XMUNITQ Q VSS TAIL VSS nfet $finger unit] \
+        ".ends $name"
+    return "[join $lines \n]\n"
+}
+
+# Devices of the operating point, on their own supply so the transient's
+# supply charge holds the block alone: the pair at the start of evaluation
+# (drains at VDD, gates at VCM), its drain current difference through
+# current-controlled sources so the tail's own noise drops out, a latch nfet
+# with its gate and drain at VDD and 1 uA out of its source, and the output
+# stage's devices at the terminal voltages of estimate::bias
+proc ::feltslicer::characterise::operating_circuit {sizes} {
+    variable vcm
+    variable conduction
+    set device ::feltslicer::netlist::device
+    return [list \
+        "* operating point: input pair, latch nfet turn-on and output stage" \
+        "VOPCM opcm 0 $vcm AC 1" \
+        "VSENSEP aux op_p 0" \
+        "VSENSEQ aux op_q 0" \
+        [$device XOPTAIL op_tail aux 0 0 nfet $sizes tail] \
+        [$device XOPINP op_p opcm op_tail 0 nfet $sizes input] \
+        [$device XOPINN op_q opcm op_tail 0 nfet $sizes input] \
+        "HOPP op_sensep 0 VSENSEP 1" \
+        "HOPQ op_senseq 0 VSENSEQ 1" \
+        "EOPDIFFERENCE op_difference 0 op_sensep op_senseq 1" \
+        [$device XOPTURN aux aux op_turn 0 nfet $sizes latch_n] \
+        "IOPTURN op_turn 0 $conduction" \
+        "VPULL aux op_pull 0" \
+        [$device XOPPULL op_pull aux 0 0 nfet $sizes pull_n] \
+        "VKEEPER op_keeper 0 0" \
+        [$device XOPKEEPER op_keeper 0 aux aux pfet $sizes keeper_p] \
+        "VBUFFER op_buffer 0 0" \
+        [$device XOPBUFFER op_buffer 0 aux aux pfet $sizes buffer_p] \
+        "VMIDDLE op_middle 0 {vdd/2}" \
+        "VQUARTER op_quarter 0 {vdd/4}" \
+        "VFOLLOWER aux op_follower 0" \
+        [$device XOPFOLLOWER op_follower aux op_middle 0 nfet $sizes follower] \
+        "VFOLLOWEREARLY aux op_follower_early 0" \
+        [$device XOPFOLLOWEREARLY op_follower_early aux op_quarter 0 nfet $sizes follower] \
+        "VKEEPERN op_quarter op_keeper_n 0" \
+        [$device XOPKEEPERN op_keeper_n aux 0 0 nfet $sizes keeper_n]]
+}
+
+# Control lines that print the operating figures after op, and the pair's
+# drain noise density from one noise point
+proc ::feltslicer::characterise::operating_measures {sizes} {
+    variable frequency
+    set input [::feltslicer::netlist::model $sizes input nfet]
+    set nmos [::feltslicer::netlist::model $sizes latch_n nfet]
+    set lines [list \
+        "let current_ma = 1000*(i(vsensep) + i(vsenseq))" \
+        "let gm_input_ms = 1000*@m.xopinp.m$input\[gm\]" \
+        "let vtn_on = @m.xopturn.m$nmos\[vth\]" \
+        "let pull_n_ma = 1000*i(vpull)" \
+        "let keeper_p_ma = 1000*i(vkeeper)" \
+        "let buffer_p_ma = 1000*i(vbuffer)" \
+        "let follower_ma = 1000*i(vfollower)" \
+        "let follower_early_ma = 1000*i(vfollowerearly)" \
+        "let keeper_n_ma = 1000*i(vkeepern)"]
+    foreach name {current_ma gm_input_ms vtn_on pull_n_ma keeper_p_ma buffer_p_ma follower_ma
+            follower_early_ma keeper_n_ma} {
+        lappend lines "echo \"$name = \$&$name\""
+    }
+    lappend lines \
+        "noise v(op_difference) vopcm lin 1 $frequency $frequency" \
+        "setplot noise1" \
+        "let density = onoise_spectrum" \
+        "echo \"density = \$&density\""
+    return $lines
+}
+
 # Three decisions, one clock period each: a first one that brings the tail
 # node and the output latch to their repeated state, then X falling and Y
 # falling. The output latch flips on every decision. The deck checks that
@@ -109,6 +233,8 @@ proc ::feltslicer::characterise::deck {sizes corner} {
     variable start
     variable step
     variable traces
+    variable lengths
+    variable unit_input
     set nfet [::feltslicer::netlist::model $sizes latch_n nfet]
     set pfet [::feltslicer::netlist::model $sizes latch_p pfet]
     set input [::feltslicer::netlist::model $sizes input nfet]
@@ -149,8 +275,15 @@ proc ::feltslicer::characterise::deck {sizes corner} {
         [::feltslicer::bench::header $corner] \
         [string trimright [::feltslicer::netlist::strongarm_slicer $sizes] \n] \
         "" \
+        {*}[lmap length $lengths index [lsearch -all $lengths *] {
+            string trimright [unit_block $sizes $length unit$index] \n
+        }] \
+        "" \
+        {*}[operating_circuit $sizes] \
+        "" \
         ".param vdd=$vdd" \
         "VDD vdd 0 {vdd}" \
+        "VAUX aux 0 {vdd}" \
         "VCLK clk 0 PULSE(0 {vdd} [format %.4g [expr {$start - $edge / 2}]] $edge $edge [format %.4g [expr {$period / 2 - $edge}]] $period)" \
         "VSIGN sign 0 PWL(0 -1 $levels)" \
         "VCM cm 0 $vcm" \
@@ -160,13 +293,17 @@ proc ::feltslicer::characterise::deck {sizes corner} {
         "COUT out 0 5f" \
         "COUTB outb 0 5f" \
         ".ic v(out)={vdd} v(outb)=0" \
+        "VUNITP unit_inp cm [expr {$unit_input / 2}]" \
+        "VUNITN unit_inn cm [expr {-$unit_input / 2}]" \
+        {*}[lmap index [lsearch -all $lengths *] {string cat "XUNIT$index unit_inp unit_inn clk aux 0 cm unit$index"}] \
         "" \
         ".control" \
         "op" \
         "let vtp = abs(@m.xdut.xmlpx.m$pfet\[vth\])" \
         "echo \"vtp = \$&vtp\"" \
+        {*}[operating_measures $sizes] \
         "destroy all" \
-        "save v(xdut.x) v(xdut.y) v(xdut.p) v(xdut.q) v(xdut.tail) i(vdd) [join [lmap name [lsort [array names current]] {set current($name)}]]" \
+        "save v(xdut.x) v(xdut.y) v(xdut.p) v(xdut.q) v(xdut.tail) i(vdd) [join [lmap index [lsearch -all $lengths *] {string cat "v(xunit$index.x) v(xunit$index.y)"}]] [join [lmap name [lsort [array names current]] {set current($name)}]]" \
         "tran $step $stop" \
         "let half = $vdd/2" \
         "let decisions = 2" \
@@ -202,6 +339,9 @@ proc ::feltslicer::characterise::deck {sizes corner} {
         "let into_y = $into_y" \
         "let into_p = $into_p" \
         "let into_q = $into_q" \
+        {*}[concat {*}[lmap length $lengths index [lsearch -all $lengths *] {
+            list "let unit_x_$length = v(xunit$index.x)" "let unit_y_$length = v(xunit$index.y)"
+        }]] \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "wrdata waves.txt [lrange $traces 1 end]" \
@@ -461,7 +601,67 @@ proc ::feltslicer::characterise::figures {folder corner result} {
         c_p_ff $c_p c_q_ff $c_q c_x_ff $c_x c_y_ff $c_y vtp_v $vtp]
     dict set figures vn_mv [noise $figures [dict get $corner temp]]
     dict set figures bias [dict get $first bias]
+
+    # operating point
+    variable operating
+    foreach name $operating {
+        set value [lindex [dict get $result figures $name] end]
+        if {$value <= 0} {
+            error "run $folder: $name must be above zero, got $value"
+        }
+        dict set figures $name $value
+    }
+    dict set figures gamma [gamma [dict get $figures density] [dict get $figures gm_input_ms] \
+        [dict get $corner temp]]
+
+    variable lengths
+    foreach length $lengths {
+        set shares {}
+        foreach cycle {1 2} sign {1 -1} {
+            set edge_time [expr {($start + $cycle * $period) * 1e12}]
+            try {
+                lappend shares [unit $waves $edge_time $sign $length]
+            } on error message {
+                error "run $folder: decision $cycle: $message"
+            }
+        }
+        dict set figures unit_mv_$length [expr {([lindex $shares 0] + [lindex $shares 1]) / 2.0}]
+    }
     return $figures
+}
+
+# Excess noise factor of one input device from the density of the two
+# drains' current difference, 4kT*gamma*gm each, V/sqrt(Hz) through 1 Ohm
+proc ::feltslicer::characterise::gamma {density gm_ms temp} {
+    variable boltzmann
+    set kelvin [expr {$temp + 273.15}]
+    if {$density <= 0 || $gm_ms <= 0 || $kelvin <= 0} {
+        error "gamma needs a positive density, gm and absolute temperature, got $density, $gm_ms mS, $kelvin K"
+    }
+    return [expr {$density ** 2 / (8 * $boltzmann * $kelvin * $gm_ms * 1e-3)}]
+}
+
+# Input the trim unit finger stands for, mV at the gate: the block with the
+# finger and no input against the block at the bench's input, at the moment
+# the latter's |V(X)-V(Y)| reaches the unit level, both still growing
+# linearly. sign is that of the bench's input in the decision. A finger
+# that speeds P reads positive; a long one whose channel slows P more than
+# its current speeds it reads negative.
+proc ::feltslicer::characterise::unit {waves edge_time sign length} {
+    variable overdrive
+    variable unit_level
+    variable period
+    set times [dict get $waves time]
+    set plain [lmap x [dict get $waves x] y [dict get $waves y] {expr {abs($x - $y)}}]
+    set when [crossing $times $plain $unit_level rise $edge_time]
+    if {$when eq "" || $when > $edge_time + $period * 0.5e12} {
+        error "|V(X)-V(Y)| never reaches [expr {$unit_level * 1e3}] mV, so the trim unit cannot be read"
+    }
+    set with_unit [at $times [lmap x [dict get $waves unit_x_$length] y [dict get $waves unit_y_$length] {
+        expr {$y - $x}
+    }] $when]
+    set bench [at $times [lmap x [dict get $waves x] y [dict get $waves y] {expr {$y - $x}}] $when]
+    return [expr {$with_unit / ($sign * $bench) * $overdrive * 1e3}]
 }
 
 # Input-referred noise proxy, mV. The pair integrates 4kT*gamma/(gm*t_int)
@@ -582,7 +782,11 @@ proc ::feltslicer::characterise::sweep {pairs folder threads} {
     }
     # the deck clears and checks its own crossing measures and prints
     # t_xy_ps = failed for a decision that was not reached
-    set results [::feltslicer::runner::sweep $jobs -threads $threads -figures vtp \
+    variable operating
+    variable swept
+    variable runs_limit
+    set results [::feltslicer::runner::sweep $jobs -threads $threads -figures [concat vtp $operating] \
+        -runs $runs_limit \
         -per_decision t_xy_ps -may_fail {fall_time spread_end} \
         -undecided {failed:t_xy_ps missing:t_xy_ps count:t_xy_ps}]
 
@@ -590,8 +794,8 @@ proc ::feltslicer::characterise::sweep {pairs folder threads} {
     foreach pair $pairs job $jobs result $results {
         lassign $pair corner sizes
         set row [dict create corner [dict get $corner name]]
-        foreach group {input latch_n latch_p tail} {
-            dict set row ${group}_w [dict get $sizes ${group}_w]
+        foreach name $swept {
+            dict set row $name [dict get $sizes $name]
         }
         if {[dict get $result status] eq "ok"} {
             set row [dict merge $row [figures [dict get $result folder] $corner $result]]
@@ -610,13 +814,17 @@ proc ::feltslicer::characterise::sweep {pairs folder threads} {
 proc ::feltslicer::characterise::format_row {row} {
     variable columns
     set formats {t_int_ps %.2f a_int %.4g tau_ps %.2f t_xy_ps %.2f charge_fc %.2f
-        c_p_ff %.3f c_q_ff %.3f c_x_ff %.3f c_y_ff %.3f vn_mv %.4f vtp_v %.4f}
+        c_p_ff %.3f c_q_ff %.3f c_x_ff %.3f c_y_ff %.3f vn_mv %.4f vtp_v %.4f gamma %.4f
+        current_ma %.5g gm_input_ms %.5g vtn_on %.5g density %.5g buffer_p_ma %.5g pull_n_ma %.5g
+        keeper_p_ma %.5g keeper_n_ma %.5g follower_ma %.5g follower_early_ma %.5g}
     set cells {}
     foreach column $columns {
         if {![dict exists $row $column]} {
             lappend cells ""
         } elseif {[dict exists $formats $column]} {
             lappend cells [format [dict get $formats $column] [dict get $row $column]]
+        } elseif {[string match unit_mv_* $column]} {
+            lappend cells [format %.4f [dict get $row $column]]
         } else {
             lappend cells [dict get $row $column]
         }
@@ -624,9 +832,11 @@ proc ::feltslicer::characterise::format_row {row} {
     return [join $cells ,]
 }
 
-proc ::feltslicer::characterise::table {rows command} {
+# The second line holds the sizes the table did not sweep, so a table made
+# with other fixed parts is found out
+proc ::feltslicer::characterise::table {rows command fixed} {
     variable columns
-    set lines [list "# made by $command" [join $columns ,]]
+    set lines [list "# made by $command" "# fixed sizes: $fixed" [join $columns ,]]
     foreach row $rows {
         lappend lines [format_row $row]
     }
@@ -639,6 +849,7 @@ proc ::feltslicer::characterise::table {rows command} {
 proc ::feltslicer::characterise::read {path {limits ""}} {
     variable columns
     variable figures
+    variable swept
     variable ::feltslicer::root
     if {$limits eq ""} {
         set limits [file join $root signoff strongarm_slicer.limits.toml]
@@ -682,7 +893,7 @@ proc ::feltslicer::characterise::read {path {limits ""}} {
         if {$status ni {ok infeasible}} {
             error "$path:$number: status must be ok or infeasible, got '$status'"
         }
-        foreach column {input_w latch_n_w latch_p_w tail_w} {
+        foreach column $swept {
             if {![::feltslicer::runner::number [dict get $row $column]]} {
                 error "$path:$number: $column is not a number: '[dict get $row $column]'"
             }
@@ -707,33 +918,55 @@ proc ::feltslicer::characterise::read {path {limits ""}} {
     return $rows
 }
 
+# The fixed sizes a table was made with, from its second line
+proc ::feltslicer::characterise::fixed {path} {
+    set channel [open $path r]
+    gets $channel
+    set line [gets $channel]
+    close $channel
+    if {![regexp {^# fixed sizes: (.*)$} $line -> fixed]} {
+        error "$path: the second line does not give the fixed sizes the table was made with"
+    }
+    if {[catch {dict size $fixed}] || ![dict size $fixed]} {
+        error "$path: the fixed sizes line cannot be read: '$fixed'"
+    }
+    dict for {name value} $fixed {
+        if {![::feltslicer::runner::number $value]} {
+            error "$path: the fixed size $name is not a number: '$value'"
+        }
+    }
+    return $fixed
+}
+
 # Figures of the step 2 table at the sizes, interpolated linearly in each
 # width between the grid points around it. A width on a grid point takes
 # that point alone, so a tail clipped to the input width needs no
 # neighbour. A width outside the grid is refused rather than extrapolated.
-proc ::feltslicer::characterise::interpolate {rows sizes name names} {
+proc ::feltslicer::characterise::interpolate {table sizes name names} {
     variable swept
-    set here {}
-    foreach row $rows {
-        if {[dict get $row corner] eq $name} {
-            lappend here $row
-        }
+    if {[lindex $table 0] ne "index"} {
+        set table [index $table]
     }
-    if {![llength $here]} {
+    set corners [lindex $table 1]
+    if {![dict exists $corners $name]} {
         error "the table has no row at corner $name"
     }
+    set grids [dict get $corners $name grids]
+    set points [dict get $corners $name points]
 
-    # grid points around each width
+    # grid points around each size
     set brackets {}
-    foreach group $swept {
-        set width [dict get $sizes ${group}_w]
-        set grid [lsort -real -unique [lmap row $here {dict get $row ${group}_w}]]
+    foreach parameter $swept grid $grids {
+        if {![dict exists $sizes $parameter]} {
+            error "sizes: $parameter is missing"
+        }
+        set width [dict get $sizes $parameter]
         set low [lindex $grid 0]
         set high [lindex $grid end]
         if {$width < $low || $width > $high} {
-            error "sizes: ${group}_w $width um is outside the table's range at $name, $low to $high um"
+            error "sizes: $parameter $width um is outside the table's range at $name, $low to $high um"
         }
-        set exact [lsearch -inline -real $grid $width]
+        set exact [lsearch -inline -exact -real $grid $width]
         if {$exact ne ""} {
             lappend brackets [list [list $exact 1.0]]
             continue
@@ -769,26 +1002,14 @@ proc ::feltslicer::characterise::interpolate {rows sizes name names} {
     }
     foreach item $cell {
         lassign $item point weight
-        set found ""
-        foreach row $here {
-            set match 1
-            foreach group $swept value $point {
-                if {[dict get $row ${group}_w] != $value} {
-                    set match 0
-                    break
-                }
-            }
-            if {$match} {
-                set found $row
-                break
-            }
+        set key [key $point]
+        set label [join [lmap parameter $swept value $point {format "%s %s" $parameter $value}] ", "]
+        if {![dict exists $points $key]} {
+            error "the table has no point at $name with $label um, so the sizes cannot be interpolated"
         }
-        set label [join [lmap group $swept value $point {format "%s %s" $group $value}] ", "]
-        if {$found eq ""} {
-            error "the table has no point at $name with widths $label um, so the sizes cannot be interpolated"
-        }
+        set found [dict get $points $key]
         if {[dict get $found status] ne "ok"} {
-            error "the table's point at $name with widths $label um is [dict get $found status], so the sizes cannot be interpolated"
+            error "the table's point at $name with $label um is [dict get $found status], so the sizes cannot be interpolated"
         }
         foreach figure $names {
             dict set figures $figure [expr {[dict get $figures $figure] + $weight * [dict get $found $figure]}]
@@ -797,54 +1018,30 @@ proc ::feltslicer::characterise::interpolate {rows sizes name names} {
     return $figures
 }
 
-# Corner with the largest mean of a figure over the sizes that are ok at
-# every corner of the rows, so corners are compared size for size
-proc ::feltslicer::characterise::worst {rows figure} {
-    variable figures
-    if {$figure ni $figures} {
-        error "no figure '$figure'; there are $figures"
-    }
-    set corners {}
-    set values [dict create]
+proc ::feltslicer::characterise::key {values} {
+    return [lmap value $values {format %.6g $value}]
+}
+
+# The rows by corner, each corner with the grid of every swept size and its
+# rows by point, so a search interpolates without scanning the table
+proc ::feltslicer::characterise::index {rows} {
+    variable swept
+    set corners [dict create]
     foreach row $rows {
-        set corner [dict get $row corner]
-        if {$corner ni $corners} {
-            lappend corners $corner
-        }
-        if {[dict get $row status] ne "ok"} {
-            continue
-        }
-        set key [list [dict get $row input_w] [dict get $row latch_n_w] [dict get $row latch_p_w] [dict get $row tail_w]]
-        dict set values $key $corner [dict get $row $figure]
+        set name [dict get $row corner]
+        set point [lmap parameter $swept {dict get $row $parameter}]
+        dict set corners $name points [key $point] $row
     }
-    set common [dict filter $values script {key byCorner} {
-        expr {[dict size $byCorner] == [llength $corners]}
-    }]
-    if {![dict size $common]} {
-        error "no size is ok at every corner of the table, so the corners cannot be compared"
-    }
-
-    set worst ""
-    foreach corner $corners {
-        set sum 0.0
-        dict for {key byCorner} $common {
-            set sum [expr {$sum + [dict get $byCorner $corner]}]
+    dict for {name corner} $corners {
+        set grids {}
+        foreach parameter $swept position [lsearch -all $swept *] {
+            lappend grids [lsort -real -unique [lmap key [dict keys [dict get $corner points]] {
+                lindex $key $position
+            }]]
         }
-        set mean [expr {$sum / [dict size $common]}]
-        if {$worst eq "" || $mean > $largest} {
-            set worst $corner
-            set largest $mean
-        }
+        dict set corners $name grids $grids
     }
-    return $worst
-}
-
-proc ::feltslicer::characterise::slowest {rows {figure t_xy_ps}} {
-    return [worst $rows $figure]
-}
-
-proc ::feltslicer::characterise::noisiest {rows} {
-    return [worst $rows vn_mv]
+    return [list index $corners]
 }
 
 # Command
@@ -864,13 +1061,18 @@ proc ::feltslicer::characterise::relative {path} {
 proc ::feltslicer::characterise::run {options} {
     variable swept
     variable ::feltslicer::root
-    set sizes [::feltslicer::sizes::read [dict get $options sizes]]
-    ::feltslicer::sizes::require $sizes $::feltslicer::netlist::groups
+    lassign [::feltslicer::sizes::design [dict get $options design]] fixed
     set grids [dict create]
-    foreach group $swept {
-        set option [string map {_ -} $group]-w
-        dict set grids $group [grid [dict get $options $option] --$option]
+    foreach parameter $swept {
+        set option [string map {_ -} $parameter]
+        set minimum [expr {[string match *_l $parameter] ? 0.15 : 0.42}]
+        dict set grids $parameter [grid [dict get $options $option] --$option $minimum]
     }
+    set sizes $fixed
+    foreach parameter $swept {
+        dict set sizes $parameter [lindex [dict get $grids $parameter] 0]
+    }
+    ::feltslicer::sizes::require $sizes $::feltslicer::netlist::groups
     lassign [points $sizes $grids] points clipped
 
     set limits [file join $root signoff strongarm_slicer.limits.toml]
@@ -885,9 +1087,9 @@ proc ::feltslicer::characterise::run {options} {
     }
 
     # the command as run, every grid spelled out
-    set command [list bin/feltslicer characterise --sizes [relative [dict get $options sizes]]]
-    foreach group $swept {
-        set option [string map {_ -} $group]-w
+    set command [list bin/feltslicer characterise --design [relative [dict get $options design]]]
+    foreach parameter $swept {
+        set option [string map {_ -} $parameter]
         lappend command --$option [dict get $options $option]
     }
     foreach corner [dict get $options corner] {
@@ -906,7 +1108,7 @@ proc ::feltslicer::characterise::run {options} {
     set rows [sweep $pairs [dict get $options folder] $threads]
     set seconds [expr {([clock milliseconds] - $began) / 1000.0}]
 
-    ::feltslicer::write_file [dict get $options out] [table $rows [join $command]]
+    ::feltslicer::write_file [dict get $options out] [table $rows [join $command] $fixed]
     set infeasible [lsearch -all -inline -exact [lmap row $rows {dict get $row status}] infeasible]
     set summary [dict create command [join $command] runs [llength $rows] sizes [llength $points] \
         corners [llength $corners] clipped $clipped infeasible [llength $infeasible] \
@@ -949,8 +1151,8 @@ proc ::feltslicer::characterise::report {summary} {
         lappend lines "Points that never decided:" ""
         foreach row $rows {
             if {[dict get $row status] eq "infeasible"} {
-                lappend lines "* [dict get $row corner], input [dict get $row input_w], latch nfet\
-                    [dict get $row latch_n_w], latch pfet [dict get $row latch_p_w], tail [dict get $row tail_w] um" ""
+                lappend lines "* [dict get $row corner], input [dict get $row input_w] x [dict get $row input_l],\
+                    latch nfet [dict get $row latch_n_w], latch pfet [dict get $row latch_p_w], tail [dict get $row tail_w] um" ""
             }
         }
     }

@@ -17,6 +17,9 @@ namespace eval ::feltslicer::estimate {
     variable activity {
         p 1 q 1 x 0.75 y 0.75 tail 0.25 sx 0.5 sy 0.5 out 0.5 outb 0.5
     }
+
+    # output stage currents that output takes, mA
+    variable currents {buffer_p_ma pull_n_ma keeper_p_ma keeper_n_ma follower_ma follower_early_ma}
 }
 
 proc ::feltslicer::estimate::base {net} {
@@ -32,6 +35,9 @@ proc ::feltslicer::estimate::add {name net amount} {
 }
 
 proc ::feltslicer::estimate::value {word} {
+    if {[string is double -strict $word]} {
+        return [expr {double($word)}]
+    }
     set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
     if {[regexp -nocase {^([-+0-9.eE]+)([fpnum]?)$} $word -> number unit]
             && [string is double -strict $number]} {
@@ -174,7 +180,8 @@ proc ::feltslicer::estimate::ramp {cap vdd current} {
 # only half way down then, but the follower is still well on and makes up for
 # it, so no OUTB ramp is added. The stage ends on the later of the two edges.
 proc ::feltslicer::estimate::output {caps bias vdd load} {
-    require $bias {buffer_p_ma pull_n_ma keeper_p_ma keeper_n_ma follower_ma follower_early_ma}
+    variable currents
+    require $bias $currents
     set buffer_current [dict get $bias buffer_p_ma]
     set keeper_p [dict get $bias keeper_p_ma]
     set keeper_n [dict get $bias keeper_n_ma]

@@ -7,10 +7,12 @@ proc ::feltslicer::usage {} {
         "       feltslicer netlist ?--sizes FILE? ?--out FILE?"
         "       feltslicer bench NAME ?--corner CORNER? ?--netlist FILE? ?--folder DIR?"
         "                        ?--param NAME=VALUE ...?"
-        "       feltslicer characterise ?--sizes FILE? ?--input-w FROM:TO:COUNT? ?--latch-n-w FROM:TO:COUNT?"
-        "                        ?--latch-p-w FROM:TO:COUNT? ?--tail-w FROM:TO:COUNT? ?--corner CORNER ...?"
+        "       feltslicer characterise ?--design FILE? ?--input-w FROM:TO:COUNT? ?--input-l FROM:TO:COUNT?"
+        "                        ?--latch-n-w FROM:TO:COUNT? ?--latch-p-w FROM:TO:COUNT? ?--tail-w FROM:TO:COUNT?"
+        "                        ?--corner CORNER ...?"
         "                        ?--threads N? ?--folder DIR? ?--out FILE? ?--report FILE?"
         "       feltslicer predict --corner CORNER --sizes FILE|--netlist FILE ?--table FILE? ?--folder DIR?"
+        "       feltslicer size ?--design FILE? ?--table FILE? ?--limits FILE? ?--out FILE?"
     } \n]
 }
 
@@ -90,13 +92,13 @@ proc ::feltslicer::main {arguments} {
             }
             characterise {
                 set defaults [dict create \
-                    sizes [file join $root design strongarm_slicer sizes.txt] \
+                    design [file join $root design strongarm_slicer design.txt] \
                     corner {} threads "" \
                     folder [file join $root build runs characterise] \
                     out [file join $root data strongarm_slicer characterise.csv] \
                     report [file join $root runs characterise.rst]]
-                dict for {group grid} $characterise::grids {
-                    dict set defaults [string map {_ -} $group]-w $grid
+                dict for {parameter grid} $characterise::grids {
+                    dict set defaults [string map {_ -} $parameter] $grid
                 }
                 set options [options [lrange $arguments 1 end] $defaults corner]
                 set summary [characterise::run $options]
@@ -133,10 +135,28 @@ proc ::feltslicer::main {arguments} {
                     write_file $netlist [netlist::strongarm_slicer [sizes::read $sizes_path]]
                     set wiring_from fit
                 }
-                set result [predict::run $netlist $corner $folder [dict get $options table] $wiring_from]
+                set result [predict::run $netlist $corner [dict get $options table] $wiring_from]
                 dict for {name value} $result {
                     puts "$name = [format %.4g $value]"
                 }
+            }
+            size {
+                set options [options [lrange $arguments 1 end] [dict create \
+                    design [file join $root design strongarm_slicer design.txt] \
+                    table [file join $root data strongarm_slicer characterise.csv] \
+                    limits [file join $root signoff strongarm_slicer.limits.toml] \
+                    out [file join $root build sizes strongarm_slicer.txt]]]
+                set result [size::run $options]
+                puts [size::report $result]
+                if {[dict get $result failure] ne ""} {
+                    error "[dict get $result failure]; no sizes written"
+                }
+                set command [list bin/feltslicer size]
+                foreach name {design table} {
+                    lappend command --$name [characterise::relative [dict get $options $name]]
+                }
+                write_file [dict get $options out] [size::text [dict get $result sizes] [join $command]]
+                puts "wrote [characterise::relative [dict get $options out]]"
             }
             default {
                 error [usage]

@@ -2,16 +2,8 @@
 
 namespace eval ::feltslicer::noise {
     variable boltzmann 1.380649e-23
-    variable vcm 0.9
 
-    # white-noise frequency of the pair's drain current; flicker noise is
-    # gone well below it
-    variable frequency 1e9
-
-    # current at which the latch nfet is taken to conduct
-    variable conduction 1e-6
-
-    # swept groups of the characterisation table
+    # device groups whose sizes the characterisation table sweeps
     variable swept {input latch_n latch_p tail}
 
     # matching constants of the kit, V um, from one device's threshold
@@ -50,15 +42,15 @@ proc ::feltslicer::noise::check {sizes} {
 
 # Table
 
-# Figures of the step 2 table at the sizes. C on P and X is the larger of
-# the two sides.
+# Figures of the step 2 table at the sizes, the operating point among them.
+# C on P and X is the larger of the two sides.
 proc ::feltslicer::noise::lookup {rows sizes name} {
     set found [::feltslicer::characterise::interpolate $rows $sizes $name \
-        {t_int_ps a_int t_xy_ps c_p_ff c_q_ff c_x_ff c_y_ff}]
-    return [dict create \
-        t_int_ps [dict get $found t_int_ps] a_int [dict get $found a_int] t_xy_ps [dict get $found t_xy_ps] \
-        c_p_ff [expr {max([dict get $found c_p_ff], [dict get $found c_q_ff])}] \
-        c_x_ff [expr {max([dict get $found c_x_ff], [dict get $found c_y_ff])}]]
+        {t_int_ps a_int t_xy_ps c_p_ff c_q_ff c_x_ff c_y_ff current_ma gm_input_ms vtn_on gamma}]
+    set figures [dict remove $found c_q_ff c_y_ff]
+    dict set figures c_p_ff [expr {max([dict get $found c_p_ff], [dict get $found c_q_ff])}]
+    dict set figures c_x_ff [expr {max([dict get $found c_x_ff], [dict get $found c_y_ff])}]
+    return $figures
 }
 
 # Kit
@@ -99,75 +91,10 @@ proc ::feltslicer::noise::coefficient {coefficients model} {
     return [dict get $coefficients $model]
 }
 
-# Operating point
-
-# The pair at the start of evaluation (P and Q at VDD, gates at VCM, CLK
-# high): the tail current, gm of one input device, and the noise density of
-# the difference of the two drain currents, from which gamma follows. The
-# difference is taken through a current-controlled source, so the tail's own
-# noise, which is common to both sides, drops out. Also the threshold of a
-# latch nfet with its gate and drain at VDD and 1 uA out of its source, so
-# its body effect is that of the moment it turns on.
-proc ::feltslicer::noise::bias {sizes corner folder} {
-    variable vcm
-    variable frequency
-    variable conduction
-    variable boltzmann
-    set device ::feltslicer::netlist::device
-    set input [::feltslicer::netlist::model $sizes input nfet]
-    set nmos [::feltslicer::netlist::model $sizes latch_n nfet]
-    set lines [list \
-        "* input pair gm and drain noise at the start of evaluation, latch nfet turn-on" \
-        [::feltslicer::bench::header $corner] \
-        ".param vdd=[dict get $corner vdd]" \
-        "VDD vdd 0 {vdd}" \
-        "VCM cm 0 $vcm AC 1" \
-        "VSENSEP vdd p 0" \
-        "VSENSEQ vdd q 0" \
-        [$device XMTAIL tail vdd 0 0 nfet $sizes tail] \
-        [$device XMINP p cm tail 0 nfet $sizes input] \
-        [$device XMINN q cm tail 0 nfet $sizes input] \
-        "HP sensep 0 VSENSEP 1" \
-        "HQ senseq 0 VSENSEQ 1" \
-        "EDIFFERENCE difference 0 sensep senseq 1" \
-        [$device XMTURN vdd vdd turn 0 nfet $sizes latch_n] \
-        "ITURN turn 0 $conduction" \
-        ".control" \
-        "op" \
-        "let current_ma = 1000*(i(vsensep) + i(vsenseq))" \
-        "let gm_input_ms = 1000*@m.xminp.m$input\[gm\]" \
-        "let vtn_on = @m.xmturn.m$nmos\[vth\]" \
-        "echo \"current_ma = \$&current_ma\"" \
-        "echo \"gm_input_ms = \$&gm_input_ms\"" \
-        "echo \"vtn_on = \$&vtn_on\"" \
-        "noise v(difference) vcm lin 1 $frequency $frequency" \
-        "setplot noise1" \
-        "let density = onoise_spectrum" \
-        "echo \"density = \$&density\"" \
-        ".endc" \
-        ".end"]
-    set names {current_ma gm_input_ms vtn_on density}
-    set result [::feltslicer::runner::run $folder [join $lines \n] -figures $names]
-    set bias [dict create]
-    foreach name $names {
-        set value [lindex [dict get $result figures $name] end]
-        if {$value <= 0} {
-            error "run $folder: $name must be above zero, got $value"
-        }
-        dict set bias $name $value
-    }
-
-    # two devices, 4kT*gamma*gm each
-    set kelvin [expr {[dict get $corner temp] + 273.15}]
-    dict set bias gamma [expr {[dict get $bias density] ** 2
-        / (8 * $boltzmann * $kelvin * [dict get $bias gm_input_ms] * 1e-3)}]
-    return $bias
-}
-
 proc ::feltslicer::noise::options {arguments} {
     variable ::feltslicer::root
     set options [dict create -table [file join $root data strongarm_slicer characterise.csv] \
-        -folder "" -limits "" -inputs "" -matching ""]
+        -limits "" -inputs "" -matching ""]
     if {[llength $arguments] % 2} {
         error "option '[lindex $arguments end]' has no value"
     }
@@ -180,23 +107,15 @@ proc ::feltslicer::noise::options {arguments} {
     return $options
 }
 
-# Inputs of both models: the table's figures at the sizes, the bias run, the
-# corner's temperature, and the window and gain derived from them. The table
-# is read first, so sizes it cannot serve fail before any run.
+# Inputs of both models: the table's figures at the sizes, the corner's
+# temperature, and the window and gain derived from them
 proc ::feltslicer::noise::inputs {sizes corner args} {
-    variable ::feltslicer::root
     set options [options $args]
     set corner [corner $corner [dict get $options -limits]]
     set name [dict get $corner name]
     check $sizes
     set rows [::feltslicer::characterise::read [dict get $options -table] [dict get $options -limits]]
-    set figures [lookup $rows $sizes $name]
-
-    set folder [dict get $options -folder]
-    if {$folder eq ""} {
-        set folder [file join $root build runs predict noise-$name]
-    }
-    set inputs [dict merge $figures [bias $sizes $corner $folder]]
+    set inputs [lookup $rows $sizes $name]
     dict set inputs temp [dict get $corner temp]
     dict set inputs corner $name
     return [derive $inputs]
@@ -308,22 +227,4 @@ proc ::feltslicer::noise::offset_model {sizes inputs coefficients} {
         pair_mv $pair latch_n_mv $latch_n latch_p_mv $latch_p \
         latch_n_gate_mv [dict get $sigmas latch_n] latch_p_gate_mv [dict get $sigmas latch_p] \
         turn_on_gain $turn_on gain $gain]
-}
-
-# Corner with the larger figure, from the figures alone
-proc ::feltslicer::noise::noisiest {figures} {
-    set worst ""
-    dict for {name value} $figures {
-        if {![::feltslicer::runner::number $value]} {
-            error "the figure at $name is not a number: '$value'"
-        }
-        if {$worst eq "" || $value > $largest} {
-            set worst $name
-            set largest $value
-        }
-    }
-    if {$worst eq ""} {
-        error "no corner to compare"
-    }
-    return $worst
 }

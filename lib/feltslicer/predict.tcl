@@ -144,16 +144,19 @@ proc ::feltslicer::predict::wire {wiring net} {
 
 # Step 2 figures at the sizes
 proc ::feltslicer::predict::table {rows corner sizes} {
+    variable ::feltslicer::estimate::currents
     return [::feltslicer::characterise::interpolate $rows $sizes $corner \
-        {t_int_ps a_int tau_ps t_xy_ps charge_fc c_p_ff c_q_ff c_x_ff c_y_ff}]
+        [concat {t_int_ps a_int tau_ps t_xy_ps charge_fc c_p_ff c_q_ff c_x_ff c_y_ff} $currents]]
 }
 
-# Delay at 1, 10 and 100 mV and its stages, ps. The table gives the
-# schematic's crossing of X and Y through VDD/2 and tau; wiring on P and X
-# slows the common-mode fall in proportion, and wiring on X, with the
+# Delay at 1, 10 and 100 mV at the gates and its stages, ps. The table gives
+# the schematic's crossing of X and Y through VDD/2 and tau; wiring on P and
+# X slows the common-mode fall in proportion, and wiring on X, with the
 # capacitance between X and Y counted twice, slows regeneration. The output
-# stage is the hand estimate on the netlist's own capacitance.
-proc ::feltslicer::predict::delay {figures wiring caps bias vdd} {
+# stage is the hand estimate on the netlist's own capacitance, with the
+# output stage's currents from the table. gain is the front end's coupling
+# gain, which takes each overdrive at the pins down before the gates.
+proc ::feltslicer::predict::delay {figures wiring caps vdd {gain 1.0}} {
     variable regeneration
     variable load
     set c_p [dict get $figures c_p_ff]
@@ -165,11 +168,11 @@ proc ::feltslicer::predict::delay {figures wiring caps bias vdd} {
     set t_xy [expr {[dict get $figures t_xy_ps] * ($c_p + $c_x + $w_p + $w_x) / ($c_p + $c_x)}]
     set tau [expr {[dict get $figures tau_ps] * ($c_x + $w_x + $w_xy) / $c_x}]
     set t_pq [expr {$t_xy * ($c_p + $w_p) / ($c_p + $w_p + $c_x + $w_x)}]
-    set stages [::feltslicer::estimate::output $caps $bias $vdd $load]
+    set stages [::feltslicer::estimate::output $caps $figures $vdd $load]
 
     set result [dict create t_pq_ps $t_pq t_xy_ps $t_xy tau_ps $tau]
     foreach {name overdrive} {1mv 1.0 10mv 10.0 100mv 100.0} {
-        set growth [expr {max(0.0, $regeneration - log($overdrive))}]
+        set growth [expr {max(0.0, $regeneration - log($overdrive * $gain))}]
         set buffer [expr {$t_xy + $growth * $tau}]
         if {$name eq "1mv"} {
             dict set result t_buffer_ps $buffer
@@ -226,23 +229,62 @@ proc ::feltslicer::predict::fitted {sizes} {
     return [dict create nets $nets pairs $pairs capacitors $capacitors]
 }
 
-# Output stage currents at the sizes and corner. A schematic and its
-# extracted netlist have the same sizes, so one operating-point run serves
-# both within a process; the run takes most of a prediction's time.
-proc ::feltslicer::predict::bias {sizes corner folder} {
-    variable biases
-    set key [list [lsort -stride 2 $sizes] [dict get $corner name]]
-    if {![info exists biases] || ![dict exists $biases $key]} {
-        dict set biases $key [::feltslicer::estimate::bias $sizes $corner $folder]
-    }
-    return [dict get $biases $key]
+# Every figure of one corner for a block: its netlist text and sizes, the
+# table's rows and the corner. With wiring_from set to fit, the text is a
+# schematic and the wiring comes from the fit, so the figures are those of
+# the block once drawn. noise 0 leaves out noise and offset sigma.
+proc ::feltslicer::predict::block {text sizes rows corner {wiring_from netlist} {noise 1} {gain 1.0}} {
+    return [at [prepare $text $sizes $wiring_from] $sizes $rows $corner $noise $gain]
 }
 
-# Every figure of one corner for a netlist. With wiring_from set to fit, the
-# netlist is a schematic and the wiring comes from the fit, so the figures
-# are those of the block once drawn. noise 0 leaves out the noise and offset
-# run, which the benches' post script does not need.
-proc ::feltslicer::predict::run {netlist corner_name folder {table ""} {wiring_from netlist} {noise 1}} {
+# The capacitance on each net and the wiring, which every corner shares
+proc ::feltslicer::predict::prepare {text sizes wiring_from} {
+    set caps [::feltslicer::estimate::caps $text]
+    if {$wiring_from eq "fit"} {
+        set wiring [fitted $sizes]
+        dict for {net femto} [dict get $wiring nets] {
+            ::feltslicer::estimate::add caps $net $femto
+        }
+    } elseif {$wiring_from eq "netlist"} {
+        set wiring [wiring $text]
+    } else {
+        error "wiring comes from the netlist or the fit, not '$wiring_from'"
+    }
+    return [dict create caps $caps wiring $wiring]
+}
+
+# Every figure at one corner from what prepare gives
+proc ::feltslicer::predict::at {prepared sizes rows corner {noise 1} {gain 1.0}} {
+    set caps [dict get $prepared caps]
+    set wiring [dict get $prepared wiring]
+    set name [dict get $corner name]
+    set figures [table $rows $name $sizes]
+    set vdd [dict get $corner vdd]
+
+    set result [delay $figures $wiring $caps $vdd $gain]
+    dict set result decision_fj [energy $figures $wiring $caps $vdd]
+    if {!$noise} {
+        return $result
+    }
+    set inputs [::feltslicer::noise::derive [dict merge [::feltslicer::noise::lookup $rows $sizes $name] \
+        [dict create temp [dict get $corner temp] corner $name]]]
+    dict set result vn_mv [expr {[dict get [::feltslicer::noise::vn_model $inputs] vn_mv] / $gain}]
+    dict set result offset_sigma_mv [expr {[dict get [::feltslicer::noise::offset_model $sizes $inputs \
+        [coefficients]] offset_sigma_mv] / $gain}]
+    return $result
+}
+
+# The kit's matching constants, read once a process
+proc ::feltslicer::predict::coefficients {} {
+    variable coefficients
+    if {![info exists coefficients]} {
+        set coefficients [::feltslicer::noise::coefficients]
+    }
+    return $coefficients
+}
+
+# Every figure of one corner for a netlist file, as block gives them
+proc ::feltslicer::predict::run {netlist corner_name {table ""} {wiring_from netlist} {noise 1}} {
     variable ::feltslicer::root
     if {$table eq ""} {
         set table [file join $root data strongarm_slicer characterise.csv]
@@ -257,31 +299,6 @@ proc ::feltslicer::predict::run {netlist corner_name folder {table ""} {wiring_f
     close $channel
 
     set sizes [sizes [devices $text]]
-    set figures [table [::feltslicer::characterise::read $table $limits] $corner_name $sizes]
-    set caps [::feltslicer::estimate::caps $text]
-    if {$wiring_from eq "fit"} {
-        set wiring [fitted $sizes]
-        dict for {net femto} [dict get $wiring nets] {
-            ::feltslicer::estimate::add caps $net $femto
-        }
-    } else {
-        set wiring [wiring $text]
-    }
-    set vdd [dict get $corner vdd]
-    set bias [bias $sizes $corner $folder]
-
-    set result [delay $figures $wiring $caps $bias $vdd]
-    dict set result decision_fj [energy $figures $wiring $caps $vdd]
-
-    # noise and offset sigma share one operating-point and noise run
-    if {!$noise} {
-        return $result
-    }
-    set inputs [::feltslicer::noise::inputs $sizes $corner_name -table $table \
-        -folder [file join $folder noise]]
-    dict set result vn_mv [dict get [::feltslicer::noise::vn $sizes $corner_name \
-        -inputs $inputs -table $table] vn_mv]
-    dict set result offset_sigma_mv [dict get [::feltslicer::noise::offset_sigma $sizes \
-        $corner_name -inputs $inputs -table $table] offset_sigma_mv]
-    return $result
+    set rows [::feltslicer::characterise::index [::feltslicer::characterise::read $table $limits]]
+    return [block $text $sizes $rows $corner $wiring_from $noise]
 }

@@ -66,15 +66,22 @@ namespace eval ::feltslicer::sizes {
         coupling_gain delay_ps energy_fj}
 
     # sizes that feltslicer size chooses
-    variable chosen {input_w input_l latch_n_w latch_p_w tail_w}
+    variable chosen {input_w input_l latch_n_w latch_p_w tail_w unit_l}
 }
 
 # The design input as {sizes targets}: the fixed sizes, and every target,
-# each of which must be given
+# each of which must be given. It is read without the shared reader, which
+# serves the built sizes alone.
 proc ::feltslicer::sizes::design {path} {
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    return [split_design [parse $text $path] $path]
+}
+
+proc ::feltslicer::sizes::split_design {all path} {
     variable targets
     variable chosen
-    set all [read $path]
     set fixed [dict create]
     set goals [dict create]
     dict for {name value} $all {
@@ -94,6 +101,3 @@ proc ::feltslicer::sizes::design {path} {
     return [list $fixed $goals]
 }
 
-proc ::feltslicer::sizes::format_sizes {sizes} {
-    return [join [lmap {name value} $sizes {format "%-17s %s" $name $value}] \n]\n
-}

@@ -201,12 +201,17 @@ proc ::feltslicer::wiring::extract {sizes folder} {
 # Terms: constant, a size or row height, a product of two or three, or 1/ one
 
 proc ::feltslicer::wiring::factors {term} {
+    variable parsed
+    if {[info exists parsed] && [dict exists $parsed $term]} {
+        return [dict get $parsed $term]
+    }
     set word {[a-z][a-z0-9_]*}
     if {![regexp "^(1/)?(${word}(\\*${word}){0,2})\$" $term -> inverse body]
             || ($inverse ne "" && [string first * $body] >= 0)} {
         error "cannot read the term '$term'"
     }
-    return [list [expr {$inverse ne ""}] [split $body *]]
+    dict set parsed $term [list [expr {$inverse ne ""}] [split $body *]]
+    return [dict get $parsed $term]
 }
 
 proc ::feltslicer::wiring::names {term} {
@@ -482,11 +487,23 @@ proc ::feltslicer::wiring::read {path} {
 # Wiring capacitance of each net at sizes, fF, with the X-Y and OUT-OUTB
 # coupling. Every term must lie within the range of the generated sizes,
 # because the fit is not trusted outside it.
+# The table of a path, read again only when the file has changed, because a
+# search predicts hundreds of sizes from one table
+proc ::feltslicer::wiring::cached {path} {
+    variable tables
+    set stamp [list [file mtime $path] [file size $path]]
+    if {![info exists tables] || ![dict exists $tables $path]
+            || [dict get $tables $path stamp] ne $stamp} {
+        dict set tables $path [dict create stamp $stamp table [read $path]]
+    }
+    return [dict get $tables $path table]
+}
+
 proc ::feltslicer::wiring::predict {sizes {path ""}} {
     if {$path eq ""} {
         set path [file join $::feltslicer::root data strongarm_slicer wiring.csv]
     }
-    set table [read $path]
+    set table [cached $path]
     set result [dict create]
     foreach net [lrange [columns] 3 end] {
         dict set result $net 0.0
