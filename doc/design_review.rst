@@ -4,7 +4,7 @@ Design review
 This table keeps every failing case found in the plan of the StrongARM slicer and in the
 block as it was built, with its fix and the test or run that covers it. R1 to R13 came
 with the plan. F1 to F8 were found while the first block was built, F9 to F14 while
-its floorplan was redrawn, F15 to F18 while it was redrawn in two tiers, and F19 while its offset was modelled. C1 to C5 are the
+its floorplan was redrawn, F15 to F18 while it was redrawn in two tiers, F19 while its offset was modelled, and F20 to F22 while the sizing step was built. C1 to C5 are the
 cases of the second review of the plan, and R14 to R18 those of the review of the plan
 as revised after the first block (allocation, sizing in the build, codes 0 and 31, trim
 range at every corner). Severity is high where a binding row or a
@@ -111,8 +111,10 @@ Cases of the plan
        has built when it turns on and the latch PMOS through the integration gain;
        ``tests/noise.test`` holds it to a hand calculation at tt within 0.8 to 1.25
        (pair 7.04 mV, latch NMOS 2.67 mV, latch PMOS 0.93 mV, 7.59 mV in all). The
-       offset bench is not built yet (``brief:bench:offset``). At the committed
-       sizes the prediction is 7.3 to 9.3 mV, above the 5 to 6 mV bound of R15.
+       offset bench is not built yet (``brief:bench:offset``). ``feltslicer size``
+       divides it by the coupling gain of 0.9 to refer it to the pins. At the
+       tool's sizes the prediction is 7.5 to 9.3 mV at the pins, inside what 15
+       units cover at each corner (R15).
    * - R11
      - trnoise ignores the seed.
      - high
@@ -348,6 +350,40 @@ Cases found while building the block
        affected; the offset bench must run on it or give the schematic ``mult``
        (``brief:bench:offset``).
      - The offset bench, when it is built.
+   * - F20
+     - The trim unit does not follow the pair's overdrive alone. Read in the
+       characterisation's linear range, a finger as short as the pair gives a unit
+       2.2 times larger at ff_hot than at ss_cold (the hand estimate), a 0.25 um
+       finger a nearly flat one, a 0.35 um finger one smallest at ff_hot, and a
+       1.0 um finger moved the decision the wrong way at tt, because the on
+       finger's channel slows its side once P falls. A tool that took k from
+       the overdrive would size the pair for the wrong corner.
+     - high
+     - The table reads the unit at five finger lengths, and ``feltslicer size``
+       picks the length whose corner ratio covers the offset best (0.35 um for the
+       committed sizes, k of 1.2). The trim sets the finger's width for the 2.2 mV
+       limit.
+     - ``tests/characterise.test`` case ``unit-cancelled`` (the table's unit
+       applied against the finger leaves 8% of it); the trim's 32-code bench, when
+       it is built.
+   * - F21
+     - The plan's allocation for the core without trim, 400 ps and 185 fJ, is out
+       of reach: no candidate of the step 2 table gets below 439 ps or 217 fJ after
+       the wiring fit, with or without the trim coverage. The trim's 50 ps and
+       40 fJ no longer fit under the rows.
+     - high
+     - The design input allocates 475 ps and 225 fJ, which leaves the trim about
+       28 ps and 29 fJ. The trim issue must win the rest back or the rows fail with
+       the fingers in.
+     - ``doc/tool.rst``, Step 3 (The allocation); the trim's delay and energy
+       benches at codes 0, 16 and 31, when they are built.
+   * - F22
+     - The table's interpolator looked a size up on its grid by string, so 2.0
+       missed the grid point written 2 and took the mean of its neighbours
+       instead: 70.855 ps against the point's 70.53 ps for t_int at tt.
+     - medium
+     - The lookup compares numbers (``lsearch -exact -real``).
+     - ``tests/noise.test`` case ``lookup-number-form``.
 
 Second review of the plan
 -------------------------
@@ -434,10 +470,12 @@ Review of the revised plan
        within 2.0 mV, which allows 2.2 mV at every corner. The tool takes k from the
        characterised unit at each corner, and the sigma bound 15 × 2.2 mV / (3.5 k)
        comes to about 5 to 6 mV.
-     - Not built yet. The 32-code bench prints the unit and the range at every corner
-       (``brief:block:trim``, ``brief:bench:offset``), and the tool's offset sigma is
-       compared with the Monte Carlo at tt (``brief:tool:characterise``,
-       ``brief:tool:predict``).
+     - ``feltslicer size`` takes k at each corner from the characterised unit of each
+       finger length and requires 15 units to cover 3.5 sigma at every corner; the
+       committed sizes reach 0.98 of the range at ff_hot with k of 1.2 (F20,
+       ``doc/tool.rst``, Step 3; ``tests/size.test`` cases ``accept-unit`` and
+       ``accept-coverage``). The 32-code bench and the Monte Carlo at tt are not built
+       yet (``brief:block:trim``, ``brief:bench:offset``, ``brief:tool:predict``).
    * - R16
      - The allocation of delay and energy added up exactly to the rows (425 + 75 ps,
        200 + 50 fJ), although the prediction rows allow an error of a quarter. It also

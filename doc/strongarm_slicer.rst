@@ -46,9 +46,12 @@ INP above INN.
      - supply
      - 1.62 to 1.98 V and ground
 
-The sizes live in ``design/strongarm_slicer/sizes.txt``, which both the netlist writer
-(``bin/feltslicer netlist``) and the Magic layout generator (``layout/``) read. Widths are
-per finger. Groups marked lvt use ``sky130_fd_pr__nfet_01v8_lvt``. At ss_cold the
+``feltslicer size`` chooses the pair, latch and tail from the step 2 table and the
+design input ``design/strongarm_slicer/design.txt`` (``doc/tool.rst``, Step 3), and
+``make`` builds the block from its output, ``build/sizes/strongarm_slicer.txt``. Both the
+netlist writer (``bin/feltslicer netlist``) and the Magic layout generator (``layout/``)
+read that file, and the committed ``design/strongarm_slicer/sizes.txt`` is a copy of it.
+Widths are per finger. Groups marked lvt use ``sky130_fd_pr__nfet_01v8_lvt``. At ss_cold the
 standard NMOS and PMOS thresholds add up to 1.73 V (``estimate::bias``), above the
 1.62 V supply, so a standard latch would regenerate in weak inversion. A low-threshold
 PMOS is no way out, because ``sky130_fd_pr__pfet_01v8_lvt`` has no model below
@@ -65,7 +68,7 @@ L = 0.35 um.
    * - input
      - input pair, each side
      - 1.6 x 5
-     - 0.15
+     - 0.18
      - lvt
    * - tail
      - clocked tail, one finger a side
@@ -107,6 +110,11 @@ L = 0.35 um.
      - 0.42, 1.0
      - 0.15
      - lvt NMOS
+   * - unit
+     - trim unit finger, not drawn yet
+     - 0.42
+     - 0.35
+     - lvt
 
 The netlist writer gives each finger its own instance (``W`` a finger, ``m`` the
 count), as the layout extracts, because the models pick their size bin from ``W``.
@@ -146,16 +154,17 @@ The TAIL strips are strapped in metal 1 to a bar under the core that joins the t
 halves. Substrate taps run under the core, over the upper tier and along both sides,
 with metal 1 on every tap (case F16), and the n-well tap lies between the two PMOS rows.
 Every port is labelled on metal in the top cell. P, Q, X, Y, SX and SY carry labels too,
-not ports, so that the benches can probe them. The block is 10.40 um by 10.99 um, and
-signoff counts 116.9 um2 in the sign-off run of commit d363b8e.
+not ports, so that the benches can probe them. The block is 10.70 um by 10.99 um, and
+signoff counts 120.3 um2 in the sign-off run of commit 5cfe1fe.
 
 Results
 -------
 
 The figures below come from ``signoff run signoff/strongarm_slicer.toml`` at commit
-d363b8e. DRC, LVS and extraction pass, and the delay and energy rows hold at every
-corner. The allocation for the core without trim is 400 ps at every corner and 185 fJ
-at ff_hot.
+5cfe1fe, the first block sized by the tool. DRC, LVS and extraction pass, and the
+delay and energy rows hold at every corner. The design input allocates the core 475 ps
+at every corner and 225 fJ at ff_hot (the plan's 400 ps and 185 fJ are out of reach,
+``doc/tool.rst``, Step 3).
 
 .. list-table:: Extracted block, worst value at each corner
    :header-rows: 1
@@ -169,51 +178,120 @@ at ff_hot.
      - ff_hot
    * - delay, tdec_ps (1 mV past the trip point)
      - at most 500 ps
-     - 400 ps
-     - 293
-     - 472
-     - 422
-     - 222
+     - 475 ps
+     - 302
+     - 471
+     - 429
+     - 236
    * - energy, decision_fj (PRBS7)
      - at most 250 fJ
-     - 185 fJ at ff_hot
-     - 141
-     - 106
-     - 122
+     - 225 fJ at ff_hot
+     - 143
+     - 109
+     - 125
      - 200
    * - tdec_10mv_ps
      -
      -
-     - 243
+     - 252
      - 355
-     - 345
-     - 191
+     - 351
+     - 204
    * - tdec_100mv_ps
      -
      -
-     - 212
-     - 309
-     - 300
-     - 165
+     - 219
+     - 310
+     - 305
+     - 177
    * - trip_mv
      -
      -
-     - 1.14
-     - 0.79
+     - 1.06
+     - 0.80
      - 0.97
-     - 1.58
+     - 1.27
+   * - predicted_ratio, delay
+     - 0.8 to 1.25
+     -
+     - 1.00
+     - 1.01
+     - 0.94
+     - 0.99
+   * - predicted_ratio, energy
+     - 0.8 to 1.25
+     -
+     - 0.95
+     - 0.97
+     - 0.96
+     - 0.96
 
-The block meets the delay row with 28 ps to spare at ss_cold and the energy row with
-50 fJ at ff_hot. It is 72 ps over the allocation at ss_cold and 22 ps at ss_hot, and
-15 fJ over it at ff_hot. Against the one-tier layout of the sign-off run of commit
-27a2067 (364, 605, 523 and 269 ps, 220 fJ at ff_hot) it is 71 ps faster at tt, 133 ps
-at ss_cold, 101 ps at ss_hot and 47 ps at ff_hot, and draws 20 fJ less at ff_hot. The
-schematic of the same sizes gives 196, 307, 294 and 149 ps at tt, ss_cold, ss_hot and
-ff_hot, and 167 fJ at ff_hot (``bin/feltslicer bench`` without ``--netlist`` on the
-sizes of commit d363b8e, scratch runs), so the layout now costs 1.4 to 1.5 times the
-schematic's delay, against 1.5 to 1.6 before.
+The block meets the delay row with 29 ps to spare at ss_cold and the energy row with
+50 fJ at ff_hot, and it is inside its allocation at every corner.
 
-The trip point lies 0.8 to 1.6 mV from zero. The two halves are mirrored, but the two
+Tool sizes against hand sizes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tool kept every hand size of the first block but the pair's length, which it took
+from 0.15 to 0.18 um so that 15 trim units cover 3.5 sigma of the offset at every
+corner. Its predicted offset sigma at the gates falls from 7.3 to 9.3 mV to 6.7 to
+8.4 mV, and the delay and energy after extraction barely move:
+
+.. list-table:: Extracted block, hand sizes (sign-off run of commit d363b8e) against tool sizes (commit 5cfe1fe)
+   :header-rows: 1
+
+   * - Figure
+     - Sizes
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - delay (ps)
+     - hand
+     - 293
+     - 472
+     - 422
+     - 222
+   * - delay (ps)
+     - tool
+     - 302
+     - 471
+     - 429
+     - 236
+   * - energy (fJ)
+     - hand
+     - 141
+     - 106
+     - 122
+     - 200
+   * - energy (fJ)
+     - tool
+     - 143
+     - 109
+     - 125
+     - 200
+   * - area (um2)
+     - hand
+     - 116.9
+     -
+     -
+     -
+   * - area (um2)
+     - tool
+     - 120.3
+     -
+     -
+     -
+
+The longer pair costs 7 to 14 ps at tt, ss_hot and ff_hot and 2 to 3 fJ. At ss_cold,
+the corner that binds the delay, the two blocks agree within a picosecond. The hand sizing took at least 220 ngspice runs
+that the history records (trial output stages, floorplans, the tail study of 88 runs
+and five sign-off runs, counted from the commit messages and this document), and
+more in scratch runs that were not kept. The tool took the 384 runs of its table,
+which it reuses for every later sizing, and none of its own. Both count the sign-off
+runs that checked the result.
+
+The trip point lies 0.8 to 1.3 mV from zero. The two halves are mirrored, but the two
 latch crossings run at different heights and the OUT and OUTB lines at different
 places, and the calibration takes that up with the rest of the offset.
 
@@ -228,40 +306,41 @@ places, and the calibration takes that up with the rest of the offset.
      - ff_hot
    * - t_pq_ps
      - P or Q falls
-     - 54
-     - 70
-     - 74
-     - 45
+     - 61
+     - 73
+     - 79
+     - 56
    * - t_xy_ps
      - X or Y falls
-     - 115
-     - 167
-     - 178
-     - 89
+     - 125
+     - 168
+     - 186
+     - 106
    * - t_buffer_ps
      - SX or SY rises
-     - 204
-     - 337
-     - 289
-     - 152
+     - 212
+     - 336
+     - 296
+     - 167
    * - t_first_ps
      - first of OUT and OUTB
-     - 251
-     - 399
-     - 361
-     - 192
+     - 259
+     - 398
+     - 368
+     - 206
    * - t_last_ps
      - last of OUT and OUTB, the decision's tdec_ps
-     - 293
-     - 472
-     - 422
-     - 222
+     - 302
+     - 471
+     - 429
+     - 236
 
 The delay bench times each stage from the CLK rising VDD/2 crossing that starts the
 decision. On the extracted netlist each net is probed at the node that carries its
 name, which is one point of its RC network. At 1 mV, X and Y first fall together, so
 ``t_xy_ps`` marks the common-mode fall and most of ``t_buffer_ps - t_xy_ps`` is
-regeneration. That interval takes 170 ps at ss_cold against 103 ps on the schematic.
+regeneration. That interval takes 168 ps at ss_cold, against 103 ps on the schematic of
+the hand sizes.
 The first output to cross is the one pulled down. The other rises on its follower and
 then on the keeper PMOS, 73 ps later at ss_cold.
 
@@ -449,13 +528,13 @@ t_int depend less on the input common mode (4.8 times its 0.9 V value at 0.6 V, 
 commit 2cf6a2e with the longer tail, scratch bench runs) against 615 and 526 ps in the
 sign-off run of that commit. So the tail stays at 0.15 um.
 
-The tail_length fault doubles ``tail_l`` in the sizes reader. In the sign-off run of
-commit d363b8e it takes the delay from 293 to 323 ps at tt, 472 to 497 ps at ss_cold,
-422 to 473 ps at ss_hot and 222 to 254 ps at ff_hot. At ss_cold, the corner of the
-row, doubling the tail length costs 5.4%, against 3.6% on the one-tier layout of commit
-27a2067 (605 to 627 ps). The block holds the row even with the fault, so the fault is
-not caught and stays listed in ``signoff/pending``. The margin is not given up to
-catch it.
+The tail_length fault doubles ``tail_l`` in the sizes reader, after the tool's choice, so
+the rebuilt block carries it. In the sign-off run of commit 5cfe1fe it takes the delay
+from 302 to 334 ps at tt, 471 to 496 ps at ss_cold, 429 to 481 ps at ss_hot and 236 to
+274 ps at ff_hot. At ss_cold, the slowest corner, doubling the tail length costs 5.3%,
+as on the hand-sized block (472 to 497 ps at commit d363b8e). The block holds the row
+even with the fault, so the fault is not caught and stays listed in
+``signoff/pending``. The margin is not given up to catch it.
 
 .. list-table:: Delay at tt against the input common mode, extracted block (ps)
    :header-rows: 1
@@ -574,5 +653,12 @@ Planted faults
    * - tail_length
      - ``tests/faults/tail_length.patch``, the sizes reader doubles ``tail_l``
      - spec:delay
-     - not caught, because the block holds the delay row with the fault too; 497 ps at
-       ss_cold with the fault against 472 ps without
+     - not caught, because the block holds the delay row with the fault too; 496 ps at
+       ss_cold with the fault against 471 ps without (commit 5cfe1fe)
+   * - fastest_corner
+     - ``tests/faults/fastest_corner.patch``, ``feltslicer size`` takes the fastest corner
+       as the slowest
+     - the step's own acceptance (``bin/feltslicer size``, "the delay row fails at")
+     - not caught: the sizes it chooses (the tail at 1.2 um) are predicted at 496 ps at
+       ss_cold and 498 ps at ss_hot, inside the row, and reach 481 ps at ss_cold after
+       extraction (``doc/tool.rst``, Step 3)

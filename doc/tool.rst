@@ -1213,31 +1213,32 @@ Noise and offset sigma
 
 ``::feltslicer::noise::vn sizes corner`` predicts the input-referred rms noise of the
 core and ``::feltslicer::noise::offset_sigma sizes corner`` the sigma of its untrimmed
-offset, both in mV. Neither runs a transient. Each takes the step 2 table at the sizes
-and one ngspice run at the corner, and returns a dict whose first entry is ``vn_mv`` or
+offset, both in mV. Neither runs a simulation. Each takes the step 2 table at the
+sizes, operating point included, and returns a dict whose first entry is ``vn_mv`` or
 ``offset_sigma_mv`` and whose other entries are the parts below. The corner is a name
 from the locked limits (or a corner dict with that name). Options are ``-table`` (the
-committed table by default), ``-folder`` (``build/runs/predict/noise-CORNER`` by
-default), ``-limits``, ``-matching`` (the kit file of matching constants) and
-``-inputs``, which hands in the inputs of an earlier ``noise::inputs`` call so that one
-run serves both figures.
+committed table by default), ``-limits``, ``-matching`` (the kit file of matching
+constants) and ``-inputs``, which hands in the inputs of an earlier ``noise::inputs``
+call so that one lookup serves both figures.
 
 Inputs
 ^^^^^^
 
 From the table we take t_int, A_int, t_xy, C(P) and C(X), the last two as the larger of
-the two sides. Between grid points every width is interpolated linearly, so the figures
-come from up to 16 points of the cell around the sizes. A width that sits on a grid point
-takes that point alone, which lets a tail clipped to the input width go without a
-neighbour. A width outside the table's range at the corner is rejected with the range,
-and so is a cell with a missing or infeasible point. The table holds widths only, so
-lengths and finger counts must be those of the sizes the table was made with.
+the two sides, and the operating point. Between grid points every swept size is
+interpolated linearly, so the figures come from up to 32 points of the cell around the
+sizes. A size that sits on a grid point takes that point alone, which lets a tail
+clipped to the input width go without a neighbour. A size outside the table's range at
+the corner is rejected with the range, and so is a cell with a missing or infeasible
+point. Finger counts and the lengths the table does not sweep must be those of the
+design input the table was made with.
 
-The run sets up the pair at the start of evaluation, as ``estimate::bias`` does (P and
-Q at VDD, both gates at 0.9 V, CLK high), and reads the tail current and gm of one
-input device. A ``.noise`` analysis at 1 GHz then gives the density S of the difference
-of the two drain currents, taken through current-controlled sources so that the tail's
-noise, common to both sides, drops out. With 4kT*gamma*gm for each device,
+The operating point comes from the characterisation deck (Step 2, The bench): the pair
+at the start of evaluation (P and Q at VDD, both gates at 0.9 V, CLK high), the tail
+current and gm of one input device, and from a ``.noise`` point at 1 GHz the density S
+of the difference of the two drain currents, taken through current-controlled sources
+so that the tail's noise, common to both sides, drops out. With 4kT*gamma*gm for each
+device,
 
    gamma = S / (8 k T gm)
 
@@ -1391,20 +1392,23 @@ Of the two 125 C corners ff_hot is the noisier, 1.31 times ss_hot. The design re
 large at ff_hot because integration ends there at a gain of only 6.7. The pair alone
 gives 1.20.
 
-Note that the pair alone gives 7.04 mV of offset sigma at every corner. That is above
-the bound of about 5 to 6 mV that the trim's range and unit set on the untrimmed sigma,
-so the committed sizes do not meet the offset budget yet.
+Note that the pair alone gives 7.04 mV of offset sigma at every corner at these hand
+sizes. What the trim can cover depends on the finger's unit at each corner, which the
+table reads (Step 2); ``feltslicer size`` lengthened the pair to 0.18 um to bring every
+corner inside the range (Step 3).
 
-The block's netlist has no input network yet, so the pins are the pair's gates. Once the
-coupling capacitors are in, both figures must be divided by the coupling gain, and the
-bias network's kT/(Cc + Cin) added to the noise.
+The block's netlist has no input network yet, so the pins are the pair's gates.
+``feltslicer size`` divides both figures by the design input's coupling gain of 0.9.
+Once the coupling capacitors are in, the bias network's kT/(Cc + Cin) must be added to
+the noise.
 
 Hand calculation at tt
 ^^^^^^^^^^^^^^^^^^^^^^
 
-The run gives I = 0.568 mA, gm = 2.756 mS, a current-difference density of 1.209e-11
-A/sqrt(Hz) and ``vtn_on`` = 0.703 V. The table gives t_int = 67.62 ps, t_xy = 79.53 ps,
-A_int = 27.98, C(P) = 6.871 fF and C(X) = 5.357 fF. Then
+At the hand sizes the table's operating point gives I = 0.568 mA, gm = 2.756 mS, a
+current-difference density of 1.209e-11 A/sqrt(Hz) and ``vtn_on`` = 0.703 V, and its
+transient t_int = 67.62 ps, t_xy = 79.53 ps, A_int = 27.98, C(P) = 6.871 fF and C(X) =
+5.357 fF. Then
 
 * gamma = (1.209e-11)^2 / (8 k 300.15 K x 2.756 mS) = 1.60
 * window = 67.62 ps, and A = min(27.98, 2.756 x 67.62 / 6.871) = 27.13
@@ -1477,5 +1481,5 @@ two can be compared.
 to 1.25, which a factor of sqrt(2) (one side of the pair left out or counted twice)
 fails. It also checks the lookup on and between grid points and just inside and just
 outside the range, the window and gain limits in both orders, both models on made-up
-figures, the kit's constant and a missing or garbled kit file, and that ff_hot comes
-out noisier than ss_hot with the two in either order.
+figures, and the kit's constant and a missing or garbled kit file. The choice of the
+noisiest corner moved to ``tests/size.test``.

@@ -43,7 +43,7 @@ test netlist-ports "the subcircuit has the block's ports in order" -body {
 # four fingers of 2 um: drains 2 strips and sources 3, each 0.29 x 2 um,
 # shared out over the four instances
 test netlist-pair "the input pair is written a finger an instance, with its strips shared out" -body {
-    set text [::feltslicer::netlist::strongarm_slicer [dict replace [dict remove $sizes input_lvt] input_w 2 input_nf 4]]
+    set text [::feltslicer::netlist::strongarm_slicer [dict replace [dict remove $sizes input_lvt] input_w 2 input_l 0.15 input_nf 4]]
     regexp -inline -line {^XMINP .*$} $text
 } -result {{XMINP P INP TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 m=4 ad=0.29 as=0.435 pd=2.29 ps=3.435}}
 

@@ -104,7 +104,7 @@ test term-inverse-product "the inverse of a product is rejected" -body {
 test generated-chosen "every generated size and the held-back one give every chosen size" -body {
     set misses {}
     foreach {name changes} [concat $::feltslicer::wiring::generated [list held $::feltslicer::wiring::held]] {
-        foreach size $::feltslicer::sizes::chosen {
+        foreach size $::feltslicer::characterise::swept {
             if {![dict exists $changes $size]} {
                 lappend misses $name:$size
             }

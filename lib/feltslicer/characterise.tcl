@@ -86,13 +86,11 @@ proc ::feltslicer::characterise::grid {text {name width} {minimum 0.42}} {
     return $widths
 }
 
-# Every combination of the grids as sizes dicts. A tail wider than the input
-# is clipped to the input width, and a point that then repeats another is
-# dropped; the clipped count comes back as well.
-proc ::feltslicer::characterise::points {sizes grids} {
-    variable swept
+# Every combination of the values of the named grids, as dicts in the order
+# of the names, the last name varying fastest
+proc ::feltslicer::characterise::combinations {grids names} {
     set combinations [list {}]
-    foreach name $swept {
+    foreach name $names {
         set next {}
         foreach combination $combinations {
             foreach value [dict get $grids $name] {
@@ -101,6 +99,15 @@ proc ::feltslicer::characterise::points {sizes grids} {
         }
         set combinations $next
     }
+    return $combinations
+}
+
+# Every combination of the grids as sizes dicts. A tail wider than the input
+# is clipped to the input width, and a point that then repeats another is
+# dropped; the clipped count comes back as well.
+proc ::feltslicer::characterise::points {sizes grids} {
+    variable swept
+    set combinations [combinations $grids $swept]
 
     set points {}
     set seen {}
@@ -177,20 +184,7 @@ proc ::feltslicer::characterise::operating_circuit {sizes} {
         "EOPDIFFERENCE op_difference 0 op_sensep op_senseq 1" \
         [$device XOPTURN aux aux op_turn 0 nfet $sizes latch_n] \
         "IOPTURN op_turn 0 $conduction" \
-        "VPULL aux op_pull 0" \
-        [$device XOPPULL op_pull aux 0 0 nfet $sizes pull_n] \
-        "VKEEPER op_keeper 0 0" \
-        [$device XOPKEEPER op_keeper 0 aux aux pfet $sizes keeper_p] \
-        "VBUFFER op_buffer 0 0" \
-        [$device XOPBUFFER op_buffer 0 aux aux pfet $sizes buffer_p] \
-        "VMIDDLE op_middle 0 {vdd/2}" \
-        "VQUARTER op_quarter 0 {vdd/4}" \
-        "VFOLLOWER aux op_follower 0" \
-        [$device XOPFOLLOWER op_follower aux op_middle 0 nfet $sizes follower] \
-        "VFOLLOWEREARLY aux op_follower_early 0" \
-        [$device XOPFOLLOWEREARLY op_follower_early aux op_quarter 0 nfet $sizes follower] \
-        "VKEEPERN op_quarter op_keeper_n 0" \
-        [$device XOPKEEPERN op_keeper_n aux 0 0 nfet $sizes keeper_n]]
+        {*}[::feltslicer::estimate::stage_circuit $sizes aux op_]]
 }
 
 # Control lines that print the operating figures after op, and the pair's

@@ -250,6 +250,31 @@ proc ::feltslicer::estimate::agrees {measured estimate low high} {
     return [expr {$ratio >= $low && $ratio <= $high}]
 }
 
+# The output stage's devices at the terminal voltages output takes, each
+# current through a source named for it (VPULL, VKEEPER, VBUFFER, VFOLLOWER,
+# VFOLLOWEREARLY, VKEEPERN), on the given supply; node names take the prefix
+proc ::feltslicer::estimate::stage_circuit {sizes supply {prefix ""}} {
+    set device ::feltslicer::netlist::device
+    foreach node {pull keeper buffer middle quarter follower follower_early keeper_n} {
+        set $node $prefix$node
+    }
+    return [list \
+        "VPULL $supply $pull 0" \
+        [$device XMPULL $pull $supply 0 0 nfet $sizes pull_n] \
+        "VKEEPER $keeper 0 0" \
+        [$device XMKEEPER $keeper 0 $supply $supply pfet $sizes keeper_p] \
+        "VBUFFER $buffer 0 0" \
+        [$device XMBUFFER $buffer 0 $supply $supply pfet $sizes buffer_p] \
+        "VMIDDLE $middle 0 {vdd/2}" \
+        "VQUARTER $quarter 0 {vdd/4}" \
+        "VFOLLOWER $supply $follower 0" \
+        [$device XMFOLLOWER $follower $supply $middle 0 nfet $sizes follower] \
+        "VFOLLOWEREARLY $supply $follower_early 0" \
+        [$device XMFOLLOWEREARLY $follower_early $supply $quarter 0 nfet $sizes follower] \
+        "VKEEPERN $quarter $keeper_n 0" \
+        [$device XMKEEPERN $keeper_n $supply 0 0 nfet $sizes keeper_n]]
+}
+
 # Tail current and input pair gm at the start of evaluation (P and Q at VDD,
 # gates at VCM, CLK high), the thresholds of a latch NMOS and PMOS, the gm of
 # a latch half at its trip point, the saturation currents of the buffer pfet,
@@ -276,20 +301,7 @@ proc ::feltslicer::estimate::bias {sizes corner folder {vcm 0.9}} {
         [$device XMLP half 0 vdd vdd pfet $sizes latch_p] \
         [$device XMTN trip trip 0 0 nfet $sizes latch_n] \
         [$device XMTP trip trip vdd vdd pfet $sizes latch_p] \
-        "VPULL vdd pull 0" \
-        [$device XMPULL pull vdd 0 0 nfet $sizes pull_n] \
-        "VKEEPER keeper 0 0" \
-        [$device XMKEEPER keeper 0 vdd vdd pfet $sizes keeper_p] \
-        "VBUFFER buffer 0 0" \
-        [$device XMBUFFER buffer 0 vdd vdd pfet $sizes buffer_p] \
-        "VMIDDLE middle 0 {vdd/2}" \
-        "VQUARTER quarter 0 {vdd/4}" \
-        "VFOLLOWER vdd follower 0" \
-        [$device XMFOLLOWER follower vdd middle 0 nfet $sizes follower] \
-        "VFOLLOWEREARLY vdd follower_early 0" \
-        [$device XMFOLLOWEREARLY follower_early vdd quarter 0 nfet $sizes follower] \
-        "VKEEPERN quarter keeper_n 0" \
-        [$device XMKEEPERN keeper_n vdd 0 0 nfet $sizes keeper_n] \
+        {*}[stage_circuit $sizes vdd] \
         ".control" \
         "op" \
         "let current_ma = 1000*i(vsense)" \

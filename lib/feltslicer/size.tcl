@@ -138,16 +138,7 @@ proc ::feltslicer::size::lattice {rows} {
         dict set axes $parameter [lsort -real -unique $values]
     }
 
-    set candidates [list {}]
-    foreach parameter $swept {
-        set next {}
-        foreach candidate $candidates {
-            foreach value [dict get $axes $parameter] {
-                lappend next [concat $candidate [list $parameter $value]]
-            }
-        }
-        set candidates $next
-    }
+    set candidates [::feltslicer::characterise::combinations $axes $swept]
     return [lmap candidate $candidates {
         expr {[dict get $candidate tail_w] > [dict get $candidate input_w] ? [continue] : $candidate}
     }]

@@ -154,7 +154,7 @@ proc ::feltslicer::wiring::sizes_with {changes} {
     lassign [::feltslicer::sizes::design \
         [file join $::feltslicer::root design strongarm_slicer design.txt]] fixed
     set chosen [dict create]
-    foreach name $::feltslicer::sizes::chosen {
+    foreach name $::feltslicer::characterise::swept {
         if {![dict exists $changes $name]} {
             error "generated sizes: $name is chosen by feltslicer size and must be given"
         }
