@@ -72,8 +72,10 @@ Cases of the plan
        unequal tau, table and corner list in both orders), ``noisiest-hot`` and
        ``noisiest-hot-swapped`` (ss_hot and ff_hot, both at 125 C, with unequal
        gamma). Every row is predicted at every corner before the sizes are written
-       (``accept-*`` cases), and the ``fastest_corner`` fault shows the acceptance
-       stopping a tool that sizes at the fastest corner.
+       (``accept-*`` cases). The sibling fault ``noisiest_by_name`` names ss_hot
+       as the noisiest corner and ``tests/size.test`` catches it (``noisiest-hot``
+       fails). The ``fastest_corner`` fault, which sizes the delay at the fastest
+       corner, is not caught by the acceptance (``doc/tool.rst``, Step 3).
    * - R7
      - ngspice 45 keeps a failed measure's old value, prints errors on standard error
        only and exits 0.

@@ -662,3 +662,8 @@ Planted faults
      - not caught: the sizes it chooses (the tail at 1.2 um) are predicted at 496 ps at
        ss_cold and 498 ps at ss_hot, inside the row, and reach 481 ps at ss_cold after
        extraction (``doc/tool.rst``, Step 3)
+   * - noisiest_by_name
+     - ``tests/faults/noisiest_by_name.patch``, ``feltslicer size`` names ss_hot as the
+       noisiest corner
+     - the size tests (``tclsh tests/all.tcl -file size.test``, case ``noisiest-hot``)
+     - caught (``noisiest-hot`` fails in a patched copy, scratch run)

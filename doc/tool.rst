@@ -751,7 +751,9 @@ for the budgets. The acceptance is tried just past each row at one corner. Again
 committed table it finds the least delay any candidate meeting the other constraints
 reaches, then asks for 1 ps less (the step stops with delay named) and 1 ps more (it
 passes, bound by delay), and an energy target no candidate meets. Last, the step run
-twice from the committed inputs writes the committed sizes file both times.
+twice from the committed inputs writes the committed sizes file both times. The
+``noisiest_by_name`` fault names ss_hot as the noisiest corner, and its entry expects
+``noisiest-hot`` to fail.
 
 Step 4, predict
 ---------------
