@@ -152,6 +152,51 @@ test noise-no-gain "a zero A_int is rejected" -body {
     ::feltslicer::characterise::noise {c_p_ff 10.0 c_q_ff 9.0 a_int 0} 27
 } -returnCodes error -result "the noise proxy needs a positive C on P and A_int, got 1e-14 F and 0"
 
+# operating point and trim unit on made-up figures
+
+test noise-factor-hand "gamma from the drain noise density at tt by hand" -body {
+    # 1.2093e-11^2 / (8 * 1.380649e-23 * 300.15 K * 2.7563 mS) = 1.6004; the
+    # table gives 1.6003 from the density before it was rounded
+    format %.4f [::feltslicer::characterise::noise_factor 1.2093e-11 2.7563 27]
+} -result 1.6004
+
+test noise-factor-zero "a zero noise density is rejected" -body {
+    ::feltslicer::characterise::noise_factor 0 2.7563 27
+} -returnCodes error -result "gamma needs a positive density, gm and absolute temperature, got 0, 2.7563 mS, 300.15 K"
+
+# X falls at 1 mV/ps in the bench's core (or Y, with sign -1) and X of the
+# core with the finger at twice that, so the finger stands for 2 mV
+proc unit_waves {sign} {
+    set waves [dict create time {} x {} y {} unit_x_0.25 {} unit_y_0.25 {}]
+    for {set time 0} {$time <= 40} {incr time 2} {
+        set fall [expr {0.9 - 0.001 * $time}]
+        dict lappend waves time $time
+        dict lappend waves x [expr {$sign > 0 ? $fall : 0.9}]
+        dict lappend waves y [expr {$sign > 0 ? 0.9 : $fall}]
+        dict lappend waves unit_x_0.25 [expr {0.9 - 0.002 * $time}]
+        dict lappend waves unit_y_0.25 0.9
+    }
+    return $waves
+}
+
+test unit-hand "a core with the finger twice as far apart reads a 2 mV unit, in both signs" -body {
+    list [format %.3f [::feltslicer::characterise::unit [unit_waves 1] 0 1 0.25]] \
+        [format %.3f [::feltslicer::characterise::unit [unit_waves -1] 0 -1 0.25]]
+} -result {2.000 2.000}
+
+test unit-wrong-way "a finger that slows its side reads negative" -body {
+    set waves [unit_waves 1]
+    dict set waves unit_x_0.25 [lrepeat [llength [dict get $waves time]] 0.9]
+    dict set waves unit_y_0.25 [lmap time [dict get $waves time] {expr {0.9 - 0.0005 * $time}}]
+    format %.3f [::feltslicer::characterise::unit $waves 0 1 0.25]
+} -result -0.500
+
+test unit-never "a core that never reaches the unit level is rejected" -body {
+    set waves [unit_waves 1]
+    dict set waves x [lrepeat [llength [dict get $waves time]] 0.9]
+    ::feltslicer::characterise::unit $waves 0 1 0.25
+} -returnCodes error -result "|V(X)-V(Y)| never reaches 10.0 mV, so the trim unit cannot be read"
+
 # table readers
 
 test read-good "a table with an infeasible row reads" -body {

@@ -605,7 +605,7 @@ proc ::feltslicer::characterise::figures {folder corner result} {
         }
         dict set figures $name $value
     }
-    dict set figures gamma [gamma [dict get $figures density] [dict get $figures gm_input_ms] \
+    dict set figures gamma [noise_factor [dict get $figures density] [dict get $figures gm_input_ms] \
         [dict get $corner temp]]
 
     variable lengths
@@ -626,7 +626,7 @@ proc ::feltslicer::characterise::figures {folder corner result} {
 
 # Excess noise factor of one input device from the density of the two
 # drains' current difference, 4kT*gamma*gm each, V/sqrt(Hz) through 1 Ohm
-proc ::feltslicer::characterise::gamma {density gm_ms temp} {
+proc ::feltslicer::characterise::noise_factor {density gm_ms temp} {
     variable boltzmann
     set kelvin [expr {$temp + 273.15}]
     if {$density <= 0 || $gm_ms <= 0 || $kelvin <= 0} {
