@@ -23,10 +23,7 @@ proc ::feltslicer::size::inputs {design table limits} {
             error "cannot read $path"
         }
     }
-    set channel [open $design r]
-    set text [read $channel]
-    close $channel
-    lassign [::feltslicer::sizes::split_design [::feltslicer::sizes::parse $text $design] $design] fixed targets
+    lassign [::feltslicer::sizes::design $design] fixed targets
 
     set made [::feltslicer::characterise::fixed $table]
     dict for {name value} $fixed {
