@@ -354,7 +354,9 @@ Cases found while building the block
      - The offset bench, when it is built.
    * - F20
      - The trim unit does not follow the pair's overdrive alone. Read in the
-       characterisation's linear range, a finger as short as the pair gives a unit
+       characterisation's linear range (``data/strongarm_slicer/characterise.csv``
+       at the hand sizes, and a scratch run for the 1.0 um finger), a finger as
+       short as the pair gives a unit
        2.2 times larger at ff_hot than at ss_cold (the hand estimate), a 0.25 um
        finger a nearly flat one, a 0.35 um finger one smallest at ff_hot, and a
        1.0 um finger moved the decision the wrong way at tt, because the on

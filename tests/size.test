@@ -52,27 +52,25 @@ proc derived {name script} {
 
 # corner choice on made-up figures
 
-test pick-first "the larger mean wins when its corner comes first" -body {
-    ::feltslicer::size::pick {{ss_cold {tdec_ps 480} ss_hot {tdec_ps 420}}
-        {ss_cold {tdec_ps 460} ss_hot {tdec_ps 430}}} tdec_ps
+test pick-first "the larger figure wins when its corner comes first" -body {
+    ::feltslicer::size::pick {ss_cold {tdec_ps 480} ss_hot {tdec_ps 420}} tdec_ps
 } -result ss_cold
 
-test pick-second "the larger mean wins when its corner comes second" -body {
-    ::feltslicer::size::pick {{ss_hot {tdec_ps 420} ss_cold {tdec_ps 480}}
-        {ss_hot {tdec_ps 430} ss_cold {tdec_ps 460}}} tdec_ps
+test pick-second "the larger figure wins when its corner comes second" -body {
+    ::feltslicer::size::pick {ss_hot {tdec_ps 420} ss_cold {tdec_ps 480}} tdec_ps
 } -result ss_cold
 
-test pick-least "least takes the smaller mean, in both orders" -body {
-    list [::feltslicer::size::pick {{ff_hot {tdec_ps 230} tt {tdec_ps 300}}} tdec_ps 1] \
-        [::feltslicer::size::pick {{tt {tdec_ps 300} ff_hot {tdec_ps 230}}} tdec_ps 1]
+test pick-least "least takes the smaller figure, in both orders" -body {
+    list [::feltslicer::size::pick {ff_hot {tdec_ps 230} tt {tdec_ps 300}} tdec_ps 1] \
+        [::feltslicer::size::pick {tt {tdec_ps 300} ff_hot {tdec_ps 230}} tdec_ps 1]
 } -result {ff_hot ff_hot}
 
 test pick-garbled "a figure that is not a number is rejected" -body {
-    ::feltslicer::size::pick {{ss_cold {tdec_ps 480} ss_hot {tdec_ps failed}}} tdec_ps
+    ::feltslicer::size::pick {ss_cold {tdec_ps 480} ss_hot {tdec_ps failed}} tdec_ps
 } -returnCodes error -result "the tdec_ps at ss_hot is not a number: 'failed'"
 
 test pick-missing "a corner without the figure is rejected" -body {
-    ::feltslicer::size::pick {{ss_cold {tdec_ps 480} ss_hot {vn_mv 0.5}}} tdec_ps
+    ::feltslicer::size::pick {ss_cold {tdec_ps 480} ss_hot {vn_mv 0.5}} tdec_ps
 } -returnCodes error -result "no tdec_ps at corner ss_hot"
 
 # corner choice through the predictions. Two corners get the same table
@@ -248,6 +246,11 @@ test search-inside "a delay target 1 ps past what the best candidate reaches pas
 test search-energy-past "an energy target below every candidate fails with energy named" -body {
     sized {energy_fj 1}
 } -returnCodes error -match glob -result "no candidate of * meets every constraint; binding energy: *"
+
+test search-other-error "a candidate that fails for a reason other than a missing table point stops the search" -body {
+    set base [inputs]
+    ::feltslicer::size::search [dict replace $base fixed [dict remove [dict get $base fixed] latch_n_l]]
+} -returnCodes error -match glob -result "candidate input_w 1.6 input_l 0.15 * sizes: latch_n_l is missing"
 
 # the committed sizes are what the step makes from the committed inputs
 

@@ -197,7 +197,6 @@ proc ::feltslicer::size::coverage {figures inputs} {
         if {$best eq ""} {
             dict set figures $name unit_l ""
             dict set figures $name unit_mv 0.0
-            dict set figures $name unit_ratio 0.0
             dict set figures $name sigma_bound_mv 0.0
             dict set figures $name coverage Inf
             continue
@@ -206,7 +205,6 @@ proc ::feltslicer::size::coverage {figures inputs} {
         set reach [expr {[dict get $targets trim_units] * $unit / [dict get $targets coverage_sigma]}]
         dict set figures $name unit_l $best
         dict set figures $name unit_mv $unit
-        dict set figures $name unit_ratio [expr {$top / [dict get $result unit_mv_$best]}]
         dict set figures $name sigma_bound_mv $reach
         dict set figures $name coverage [expr {[dict get $result offset_sigma_mv] / $reach}]
     }
@@ -215,33 +213,25 @@ proc ::feltslicer::size::coverage {figures inputs} {
 
 # Corners
 
-# Corner with the largest mean of a figure over the points, each point a dict
-# of corner to figure. least 1 takes the smallest.
-proc ::feltslicer::size::pick {points figure {least 0}} {
-    set sums [dict create]
-    foreach point $points {
-        dict for {name result} $point {
-            if {![dict exists $result $figure]} {
-                error "no $figure at corner $name"
-            }
-            set value [dict get $result $figure]
-            if {![::feltslicer::runner::number $value]} {
-                error "the $figure at $name is not a number: '$value'"
-            }
-            set before [expr {[dict exists $sums $name] ? [dict get $sums $name] : 0.0}]
-            dict set sums $name [expr {$before + $value}]
-        }
-    }
-    if {![dict size $sums]} {
-        error "no corner to compare"
-    }
+# Corner with the largest figure, from a dict of corner to figures. least 1
+# takes the smallest.
+proc ::feltslicer::size::pick {figures figure {least 0}} {
     set chosen ""
-    dict for {name sum} $sums {
-        set mean [expr {$sum / [llength $points]}]
-        if {$chosen eq "" || ($least ? $mean < $best : $mean > $best)} {
-            set chosen $name
-            set best $mean
+    dict for {name result} $figures {
+        if {![dict exists $result $figure]} {
+            error "no $figure at corner $name"
         }
+        set value [dict get $result $figure]
+        if {![::feltslicer::runner::number $value]} {
+            error "the $figure at $name is not a number: '$value'"
+        }
+        if {$chosen eq "" || ($least ? $value < $best : $value > $best)} {
+            set chosen $name
+            set best $value
+        }
+    }
+    if {$chosen eq ""} {
+        error "no corner to compare"
     }
     return $chosen
 }
@@ -250,9 +240,9 @@ proc ::feltslicer::size::pick {points figure {least 0}} {
 # predicted figures
 proc ::feltslicer::size::corners {figures} {
     return [dict create \
-        slowest [pick [list $figures] tdec_ps] \
-        noisiest [pick [list $figures] vn_mv] \
-        hungriest [pick [list $figures] decision_fj]]
+        slowest [pick $figures tdec_ps] \
+        noisiest [pick $figures vn_mv] \
+        hungriest [pick $figures decision_fj]]
 }
 
 # Search
@@ -303,8 +293,13 @@ proc ::feltslicer::size::search {inputs} {
     set evaluated {}
     foreach candidate $candidates {
         set sizes [dict merge $fixed $candidate]
+        # the table holds no 2.0 um tail beside 1.6 um input fingers, so the
+        # cells that need one cannot be interpolated; any other error stops
         if {[catch {predict $sizes $inputs} figures]} {
-            continue
+            if {[string match "the table has no point at *" $figures]} {
+                continue
+            }
+            error "candidate [join $candidate { }]: $figures"
         }
         incr weighed
         set constraints [constraints $figures $inputs]

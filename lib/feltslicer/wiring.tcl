@@ -484,9 +484,6 @@ proc ::feltslicer::wiring::read {path} {
     return $rows
 }
 
-# Wiring capacitance of each net at sizes, fF, with the X-Y and OUT-OUTB
-# coupling. Every term must lie within the range of the generated sizes,
-# because the fit is not trusted outside it.
 # The table of a path, read again only when the file has changed, because a
 # search predicts hundreds of sizes from one table
 proc ::feltslicer::wiring::cached {path} {
@@ -499,6 +496,9 @@ proc ::feltslicer::wiring::cached {path} {
     return [dict get $tables $path table]
 }
 
+# Wiring capacitance of each net at sizes, fF, with the X-Y and OUT-OUTB
+# coupling. Every term must lie within the range of the generated sizes,
+# because the fit is not trusted outside it.
 proc ::feltslicer::wiring::predict {sizes {path ""}} {
     if {$path eq ""} {
         set path [file join $::feltslicer::root data strongarm_slicer wiring.csv]
