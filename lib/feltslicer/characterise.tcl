@@ -145,7 +145,7 @@ proc ::feltslicer::characterise::unit_block {sizes length name} {
     set lines [list "* core with a trim unit finger $length um long, written by feltslicer characterise" \
         ".subckt $name INP INN CLK VDD VSS TRIM"]
     set kept 0
-    foreach line [split [::feltslicer::netlist::strongarm_slicer $sizes] \n] {
+    foreach line [split [::feltslicer::netlist::core $sizes] \n] {
         if {[regexp {^XM(TAIL|INP|INN|LN|LP|PRE|BP|BN)} $line]} {
             lappend lines $line
             incr kept
@@ -267,7 +267,7 @@ proc ::feltslicer::characterise::deck {sizes corner} {
     set lines [list \
         "* strongarm_slicer core characterisation, one decision a sign at [expr {$overdrive * 1e3}] mV" \
         [::feltslicer::bench::header $corner] \
-        [string trimright [::feltslicer::netlist::strongarm_slicer $sizes] \n] \
+        [string trimright [::feltslicer::netlist::core $sizes] \n] \
         "" \
         {*}[lmap length $lengths index [lsearch -all $lengths *] {
             string trimright [unit_block $sizes $length unit$index] \n

@@ -58,6 +58,38 @@ proc ::feltslicer::sizes::require {sizes groups} {
     return $sizes
 }
 
+# The front end: switch and inverter groups as above but for the 3.3 V
+# native switch's 0.5 um minimum length, and the plate and body sizes
+proc ::feltslicer::sizes::require_front {sizes groups passives} {
+    foreach name $passives {
+        if {![dict exists $sizes $name]} {
+            error "sizes: $name is missing"
+        }
+    }
+    if {[dict get $sizes bias_segments] != int([dict get $sizes bias_segments])} {
+        error "sizes: bias_segments must be a whole number, got [dict get $sizes bias_segments]"
+    }
+    if {[dict get $sizes bias_w] < 0.35} {
+        error "sizes: bias_w is below the 0.35 um minimum of the xhigh_po resistor"
+    }
+    require $sizes [lsearch -all -inline -not -exact $groups switch]
+    foreach part {w l nf} {
+        if {![dict exists $sizes switch_$part]} {
+            error "sizes: switch_$part is missing"
+        }
+    }
+    if {[dict get $sizes switch_l] < 0.5} {
+        error "sizes: switch_l is below the 0.5 um minimum of the native switch"
+    }
+    if {[dict get $sizes switch_w] < 0.42} {
+        error "sizes: switch_w is below the 0.42 um minimum of the native switch"
+    }
+    if {[dict get $sizes switch_nf] != int([dict get $sizes switch_nf])} {
+        error "sizes: switch_nf must be a whole number, got [dict get $sizes switch_nf]"
+    }
+    return $sizes
+}
+
 # Design input
 
 namespace eval ::feltslicer::sizes {
@@ -67,6 +99,11 @@ namespace eval ::feltslicer::sizes {
 
     # sizes that feltslicer size chooses
     variable chosen {input_w input_l latch_n_w latch_p_w tail_w unit_l}
+
+    # front end sizes, which the step 2 table of the core does not hold
+    variable front_end {coupling_w coupling_l bias_w bias_l bias_segments
+        switch_w switch_l switch_nf polarity_n_w polarity_n_l polarity_n_nf
+        polarity_p_w polarity_p_l polarity_p_nf}
 }
 
 # The design input as {sizes targets}: the fixed sizes, and every target,
