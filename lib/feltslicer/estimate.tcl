@@ -4,6 +4,8 @@
 namespace eval ::feltslicer::estimate {
     # typical sky130 1.8 V device figures, fF and um
     variable oxide 8.3
+    # the native switch's 11.6 nm gate oxide
+    variable thick_oxide 2.98
     variable overlap 0.245
     variable junction {nfet 1.35 pfet 0.74}
     variable sidewall {nfet 0.037 pfet 0.05}
@@ -52,6 +54,7 @@ proc ::feltslicer::estimate::value {word} {
 # junctions. Loads outside the block are not counted.
 proc ::feltslicer::estimate::caps {text} {
     variable oxide
+    variable thick_oxide
     variable overlap
     variable junction
     variable sidewall
@@ -82,7 +85,13 @@ proc ::feltslicer::estimate::caps {text} {
                 }
             }
             x {
-                if {![regexp {sky130_fd_pr__([np]fet)_01v8(_lvt)?\M} $line -> kind]} {
+                if {[regexp {sky130_fd_pr__(cap_mim_m3_1|res_xhigh_po\S*)\M} $line]} {
+                    continue
+                }
+                set thick [regexp {sky130_fd_pr__nfet_03v3_nvt\M} $line]
+                if {$thick} {
+                    set kind nfet
+                } elseif {![regexp {sky130_fd_pr__([np]fet)_01v8(_lvt)?\M} $line -> kind]} {
                     error "no 1.8 V device in '$line'"
                 }
                 lassign $words name drain gate source bulk
@@ -99,7 +108,7 @@ proc ::feltslicer::estimate::caps {text} {
                 }
                 set width [expr {[dict get $parameters w] * [dict get $parameters m]}]
                 set length [dict get $parameters l]
-                set gate_cap [expr {$oxide*$width*$length + 2*$overlap*$width}]
+                set gate_cap [expr {($thick ? $thick_oxide : $oxide)*$width*$length + 2*$overlap*$width}]
                 set area_cap [dict get $junction $kind]
                 set edge_cap [dict get $sidewall $kind]
                 set drain_cap [expr {$overlap*$width + $bias*($area_cap*[dict get $parameters ad] + $edge_cap*[dict get $parameters pd])*[dict get $parameters m]}]

@@ -9,12 +9,15 @@ namespace eval ::feltslicer::predict {
     # output load of the benches, fF
     variable load 5.0
 
+    # delay of the kick over its first-order share, from the extracted block
+    variable kick_factor 1.0
+
     # device groups by what their terminals connect: kind, gate, drain or
     # source nets (either orientation), and whether the sizes file counts the
     # fingers of the whole group, of one side, or of each of the four
     # precharge devices
     variable groups {
-        input     {nfet {inp inn} {} {} side}
+        input     {nfet {inp inn gp gn} {} {} side}
         tail      {nfet {clk} {} {} total}
         latch_n   {nfet {x y} {x y} {} side}
         latch_p   {pfet {x y} {x y} {} side}
@@ -35,6 +38,9 @@ proc ::feltslicer::predict::devices {text} {
     foreach line [split $joined \n] {
         set line [string trim $line]
         if {![string match -nocase x* $line]} {
+            continue
+        }
+        if {[regexp {sky130_fd_pr__(cap_mim_m3_1|res_xhigh_po\S*|nfet_03v3_nvt)\M} $line]} {
             continue
         }
         if {![regexp {sky130_fd_pr__([np]fet)_01v8(_lvt)?\M} $line -> kind lvt]} {
@@ -250,7 +256,7 @@ proc ::feltslicer::predict::prepare {text sizes wiring_from} {
     } else {
         error "wiring comes from the netlist or the fit, not '$wiring_from'"
     }
-    return [dict create caps $caps wiring $wiring]
+    return [dict create caps $caps wiring $wiring front_end [::feltslicer::front_end::parts $text]]
 }
 
 # Every figure at one corner from what prepare gives
@@ -261,7 +267,19 @@ proc ::feltslicer::predict::at {prepared sizes rows corner {noise 1} {gain 1.0}}
     set figures [table $rows $name $sizes]
     set vdd [dict get $corner vdd]
 
+    # a block with its front end sees each pin figure through the coupling
+    set parts [dict get $prepared front_end]
+    set coupling {}
+    if {[::feltslicer::front_end::present $parts]} {
+        set coupling [::feltslicer::front_end::coupling $parts $caps $corner]
+        set gain [expr {$gain * [dict get $coupling gain]}]
+    }
+
     set result [delay $figures $wiring $caps $vdd $gain]
+    if {[llength $coupling]} {
+        set result [kicked $result $sizes $rows $name $coupling $vdd]
+        dict set result coupling_gain [dict get $coupling gain]
+    }
     dict set result decision_fj [energy $figures $wiring $caps $vdd]
     if {!$noise} {
         return $result
@@ -271,6 +289,24 @@ proc ::feltslicer::predict::at {prepared sizes rows corner {noise 1} {gain 1.0}}
     dict set result vn_mv [expr {[dict get [::feltslicer::noise::vn_model $inputs] vn_mv] / $gain}]
     dict set result offset_sigma_mv [expr {[dict get [::feltslicer::noise::offset_model $sizes $inputs \
         [coefficients]] offset_sigma_mv] / $gain}]
+    return $result
+}
+
+# The front end's common-mode kick lowers the pair's overdrive while it
+# integrates, so the integration slows by about the kick over 2*I/gm; the
+# crossing of P and Q takes its share of that and every later stage all of it
+proc ::feltslicer::predict::kicked {result sizes rows corner coupling vdd} {
+    variable kick_factor
+    set operating [::feltslicer::characterise::interpolate $rows $sizes $corner {current_ma gm_input_ms}]
+    set kick [::feltslicer::front_end::kick $sizes $operating $coupling $vdd]
+    set t_xy [dict get $result t_xy_ps]
+    set cost [expr {$kick_factor * $t_xy * 1e-3 * [dict get $kick kick_mv] / [dict get $kick overdrive_v]}]
+    dict set result t_pq_ps [expr {[dict get $result t_pq_ps] * (1.0 + $cost / $t_xy)}]
+    foreach name {t_xy_ps t_buffer_ps t_first_ps t_last_ps tdec_ps tdec_10mv_ps tdec_100mv_ps} {
+        dict set result $name [expr {[dict get $result $name] + $cost}]
+    }
+    dict set result kick_mv [dict get $kick kick_mv]
+    dict set result front_end_ps $cost
     return $result
 }
 

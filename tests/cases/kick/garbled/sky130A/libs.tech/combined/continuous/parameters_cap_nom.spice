@@ -1,0 +1,3 @@
+* a parameter file with the MIM density written as a bare number
+.param sw_cap_mim_ca = 2e-15
+.param sw_cap_mim_dw = {1.5e-07+corner_factor*0.0}
