@@ -5,7 +5,7 @@ namespace eval ::feltslicer {
     variable root [file dirname [file dirname $library]]
 }
 
-foreach part {sizes netlist bench runner estimate budget characterise wiring noise predict size main} {
+foreach part {sizes netlist bench runner estimate budget characterise wiring noise predict size switches main} {
     source [file join $::feltslicer::library $part.tcl]
 }
 

@@ -13,6 +13,7 @@ proc ::feltslicer::usage {} {
         "                        ?--threads N? ?--folder DIR? ?--out FILE? ?--report FILE?"
         "       feltslicer predict --corner CORNER --sizes FILE|--netlist FILE ?--table FILE? ?--folder DIR?"
         "       feltslicer size ?--design FILE? ?--table FILE? ?--limits FILE? ?--out FILE?"
+        "       feltslicer switches ?--samples N? ?--threads N? ?--folder DIR? ?--out FILE? ?--report FILE?"
     } \n]
 }
 
@@ -157,6 +158,32 @@ proc ::feltslicer::main {arguments} {
                 }
                 write_file [dict get $options out] [size::text [dict get $result sizes] [join $command]]
                 puts "wrote [characterise::relative [dict get $options out]]"
+            }
+            switches {
+                set options [options [lrange $arguments 1 end] [dict create \
+                    samples $switches::samples threads 2 \
+                    folder [file join $root build runs switches] \
+                    out [file join $root data strongarm_slicer switches.csv] \
+                    report [file join $root runs switches.rst]]]
+                foreach name {samples threads} {
+                    if {![string is entier -strict [dict get $options $name]]} {
+                        error "--$name needs a whole number, got '[dict get $options $name]'"
+                    }
+                }
+                set summary [switches::run $options]
+                dict with summary {
+                    puts "$runs runs ($candidates candidates at [llength $corners] corners, $samples mismatch samples each),\
+                        $threads at a time, [format %.0f $seconds] s"
+                    foreach choice $choices {
+                        if {[dict exists $choice failure]} {
+                            puts "bound [dict get $choice bound] Ohm: [dict get $choice failure]"
+                        } else {
+                            puts "bound [dict get $choice bound] Ohm: [dict get $choice candidate],\
+                                [format %.0f [dict get $choice r_ohm]] Ohm at [dict get $choice corner]"
+                        }
+                    }
+                    puts "wrote $out and [characterise::relative [dict get $options report]]"
+                }
             }
             default {
                 error [usage]
