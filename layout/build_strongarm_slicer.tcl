@@ -1,14 +1,21 @@
 # Batch driver: magic -dnull -noconsole -rcfile .../sky130A.magicrc layout/build_strongarm_slicer.tcl
-# SLICER_SIZES names the sizes file and SLICER_LAYOUT_DIR the output folder.
+# SLICER_SIZES names the sizes file and SLICER_LAYOUT_DIR the output folder;
+# SLICER_FORM=core draws the core and output stage alone, as the wiring fit
+# extracts them.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root lib feltslicer sizes.tcl]
 source [file join $here strongarm_slicer.tcl]
+source [file join $here front_end.tcl]
 
 set sizes_path [file join $root design strongarm_slicer sizes.txt]
 if {[info exists ::env(SLICER_SIZES)] && $::env(SLICER_SIZES) ne ""} {
     set sizes_path [file normalize $::env(SLICER_SIZES)]
+}
+set form block
+if {[info exists ::env(SLICER_FORM)] && $::env(SLICER_FORM) ne ""} {
+    set form $::env(SLICER_FORM)
 }
 set out [file join $root build]
 if {[info exists ::env(SLICER_LAYOUT_DIR)] && $::env(SLICER_LAYOUT_DIR) ne ""} {
@@ -24,7 +31,7 @@ set status [catch {
     units internal
     snap internal
     load strongarm_slicer_cells -silent
-    ::slicer_layout::build $sizes
+    ::slicer_layout::build $sizes $form
 
     # One flat cell, so the .mag stands alone for signoff
     select top cell

@@ -4,6 +4,7 @@ namespace eval ::slicer_layout {
     variable unit 200.0
     variable flip 1
     variable ports {}
+    variable port_names {INP INN VCM CLK POL OUT OUTB VDD VSS}
     variable groups {input tail latch_n latch_p precharge buffer_p buffer_n pull_n keeper_p keeper_n follower}
 
     # Rule-driven dimensions (um)
@@ -159,11 +160,12 @@ proc ::slicer_layout::pin {name layer x1 y1 x2 y2} {
 # Inner nets (P, X, SX and their mirrors) get a label only, for the benches
 proc ::slicer_layout::label_ports {} {
     variable ports
+    variable port_names
     foreach entry $ports {
         lassign $entry name layer x1 y1 x2 y2
         box values [grid [expr {min($x1, $x2)}]] [grid $y1] [grid [expr {max($x1, $x2)}]] [grid $y2]
         label $name c $layer
-        if {$name in {INP INN CLK OUT OUTB VDD VSS}} {
+        if {$name in $port_names} {
             select clear
             select area label
             port make
@@ -193,8 +195,14 @@ proc ::slicer_layout::gate {net size group model} {
 # inner edge, the centre line.
 proc ::slicer_layout::island {x y align items} {
     variable endcap
-    set diffusion [expr {[string match n* [lindex $items 1 4]] ? "ndiff" : "pdiff"}]
-    set contact [expr {$diffusion eq "ndiff" ? "ndiffc" : "pdiffc"}]
+    set model [lindex $items 1 4]
+    set diffusion [expr {[string match n* $model] ? "ndiff" : "pdiff"}]
+
+    # the native device sits on thick-oxide diffusion
+    if {$model eq "nnfet"} {
+        set diffusion mvndiff
+    }
+    set contact ${diffusion}c
 
     set strips {}
     set gates {}
@@ -354,7 +362,7 @@ proc ::slicer_layout::mirror_net {net side} {
 # two rows. The upper tier, over the VDD rail that both pfet rows share,
 # holds the X and Y inverters on the centre line and the output latch.
 
-proc ::slicer_layout::build {sizes} {
+proc ::slicer_layout::core {sizes} {
     variable flip
     variable ports
     variable strip
@@ -479,9 +487,9 @@ proc ::slicer_layout::build {sizes} {
         dict set rows $side pull [island $pull_left [dict get $y upper_n_bottom] bottom $pulls]
     }
 
-    route $size $rows $y [dict create x_x $x_x x_latch $x_latch x_sx $x_sx x_follower $x_follower \
+    return [route $size $rows $y [dict create x_x $x_x x_latch $x_latch x_sx $x_sx x_follower $x_follower \
         x_keeper $x_keeper x_outb $x_outb x_pull $x_pull outer_left [expr {min($core_left, $pull_left - 0.5)}] \
-        pfet_left $pfet_left]
+        pfet_left $pfet_left]]
 }
 
 proc ::slicer_layout::route {size rows y at} {
@@ -717,4 +725,30 @@ proc ::slicer_layout::route {size rows y at} {
 
     pin VDD m1 -0.1 [expr {$yr - 0.1}] 0.1 [expr {$yr + 0.1}]
     pin VSS m1 -0.1 [expr {[dict get $y vss_low] - 0.1}] 0.1 [expr {[dict get $y vss_low] + 0.1}]
+
+    # where the front end meets the core, left half
+    return [dict create edge $edge left [expr {$edge - 0.17}] bottom [expr {[dict get $y vss_low] - 0.17}] \
+        top [expr {[dict get $y vss_high] + 0.17}] vss [dict get $y vss_low] vdd $yr \
+        x_input $x_input y_input [dict get $y input_contact]]
+}
+
+# The whole block: the core as drawn alone, and the front end under it. The
+# core's gate pins become GP and GN, which the front end drives.
+proc ::slicer_layout::build {sizes {form block}} {
+    variable ports
+    set frame [core $sizes]
+    if {$form eq "core"} {
+        return
+    }
+    if {$form ne "block"} {
+        error "the layout draws the form block or core, got '$form'"
+    }
+    set ports [lmap entry $ports {
+        set gate [dict create INP GP INN GN]
+        if {[dict exists $gate [lindex $entry 0]]} {
+            lset entry 0 [dict get $gate [lindex $entry 0]]
+        }
+        set entry
+    }]
+    front::build $sizes $frame
 }
