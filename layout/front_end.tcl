@@ -10,7 +10,7 @@ namespace eval ::slicer_layout::front {
     # Rule-driven dimensions (um)
     variable centre_gap 0.4
     variable island_gap 0.45
-    variable plate_gap 0.7
+    variable plate_gap 0.3
     variable plate_surround 0.2
     variable head 2.16
     variable head_gap 1.0
@@ -79,8 +79,8 @@ proc ::slicer_layout::front::switch_items {sizes coupled gate control} {
     return $items
 }
 
-# Front end under the core. frame gives the core's outer edge, its bottom
-# and top, and the left input gate contact. Left half from the centre line
+# Front end under the core. frame gives the core's outer edge and substrate
+# rail, its bottom and top, its VDD rail and the left input gate contact. Left half from the centre line
 # outwards: the crossed switch (gate node GP, coupled node CINN), the
 # straight one (GP, CINP), the capacitor. The inverters sit on the centre
 # line under the switches, the resistor rows under everything.
@@ -102,9 +102,11 @@ proc ::slicer_layout::front::build {sizes frame} {
     set island_w [island_width $crossed]
     set crossed_left [expr {-$centre_gap - $island_w}]
     set straight_left [expr {$crossed_left - $island_gap - $island_w}]
-    if {$straight_left < $edge + 0.28} {
-        error "the switch islands are wider than the core"
-    }
+
+    # The substrate column beside the islands is the core's edge column, or
+    # further out where the islands are wider than the core
+    set column [expr {min($edge, $straight_left - 0.35)}]
+    set outside [expr {min($left, $column - 0.17)}]
 
     # y, top to bottom
     set switch_w [dict get $sizes switch_w]
@@ -129,7 +131,8 @@ proc ::slicer_layout::front::build {sizes frame} {
     # Capacitor plates from the core's top down, beside the centre column
     set plate_w [dict get $sizes coupling_w]
     set plate_l [dict get $sizes coupling_l]
-    set plate_right [expr {$left - $plate_gap}]
+    # The capacitor keeps 1.34 um (capm.11) from the stacks' metal 3 pads
+    set plate_right [expr {min($outside - $plate_gap, $straight_left - 1.305)}]
     set plate_left [expr {$plate_right - $plate_w - 2 * $plate_surround}]
     set plate_top $top
     set plate_bottom [expr {$plate_top - $plate_l - 2 * $plate_surround}]
@@ -138,7 +141,7 @@ proc ::slicer_layout::front::build {sizes frame} {
     set segments [expr {int([dict get $sizes bias_segments])}]
     set body [expr {[dict get $sizes bias_l] - $body_trim}]
     set bias_w [dict get $sizes bias_w]
-    dict set y rows [expr {min($plate_bottom, [dict get $y well_bottom]) - 0.6}]
+    dict set y rows [expr {min($plate_bottom - 0.6, [dict get $y well_tap] - 0.9) - $bias_w / 2.0}]
     set head_inner [expr {-$head_gap / 2.0}]
     set head_outer [expr {$head_inner - 2 * $head - $body}]
     set x_inner [expr {$head_inner - $head / 2.0}]
@@ -163,8 +166,9 @@ proc ::slicer_layout::front::build {sizes frame} {
         # GP: a metal 1 bar over the islands, and metal 2 up across the
         # substrate rail to the pair's gate contact
         set gate_strips [concat {*}[lmap isle $islands {strips $isle GP}]]
-        wire m1 [dict get [lindex $gate_strips 0] x] [dict get $y gate_bar] \
-            [dict get [lindex $gate_strips end] x] [dict get $y gate_bar] 0.23
+        set xs [concat $x_input [lmap strip $gate_strips {dict get $strip x}]]
+        wire m1 [tcl::mathfunc::min {*}$xs] [dict get $y gate_bar] \
+            [tcl::mathfunc::max {*}$xs] [dict get $y gate_bar] 0.23
         via1 $x_input [dict get $y gate_bar] horizontal
         wire m2 $x_input [dict get $y gate_bar] $x_input $y_input 0.26
         via1 $x_input $y_input horizontal
@@ -214,13 +218,14 @@ proc ::slicer_layout::front::build {sizes frame} {
                 [expr {$x_straight + 0.4}] [expr {[dict get $y polb] + 0.07}]
         }
 
-        # Substrate tap row, joined to the core's edge columns
-        tap p [expr {$edge - 0.17}] [expr {[dict get $y tap] - 0.17}] 0.0 [expr {[dict get $y tap] + 0.17}]
-        wire m1 [expr {$edge - 0.17}] [dict get $y tap] 0.0 [dict get $y tap] 0.34
-        for {set x [expr {$edge + 0.2}]} {$x < -0.1} {set x [expr {$x + 0.5}]} {
+        # Substrate tap row, joined to the core's substrate rail
+        tap p [expr {$column - 0.17}] [expr {[dict get $y tap] - 0.17}] 0.0 [expr {[dict get $y tap] + 0.17}]
+        wire m1 [expr {$column - 0.17}] [dict get $y tap] 0.0 [dict get $y tap] 0.34
+        for {set x -0.25} {$x > $column + 0.1} {set x [expr {$x - 0.5}]} {
             centred mcon $x [dict get $y tap] 0.17 0.17
         }
-        wire m1 $edge $vss $edge [dict get $y tap] 0.34
+        wire m1 $column $vss $edge $vss 0.34
+        wire m1 $column $vss $column [dict get $y tap] 0.34
 
         # Capacitor: metal 3 bottom plate on the input, the top plate through
         # the capacitor contact to metal 4

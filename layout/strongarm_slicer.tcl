@@ -736,12 +736,12 @@ proc ::slicer_layout::route {size rows y at} {
 # core's gate pins become GP and GN, which the front end drives.
 proc ::slicer_layout::build {sizes {form block}} {
     variable ports
+    if {$form ni {block core}} {
+        error "the layout draws the form block or core, got '$form'"
+    }
     set frame [core $sizes]
     if {$form eq "core"} {
         return
-    }
-    if {$form ne "block"} {
-        error "the layout draws the form block or core, got '$form'"
     }
     set ports [lmap entry $ports {
         set gate [dict create INP GP INN GN]

@@ -24,7 +24,8 @@ proc read_text {path} {
 
 # Every width 1.5 times, rounded to the 5 nm grid, and two more input fingers
 # so that the count stays odd; the floorplan draws every other group as one
-# finger a side.
+# finger a side. The front end grows too: a 33 x 22 um plate, 0.525 um
+# resistors and 6.75 um switch fingers.
 proc wider_sizes {sizes} {
     set result {}
     dict for {name value} $sizes {
@@ -40,32 +41,27 @@ proc wider_sizes {sizes} {
 
 # Signoff takes its paths from the root that holds the configuration, so the
 # scratch folder gets its own signoff/ with the limits and a cell entry only.
-proc scratch_config {folder} {
+proc scratch_config {folder {ports "INP INN VCM CLK POL OUT OUTB VDD VSS"}} {
     set limits [read_text [file join $::root signoff strongarm_slicer.limits.toml]]
     write_text [file join $folder signoff strongarm_slicer.limits.toml] $limits
     write_text [file join $folder signoff pending] ""
-    write_text [file join $folder signoff strongarm_slicer.toml] [join {
-        {include = "signoff/strongarm_slicer.limits.toml"}
-        {}
-        {[[cell]]}
-        {name = "strongarm_slicer"}
-        {layout = "build/mag/strongarm_slicer.mag"}
-        {schematic = "build/cells/strongarm_slicer.spice"}
-        {ports = "INP INN CLK OUT OUTB VDD VSS"}
-        {parasitics = "rc"}
-    } \n]\n
+    set lines [list {include = "signoff/strongarm_slicer.limits.toml"} {} {[[cell]]} \
+        {name = "strongarm_slicer"} {layout = "build/mag/strongarm_slicer.mag"} \
+        {schematic = "build/cells/strongarm_slicer.spice"} "ports = \"$ports\"" {parasitics = "rc"}]
+    write_text [file join $folder signoff strongarm_slicer.toml] [join $lines \n]\n
 }
 
-test wider-drc-lvs "wider devices and more fingers still pass drc and lvs" -setup {
-    file delete -force $scratch
-    set sizes [::feltslicer::sizes::read [file join $root design strongarm_slicer sizes.txt]]
-    write_text [file join $scratch sizes.txt] [wider_sizes $sizes]
-    scratch_config $scratch
-} -body {
-    exec make -C $root -f layout/layout.mk layout \
-        SIZES=[file join $scratch sizes.txt] LAYOUT_DIR=[file join $scratch build] 2>@1
+# The committed sizes with some changed, as a sizes file
+proc changed_sizes {changes} {
+    set sizes [::feltslicer::sizes::read [file join $::root design strongarm_slicer sizes.txt]]
+    set sizes [dict merge $sizes $changes]
+    return [join [lmap {name value} $sizes {list $name $value}] \n]\n
+}
+
+# drc and lvs of a scratch build: status, passes of each, failures, verdict
+proc drc_lvs {folder} {
     set status [catch {
-        exec sh -c {cd "$1" && signoff run signoff/strongarm_slicer.toml --only drc,lvs 2>&1} sh $scratch
+        exec sh -c {cd "$1" && signoff run signoff/strongarm_slicer.toml --only drc,lvs 2>&1} sh $folder
     } output]
     set lines [split $output \n]
     if {$status} {
@@ -76,6 +72,17 @@ test wider-drc-lvs "wider devices and more fingers still pass drc and lvs" -setu
         [llength [lsearch -all -regexp $lines {^PASS\s+lvs\s}]] \
         [llength [lsearch -all -regexp $lines {^(FAIL|ERROR)|^\s+fail\s}]] \
         [llength [lsearch -all -regexp $lines {^SIGNOFF PARTIAL strongarm_slicer}]]
+}
+
+test wider-drc-lvs "wider devices and more fingers still pass drc and lvs" -setup {
+    file delete -force $scratch
+    set sizes [::feltslicer::sizes::read [file join $root design strongarm_slicer sizes.txt]]
+    write_text [file join $scratch sizes.txt] [wider_sizes $sizes]
+    scratch_config $scratch
+} -body {
+    exec make -C $root -f layout/layout.mk layout \
+        SIZES=[file join $scratch sizes.txt] LAYOUT_DIR=[file join $scratch build] 2>@1
+    drc_lvs $scratch
 } -cleanup {
     file delete -force $scratch
 } -result {0 1 1 0 1}
@@ -99,6 +106,65 @@ test input-fingers-three "three input fingers, with the upper tier wider than th
 } -cleanup {
     file delete -force $scratch
 } -result {0 1 1}
+
+test core-form "the core and output stage drawn alone pass drc and lvs against the core schematic" -setup {
+    file delete -force $scratch
+    write_text [file join $scratch sizes.txt] [changed_sizes {}]
+    scratch_config $scratch "INP INN CLK OUT OUTB VDD VSS"
+} -body {
+    exec make -C $root -f layout/layout.mk layout LAYOUT_FORM=core \
+        SIZES=[file join $scratch sizes.txt] LAYOUT_DIR=[file join $scratch build] 2>@1
+    list [regexp {^\.subckt strongarm_slicer INP INN CLK OUT OUTB VDD VSS$} \
+        [lindex [split [read_text [file join $scratch build cells strongarm_slicer.spice]] \n] 1]] \
+        {*}[drc_lvs $scratch]
+} -cleanup {
+    file delete -force $scratch
+} -result {1 0 1 1 0 1}
+
+test form-unknown "a layout form other than block and core is rejected" -setup {
+    file delete -force $scratch
+    write_text [file join $scratch sizes.txt] [changed_sizes {}]
+} -body {
+    catch {exec make -C $root -f layout/layout.mk layout LAYOUT_FORM=split \
+        SIZES=[file join $scratch sizes.txt] LAYOUT_DIR=[file join $scratch build] 2>@1} output
+    regexp {the layout draws the form block or core, got 'split'} $output
+} -cleanup {
+    file delete -force $scratch
+} -result 1
+
+test switch-fingers-odd "an odd switch finger count is rejected by the switch island" -setup {
+    file delete -force $scratch
+    write_text [file join $scratch sizes.txt] [changed_sizes {switch_nf 3}]
+} -body {
+    catch {exec make -C $root -f layout/layout.mk layout \
+        SIZES=[file join $scratch sizes.txt] LAYOUT_DIR=[file join $scratch build] 2>@1} output
+    regexp {so switch_nf must be even, got 3} $output
+} -cleanup {
+    file delete -force $scratch
+} -result 1
+
+test bias-segments-odd "an odd resistor segment count is rejected by the resistor rows" -setup {
+    file delete -force $scratch
+    write_text [file join $scratch sizes.txt] [changed_sizes {bias_segments 3}]
+} -body {
+    catch {exec make -C $root -f layout/layout.mk layout \
+        SIZES=[file join $scratch sizes.txt] LAYOUT_DIR=[file join $scratch build] 2>@1} output
+    regexp {so bias_segments must be even, got 3} $output
+} -cleanup {
+    file delete -force $scratch
+} -result 1
+
+test bias-segments-four "four resistor segments a side pass drc and lvs" -setup {
+    file delete -force $scratch
+    write_text [file join $scratch sizes.txt] [changed_sizes {bias_segments 4 bias_l 11.5}]
+    scratch_config $scratch
+} -body {
+    exec make -C $root -f layout/layout.mk layout \
+        SIZES=[file join $scratch sizes.txt] LAYOUT_DIR=[file join $scratch build] 2>@1
+    drc_lvs $scratch
+} -cleanup {
+    file delete -force $scratch
+} -result {0 1 1 0 1}
 
 test input-fingers-even "an even input finger count is rejected by the floorplan" -setup {
     file delete -force $scratch

@@ -164,7 +164,8 @@ proc ::feltslicer::wiring::sizes_with {changes} {
     return [dict merge $chosen $fixed $changes]
 }
 
-# Draws the sizes in folder and extracts them there. Signoff takes its paths
+# Draws the core and output stage of the sizes alone in folder, as the
+# table characterises them, and extracts them there. Signoff takes its paths
 # from the folder that holds the configuration, so the folder gets its own
 # signoff/ with the limits and one cell entry, and the project's build/ is
 # left alone.
@@ -187,7 +188,7 @@ proc ::feltslicer::wiring::extract {sizes folder} {
         {parasitics = "rc"}
     } \n]\n
 
-    if {[catch {exec make -C $root -f layout/layout.mk layout \
+    if {[catch {exec make -C $root -f layout/layout.mk layout LAYOUT_FORM=core \
             SIZES=[file join $folder sizes.txt] LAYOUT_DIR=[file join $folder build] 2>@1} message]} {
         error "drawing $folder failed: $message"
     }
