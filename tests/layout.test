@@ -132,6 +132,19 @@ test form-unknown "a layout form other than block and core is rejected" -setup {
     file delete -force $scratch
 } -result 1
 
+test front-missing "block sizes without the coupling plate are rejected" -setup {
+    file delete -force $scratch
+    set sizes [::feltslicer::sizes::read [file join $root design strongarm_slicer sizes.txt]]
+    dict unset sizes coupling_w
+    write_text [file join $scratch sizes.txt] [join [lmap {name value} $sizes {list $name $value}] \n]\n
+} -body {
+    catch {exec make -C $root -f layout/layout.mk layout \
+        SIZES=[file join $scratch sizes.txt] LAYOUT_DIR=[file join $scratch build] 2>@1} output
+    regexp {sizes: coupling_w is missing} $output
+} -cleanup {
+    file delete -force $scratch
+} -result 1
+
 test switch-fingers-odd "an odd switch finger count is rejected by the switch island" -setup {
     file delete -force $scratch
     write_text [file join $scratch sizes.txt] [changed_sizes {switch_nf 3}]
@@ -142,6 +155,42 @@ test switch-fingers-odd "an odd switch finger count is rejected by the switch is
 } -cleanup {
     file delete -force $scratch
 } -result 1
+
+test switch-narrow "a switch finger under 2.5 um, too narrow for the two coupled-node bars, is rejected" -setup {
+    file delete -force $scratch
+    write_text [file join $scratch sizes.txt] [changed_sizes {switch_w 2.495}]
+} -body {
+    catch {exec make -C $root -f layout/layout.mk layout \
+        SIZES=[file join $scratch sizes.txt] LAYOUT_DIR=[file join $scratch build] 2>@1} output
+    regexp {so switch_w must be at least 2.5 um} $output
+} -cleanup {
+    file delete -force $scratch
+} -result 1
+
+test switch-narrowest "a 2.5 um switch finger passes drc and lvs" -setup {
+    file delete -force $scratch
+    write_text [file join $scratch sizes.txt] [changed_sizes {switch_w 2.5}]
+    scratch_config $scratch
+} -body {
+    exec make -C $root -f layout/layout.mk layout \
+        SIZES=[file join $scratch sizes.txt] LAYOUT_DIR=[file join $scratch build] 2>@1
+    drc_lvs $scratch
+} -cleanup {
+    file delete -force $scratch
+} -result {0 1 1 0 1}
+
+test polarity-lengths "unequal inverter lengths are rejected, in either order" -setup {
+    file delete -force $scratch
+} -body {
+    lmap changes {{polarity_n_l 0.18} {polarity_p_l 0.18}} {
+        write_text [file join $scratch sizes.txt] [changed_sizes $changes]
+        catch {exec make -C $root -f layout/layout.mk layout \
+            SIZES=[file join $scratch sizes.txt] LAYOUT_DIR=[file join $scratch build] 2>@1} output
+        regexp {so polarity_n_l and polarity_p_l must be equal} $output
+    }
+} -cleanup {
+    file delete -force $scratch
+} -result {1 1}
 
 test bias-segments-odd "an odd resistor segment count is rejected by the resistor rows" -setup {
     file delete -force $scratch
