@@ -80,10 +80,11 @@ proc ::slicer_layout::front::switch_items {sizes coupled gate control} {
 }
 
 # Front end under the core. frame gives the core's outer edge and substrate
-# rail, its bottom and top, its VDD rail and the left input gate contact. Left half from the centre line
-# outwards: the crossed switch (gate node GP, coupled node CINN), the
-# straight one (GP, CINP), the capacitor. The inverters sit on the centre
-# line under the switches, the resistor rows under everything.
+# rail, its bottom and top, its VDD rail and the left input gate contact.
+# Left half from the centre line outwards: the crossed switch (gate node GP,
+# coupled node CINN), the straight one (GP, CINP), the capacitor. The
+# inverters sit on the centre line under the switches, the resistor rows
+# under everything.
 proc ::slicer_layout::front::build {sizes frame} {
     variable centre_gap
     variable island_gap
@@ -131,6 +132,7 @@ proc ::slicer_layout::front::build {sizes frame} {
     # Capacitor plates from the core's top down, beside the centre column
     set plate_w [dict get $sizes coupling_w]
     set plate_l [dict get $sizes coupling_l]
+
     # The capacitor keeps 1.34 um (capm.11) from the stacks' metal 3 pads
     set plate_right [expr {min($outside - $plate_gap, $straight_left - 1.305)}]
     set plate_left [expr {$plate_right - $plate_w - 2 * $plate_surround}]
@@ -278,7 +280,7 @@ proc ::slicer_layout::front::build {sizes frame} {
 }
 
 # POL to POLB to POLD, on the centre line under the switches: the nfets on
-# one island and the pfets on one over them, sharing the middle strips for
+# one island and the pfets on one under them, sharing the middle strips for
 # VSS and VDD and their gate lines
 proc ::slicer_layout::front::inverters {sizes y vdd} {
     set n_w [dict get $sizes polarity_n_w]
