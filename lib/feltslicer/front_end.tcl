@@ -33,9 +33,14 @@ proc ::feltslicer::front_end::parts {text} {
         if {[lsearch -exact $words $mim] == 3} {
             set kind coupling
             set nets [lrange $words 1 2]
-        } elseif {[regexp "^${poly}(_\\S+)?\$" [lindex $words 4]]} {
+        } elseif {[regexp "^${poly}(?:_(\\d+)p(\\d+))?\$" [lindex $words 4] -> whole fraction]} {
             set kind bias
             set nets [lrange $words 1 2]
+
+            # the extraction names the width in the model and gives no w
+            if {$whole ne "" && ![dict exists $parameters w]} {
+                dict set parameters w $whole.$fraction
+            }
         } elseif {[lindex $words 5] eq $native} {
             set kind switches
             set nets [lrange $words 1 3]
@@ -94,7 +99,11 @@ proc ::feltslicer::front_end::plate {device constants} {
 # Coupling capacitance and the load of each side, fF, and the gain
 # Cc/(Cc + Cin). Cin is all the capacitance on the coupled node and the pair
 # gate, to anything but the pin across the MIM.
-proc ::feltslicer::front_end::coupling {parts caps corner} {
+#
+# An extracted netlist can hold capacitors from the coupled node to its own
+# pin beside the MIM (Magic counts metal 4 over metal 3 inside the plate);
+# those are given in across, {net net fF} each, and go to Cc, not to Cin.
+proc ::feltslicer::front_end::coupling {parts caps corner {across {}}} {
     variable sides
     set constants [mim_constants $corner]
     set result [dict create]
@@ -102,15 +111,28 @@ proc ::feltslicer::front_end::coupling {parts caps corner} {
     dict for {side nets} $sides {
         lassign $nets coupled gate
         set cc 0.0
+        set pins {}
         foreach device [dict get $parts coupling] {
             if {$coupled in [dict get $device nets]} {
                 set cc [expr {$cc + [plate $device $constants]}]
+                lappend pins {*}[lsearch -all -inline -not -exact [dict get $device nets] $coupled]
             }
         }
         if {$cc == 0.0} {
             error "the netlist has no coupling capacitor on $coupled"
         }
-        set cin [expr {[::feltslicer::estimate::cap $caps $coupled] + [::feltslicer::estimate::cap $caps $gate]}]
+        set parallel 0.0
+        foreach capacitor $across {
+            lassign $capacitor first second femto
+            foreach pin $pins {
+                if {[lsort [list $first $second]] eq [lsort [list $coupled $pin]]} {
+                    set parallel [expr {$parallel + $femto}]
+                }
+            }
+        }
+        set cc [expr {$cc + $parallel}]
+        set cin [expr {[::feltslicer::estimate::cap $caps $coupled] + [::feltslicer::estimate::cap $caps $gate] \
+            - $parallel}]
         dict set result cc_${side}_ff $cc
         dict set result cin_${side}_ff $cin
         lappend gains [expr {$cc / ($cc + $cin)}]

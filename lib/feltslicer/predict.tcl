@@ -271,7 +271,7 @@ proc ::feltslicer::predict::at {prepared sizes rows corner {noise 1} {gain 1.0}}
     set parts [dict get $prepared front_end]
     set coupling {}
     if {[::feltslicer::front_end::present $parts]} {
-        set coupling [::feltslicer::front_end::coupling $parts $caps $corner]
+        set coupling [::feltslicer::front_end::coupling $parts $caps $corner [dict get $wiring capacitors]]
         set gain [expr {$gain * [dict get $coupling gain]}]
     }
 
