@@ -126,6 +126,22 @@ test table-midpoint "half way between two grid points gives the mean of their fi
     format %.6f [expr {[dict get $middle tau_ps] - ([dict get $low tau_ps] + [dict get $high tau_ps]) / 2.0}]
 } -result 0.000000
 
+# The block behind its front end against the core alone at the same sizes:
+# the kick's cost on every stage from X and Y on, and the regeneration of an
+# overdrive taken down by the coupling gain
+test front-end-cost "the front end adds its kick cost and tau*ln(1/gain) at ss_cold" -body {
+    set sizes [::feltslicer::sizes::read [file join $root design strongarm_slicer sizes.txt]]
+    set core_path [file join $scratch core.spice]
+    write_text $core_path [::feltslicer::netlist::core $sizes]
+    set core [::feltslicer::predict::run $core_path ss_cold "" netlist 0]
+    set block [::feltslicer::predict::run $schematic ss_cold "" netlist 0]
+    set gain [dict get $block coupling_gain]
+    set expected [expr {[dict get $block front_end_ps] + [dict get $block tau_ps] * log(1.0 / $gain)}]
+    list [expr {$gain > 0.9 && $gain < 1.0}] [expr {[dict get $block front_end_ps] > 0}] \
+        [format %.3f [expr {abs([dict get $block tdec_ps] - [dict get $core tdec_ps] - $expected)}]] \
+        [dict exists $core coupling_gain]
+} -result {1 1 0.000 0}
+
 # schematic against its extracted netlist, extracted again when the layout
 # is newer
 
@@ -161,7 +177,8 @@ test extracted-slower "the extracted block is predicted slower and dearer by its
     set c_p [dict get $figures c_p_ff]
     set c_x [dict get $figures c_x_ff]
     set expected [expr {($c_p + $c_x + [dict get $nets p] + [dict get $nets x]) / ($c_p + $c_x)}]
-    set ratio [expr {[dict get $after t_xy_ps] / [dict get $before t_xy_ps]}]
+    set ratio [expr {([dict get $after t_xy_ps] - [dict get $after front_end_ps]) \
+        / ([dict get $before t_xy_ps] - [dict get $before front_end_ps])}]
     list [expr {abs($ratio / $expected - 1.0) < 1e-6}] \
         [expr {[dict get $after tdec_ps] > [dict get $before tdec_ps]}] \
         [expr {[dict get $after decision_fj] > [dict get $before decision_fj]}]
