@@ -10,6 +10,9 @@ namespace eval ::feltslicer::bench {
         delay {figures {trip_mv tdec_ps tdec_10mv_ps tdec_100mv_ps t_pq_ps t_xy_ps t_buffer_ps t_first_ps t_last_ps}
             per_decision {tdec_ps}}
         energy {figures {trip_mv decision_fj} per_decision {}}
+        offset {figures {untrimmed_straight_mv untrimmed_swapped_mv search_mv resolution_mv}
+            per_decision {decided_mv}}
+        kickback {figures {peak_mv} per_decision {peak_mv}}
     }
 }
 
