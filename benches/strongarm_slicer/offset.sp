@@ -51,8 +51,8 @@ let decisions = 2*trials
 echo "decisions = $&decisions"
 echo "search_mv = $&search_mv"
 echo "resolution_mv = $&resolution_mv"
-let settle_stop = 3*period
-let settle_from = 2*period
+let settle_stop = 2*period
+let settle_from = period
 let trial_stop = period - 0.1n
 
 * set here, before any analysis, so that they outlive each run's plot
@@ -89,31 +89,29 @@ foreach polarity 0 1
   alterparam vstep = 0
 
   * settle from rest: move each node's start by its own deficit, the
-  * common mode less its mean over the last whole period, twice; the
-  * third run only reads what is left
+  * common mode less its mean over the second period, twice. The deficits
+  * printed are those the second run found, what the first move left.
   let start_cinp = common
   let start_cinn = common
   let start_gp = common
   let start_gn = common
   let round = 0
-  while round < 3
+  while round < 2
     alterparam start_cinp = $&start_cinp
     alterparam start_cinn = $&start_cinn
     alterparam start_gp = $&start_gp
     alterparam start_gn = $&start_gn
     reset
-    tran 10p $&settle_stop
+    tran 20p $&settle_stop
     foreach node cinp cinn gp gn
       let mean_$node = 0
       meas tran mean_$node avg v(xdut.$node) from=$&settle_from to=$&settle_stop
       let deficit_$node = common - mean_$node
     end
-    if round < 2
-      let start_cinp = start_cinp + deficit_cinp
-      let start_cinn = start_cinn + deficit_cinn
-      let start_gp = start_gp + deficit_gp
-      let start_gn = start_gn + deficit_gn
-    end
+    let start_cinp = start_cinp + deficit_cinp
+    let start_cinn = start_cinn + deficit_cinn
+    let start_gp = start_gp + deficit_gp
+    let start_gn = start_gn + deficit_gn
     destroy $curplot
     let round = round + 1
   end
@@ -121,6 +119,10 @@ foreach polarity 0 1
     let deficit_mv = 1000*deficit_$node
     echo "deficit_$side$node$unit = $&deficit_mv"
   end
+  alterparam start_cinp = $&start_cinp
+  alterparam start_cinn = $&start_cinn
+  alterparam start_gp = $&start_gp
+  alterparam start_gn = $&start_gn
 
   * trip point on the selected signal by step bisection, each trial one
   * step from the settled state read just before the clock falls
@@ -131,7 +133,7 @@ foreach polarity 0 1
     let middle = (low + high)/2
     alterparam vstep = $&middle
     reset
-    tran 10p $&trial_stop
+    tran 20p $&trial_stop
     let out_end = v(out)[length(time)-1]
     let outb_end = v(outb)[length(time)-1]
     let level_mv = 1000*middle
