@@ -69,8 +69,7 @@ let low = 0
 let high = 0
 let middle = 0
 let trial = 0
-let out_end = 0
-let outb_end = 0
+let imbalance = 0
 let level_mv = 0
 let trip_mv = 0
 let deficit_mv = 0
@@ -125,7 +124,7 @@ foreach polarity 0 1
   alterparam start_gn = $&start_gn
 
   * trip point on the selected signal by step bisection, each trial one
-  * step from the settled state read just before the clock falls
+  * step from the settled state, read just before the clock falls
   let low = -search
   let high = search
   let trial = 0
@@ -134,9 +133,8 @@ foreach polarity 0 1
     alterparam vstep = $&middle
     reset
     tran 20p $&trial_stop
-    let out_end = v(out)[length(time)-1]
-    let outb_end = v(outb)[length(time)-1]
     let level_mv = 1000*middle
+    echo "trial_mv = $&level_mv"
 
     * coupling gain from the second trial, the first with a step: the
     * gate differential it made just before the clock edge
@@ -149,16 +147,16 @@ foreach polarity 0 1
       let coupling_gain = (gate_after - gate_before)/middle
       echo "coupling_gain = $&coupling_gain"
     end
-    if out_end > 0.8*supply and outb_end < 0.2*supply
+
+    * The decision is read on the latch, Y above X for OUT high. Within
+    * about 0.25 mV of the trip point at ss_cold the latch is still
+    * parting X and Y when the clock falls, and the output latch keeps
+    * its start state, which would pull the search to one side.
+    let imbalance = v(xdut.y)[length(time)-1] - v(xdut.x)[length(time)-1]
+    if imbalance > 0
       let high = middle
-      echo "decided_mv = $&level_mv"
     else
       let low = middle
-      if out_end < 0.2*supply and outb_end > 0.8*supply
-        echo "decided_mv = $&level_mv"
-      else
-        echo "decided_mv = failed"
-      end
     end
     destroy $curplot
     let trial = trial + 1

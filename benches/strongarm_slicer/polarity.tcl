@@ -26,10 +26,10 @@ set channel [open $log r]
 set text [read $channel]
 close $channel
 
-# An error line, a failed or garbled figure, a missing one or a trial
-# without a clean decision fails the run
+# An error line, a failed or garbled figure, a missing one or fewer
+# trials than decisions = N fails the run
 set polarities {untrimmed_straight_mv untrimmed_swapped_mv}
-set expect [dict create figures [list {*}$polarities search_mv resolution_mv] per_decision decided_mv]
+set expect [dict create figures [list {*}$polarities search_mv resolution_mv] per_decision trial_mv]
 if {[catch {::feltslicer::runner::check $folder $text 0 $expect} result]} {
     fail $result
 }

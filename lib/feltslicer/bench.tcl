@@ -11,7 +11,7 @@ namespace eval ::feltslicer::bench {
             per_decision {tdec_ps}}
         energy {figures {trip_mv decision_fj} per_decision {}}
         offset {figures {untrimmed_straight_mv untrimmed_swapped_mv search_mv resolution_mv}
-            per_decision {decided_mv}}
+            per_decision {trial_mv}}
         kickback {figures {peak_mv} per_decision {peak_mv}}
     }
 }
