@@ -5,7 +5,7 @@
 .param vcm=0.9
 .param period=2n
 .param edge=30p
-.param amp=1m
+.param amp=5m
 .param source=1k
 .csparam supply={vdd}
 .csparam period={period}
@@ -16,10 +16,16 @@ VCLK clk 0 PULSE(0 {vdd} {period/2-edge/2} {edge} {edge} {period/2-edge} {period
 VPOL pol 0 0
 
 * data of +-amp alternating every decision, each level changing 0.5 ns
-* before its rising edge, from ideal sources through 1 kOhm to each pin
+* before its rising edge, from ideal sources through 1 kOhm to each pin.
+* 5 mV, because the extracted block trips near +0.9 mV at tt without
+* mismatch, and a level at 1 mV would decide slowly at ss_cold.
+* The data start from zero, since the coupled nodes take the pins' level
+* at the operating point as their zero: a pattern that started at -amp
+* would put every other decision at the trip point.
 VALTERNATE pattern 0 PULSE(-1 1 {period/2-0.5n} 50p 50p {period-50p} {2*period})
+VSTART start 0 PWL(0 0 {period/2-0.5n} 0 {period/2-0.45n} 1)
 VCM cm 0 {vcm}
-BDATA data 0 V='amp*v(pattern)'
+BDATA data 0 V='amp*(v(pattern) + 1 - v(start))'
 ESOURCEP sourcep cm data 0 0.5
 ESOURCEN sourcen cm data 0 -0.5
 RSOURCEP sourcep inp {source}
