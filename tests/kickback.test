@@ -70,6 +70,11 @@ test stub-load "the data steps into a loaded pin stay outside the windows" -body
     list [llength $peaks] [expr {[tcl::mathfunc::max {*}$peaks] < 0.01}]
 } -result {8 1}
 
+test stub-coupled "a coupled block 2.5 mV low decides with +-5 mV data at every decision" -body {
+    set peaks [stub_peaks coupled]
+    list [llength $peaks] [expr {[tcl::mathfunc::max {*}$peaks] < 0.01}]
+} -result {8 1}
+
 test stub-stuck "a block that never decides fails the run" -body {
     stub_peaks stuck
 } -returnCodes error -match glob -result "run */stuck: measure peak_mv failed"

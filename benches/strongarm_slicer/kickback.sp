@@ -61,14 +61,25 @@ while cycle < warmup + decisions
   let lowest = 0
   let out_end = 0
   let outb_end = 0
+  let applied = 0
   meas tran highest max disturbance from=$&window_start to=$&window_end
   meas tran lowest min disturbance from=$&window_start to=$&window_end
   meas tran out_end find v(out) at=$&check_time
   meas tran outb_end find v(outb) at=$&check_time
+  meas tran applied find v(data) at=$&edge_time
   let peak_mv = 1000*max(abs(highest), abs(lowest))
+
+  * a decision counts only when it follows the data
   let high_end = 0.8*supply
   let low_end = 0.2*supply
-  if (out_end > high_end and outb_end < low_end) or (out_end < low_end and outb_end > high_end)
+  let follows = 0
+  if applied > 0 and out_end > high_end and outb_end < low_end
+    let follows = 1
+  end
+  if applied < 0 and out_end < low_end and outb_end > high_end
+    let follows = 1
+  end
+  if follows > 0
     echo "peak_mv = $&peak_mv"
   else
     echo "peak_mv = failed"
