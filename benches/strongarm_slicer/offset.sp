@@ -14,8 +14,14 @@
 .param start_gp=0.9
 .param start_gn=0.9
 .csparam supply={vdd}
+
 .csparam common={vcm}
 .csparam period={period}
+
+* Near the trip point at ss_cold the latch parts X and Y slowly, and with
+* the default reltol of 1e-3 the trip point there moved 0.15 mV with the
+* time step; 1e-4 keeps it within 0.05 mV for about a tenth more time.
+.option reltol=1e-4
 
 * supply and clock, CLK crosses VDD/2 rising at 1 ns and every period after
 VDD vdd 0 {vdd}
