@@ -143,7 +143,7 @@ proc ::slicer_layout::front::build {sizes frame} {
     set segments [expr {int([dict get $sizes bias_segments])}]
     set body [expr {[dict get $sizes bias_l] - $body_trim}]
     set bias_w [dict get $sizes bias_w]
-    dict set y rows [expr {min($plate_bottom - 0.6, [dict get $y well_tap] - 0.9) - $bias_w / 2.0}]
+    dict set y rows [expr {min($plate_bottom - 0.6, [dict get $y well_tap] - 1.2) - $bias_w / 2.0}]
     set head_inner [expr {-$head_gap / 2.0}]
     set head_outer [expr {$head_inner - 2 * $head - $body}]
     set x_inner [expr {$head_inner - $head / 2.0}]
