@@ -15,11 +15,13 @@ for {set bit 0} {$bit < 127} {incr bit} {
     set state [expr {(($state << 1) | $new) & 0x7f}]
 }
 
-# two settling decisions (+1, -1) ahead of the pattern, so decision 2 is the first bit
+# two settling decisions (+1, -1) ahead of the pattern, so decision 2 is the
+# first bit. The data start at zero: the operating point charges the coupling
+# capacitors to the level at time zero, and the gates would keep it as an offset.
 set levels [concat {1 -1} [lmap bit $bits {expr {2*$bit - 1}}] {1}]
-set points [list 0 [lindex $levels 0]]
-set previous [lindex $levels 0]
-for {set decision 1} {$decision < [llength $levels]} {incr decision} {
+set points [list 0 0]
+set previous 0
+for {set decision 0} {$decision < [llength $levels]} {incr decision} {
     set level [lindex $levels $decision]
     set start [expr {$decision*$period + $period/2 - $lead}]
     lappend points [format %.4e $start] $previous [format %.4e [expr {$start + $edge}]] $level

@@ -132,4 +132,43 @@ test run-param "ngspice takes the parameter given over the deck's default" -body
     format %.3f [dict get $result figures level_v]
 } -result 0.600
 
+# figures of a bench's log, each once and tdec_ps as often as decisions
+proc bench_log {name {skip {}} {garble {}}} {
+    set bench [dict get $::feltslicer::bench::benches $name]
+    set lines {}
+    if {[llength [dict get $bench per_decision]]} {
+        lappend lines "decisions = 2"
+    }
+    foreach figure [dict get $bench figures] {
+        if {$figure eq $skip} {
+            continue
+        }
+        set value [expr {$figure eq $garble ? "0.9mV" : "1.25"}]
+        set count [expr {$figure in [dict get $bench per_decision] ? 2 : 1}]
+        for {set index 0} {$index < $count} {incr index} {
+            lappend lines "$figure = $value"
+        }
+    }
+    return "[join $lines \n]\n"
+}
+
+foreach name {delay energy} {
+    test log-$name-whole "a $name log with every figure passes the runner" -body {
+        set bench [dict get $::feltslicer::bench::benches $name]
+        dict get [::feltslicer::runner::check build/x [bench_log $name] 0 $bench] failed
+    } -result {}
+
+    foreach figure {warm_mv gate_mv pin_mv} {
+        test log-$name-$figure-missing "a $name log without $figure fails the runner" -body {
+            ::feltslicer::runner::check build/x [bench_log $name $figure] 0 \
+                [dict get $::feltslicer::bench::benches $name]
+        } -returnCodes error -result "run build/x: figure $figure is missing from the log"
+
+        test log-$name-$figure-garbled "a $name log with $figure garbled fails the runner" -body {
+            ::feltslicer::runner::check build/x [bench_log $name {} $figure] 0 \
+                [dict get $::feltslicer::bench::benches $name]
+        } -returnCodes error -match glob -result "run build/x: figure $figure is not a number on line *"
+    }
+}
+
 cleanupTests

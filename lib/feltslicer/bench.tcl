@@ -7,9 +7,9 @@ namespace eval ::feltslicer::bench {
 
     # figures each bench must print, and those printed once a decision
     variable benches {
-        delay {figures {trip_mv tdec_ps tdec_10mv_ps tdec_100mv_ps t_pq_ps t_xy_ps t_buffer_ps t_first_ps t_last_ps}
-            per_decision {tdec_ps}}
-        energy {figures {trip_mv decision_fj} per_decision {}}
+        delay {figures {trip_mv tdec_ps tdec_10mv_ps tdec_100mv_ps t_pq_ps t_xy_ps t_buffer_ps t_first_ps t_last_ps
+            warm_mv gate_mv pin_mv} per_decision {tdec_ps}}
+        energy {figures {trip_mv decision_fj warm_mv gate_mv pin_mv} per_decision {}}
     }
 }
 

@@ -14,5 +14,8 @@ echo "t_first_ps = 151.5"
 echo "t_last_ps = 219.6"
 echo "tdec_10mv_ps = 187.82"
 echo "tdec_100mv_ps = 170.002"
+echo "warm_mv = 0.12"
+echo "gate_mv = 0.96"
+echo "pin_mv = 1.003"
 .endc
 .end

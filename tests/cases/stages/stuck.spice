@@ -1,9 +1,18 @@
 * behavioural slicer whose P and Q never leave VDD
-.subckt strongarm_slicer INP INN CLK OUT OUTB VDD VSS
+.subckt strongarm_slicer INP INN VCM CLK POL OUT OUTB VDD VSS
+
+* front end: coupling, bias to VCM and the polarity swap
+CCP INP CINP 1p
+CCN INN CINN 1p
+RBP VCM CINP 300k
+RBN VCM CINN 300k
+BGP GP VSS V='v(POL) > v(VDD)/2 ? v(CINN) : v(CINP)'
+BGN GN VSS V='v(POL) > v(VDD)/2 ? v(CINP) : v(CINN)'
+
 .model sample sw vt=0.9 vh=0.1 ron=1k roff=1e12
 
 * decision tracked while CLK is high and held while it is low
-BSIGN sign VSS V='0.5 + 0.5*tanh((v(INP) - v(INN))/10u)'
+BSIGN sign VSS V='0.5 + 0.5*tanh((v(GP) - v(GN))/10u)'
 SSAMPLE sign held CLK VSS sample
 CHELD held VSS 10f
 
