@@ -130,7 +130,7 @@ foreach polarity 0 1
     let middle = (low + high)/2
     alterparam vstep = $&middle
     reset
-    tran 2p 1.9n
+    tran 5p 1.9n
     let difference = v(out)[length(time)-1] - v(outb)[length(time)-1]
     if difference > 0
       let high = middle

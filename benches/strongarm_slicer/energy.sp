@@ -107,7 +107,7 @@ foreach polarity 0 1
     let middle = (low + high)/2
     alterparam vstep = $&middle
     reset
-    tran 2p 1.9n
+    tran 5p 1.9n
     let difference = v(out)[length(time)-1] - v(outb)[length(time)-1]
     if difference > 0
       let high = middle
@@ -128,9 +128,10 @@ foreach polarity 0 1
   end
   alterparam vstep = 0
 
-  * PRBS7 with every decision at least 1 mV past the trip point, and those
-  * on its own side exactly 1 mV past; the pattern has no DC to lose in the
-  * coupling capacitors. Windows start 0.1 ns before a rising edge, when
+  * PRBS7 with every decision 1 mV past the trip point at the pins, or
+  * more on the far side. Its levels sum to at most 13 of one sign along
+  * the way, which the coupling capacitors turn into a wander of under 8%
+  * of the level at tt. Windows start 0.1 ns before a rising edge, when
   * the precharge of the decision before has settled.
   let amplitude = abs(trip) + 1m
   alterparam amp = $&amplitude
