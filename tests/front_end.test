@@ -270,11 +270,12 @@ test delay-polarities "the delay bench reports 16 decisions a sign in each polar
 # (FELTSLICER_LONG=1)
 # Against one long run from rest at ss_cold, where the time constant is
 # largest, about 1.5 times tt's (RC high, -40 C), so the run lasts five
-# of them. It takes several minutes, so it runs only on request
-# (FELTSLICER_LONG=1).
+# of them. It takes several minutes on the schematic, so it runs only on
+# request (FELTSLICER_LONG=1, and FELTSLICER_NETLIST for another netlist).
 test warm-long "at ss_cold the warm start is within 5 mV of a run of five time constants" -constraints long -body {
     set corner [::feltslicer::bench::corner $corners ss_cold]
-    set deck [::feltslicer::bench::deck [file join $root benches strongarm_slicer delay.sp] $corner]
+    set netlist [expr {[info exists ::env(FELTSLICER_NETLIST)] ? $::env(FELTSLICER_NETLIST) : ""}]
+    set deck [::feltslicer::bench::deck [file join $root benches strongarm_slicer delay.sp] $corner $netlist]
     set period 2e-9
     set long [expr {$period*ceil(5*1.5*[dict get [hand_coupling] tau]/$period)}]
     set lines [warm_lines $deck]

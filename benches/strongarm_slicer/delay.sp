@@ -54,8 +54,8 @@ XDUT inp inn cm clk pol out outb vdd 0 strongarm_slicer
 COUT out 0 5f
 COUTB outb 0 5f
 
-* warm start: the coupled nodes begin where the clocked block holds them on
-* average, VCM less the pair's kick, instead of recovering over 5*R*(Cc+Cin)
+* warm start: the coupled nodes begin high by what the pair's kick takes
+* from them on average, instead of recovering over 5*R*(Cc+Cin)
 .ic v(out)=0 v(outb)={vdd} v(xdut.cinp)={vcm+warm_p} v(xdut.cinn)={vcm+warm_n}
 
 .control
@@ -68,7 +68,6 @@ let warm_stop = 4*period
 let warm_from = warm_stop - period
 let deficit_p = 0
 let deficit_n = 0
-let warm_worst = 0
 let low = 0
 let high = 0
 let middle = 0

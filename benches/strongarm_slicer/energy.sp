@@ -44,8 +44,8 @@ XDUT inp inn cm clk pol out outb vdd 0 strongarm_slicer
 COUT out 0 5f
 COUTB outb 0 5f
 
-* warm start: the coupled nodes begin where the clocked block holds them on
-* average, VCM less the pair's kick, instead of recovering over 5*R*(Cc+Cin)
+* warm start: the coupled nodes begin high by what the pair's kick takes
+* from them on average, instead of recovering over 5*R*(Cc+Cin)
 .ic v(out)=0 v(outb)={vdd} v(xdut.cinp)={vcm+warm_p} v(xdut.cinn)={vcm+warm_n}
 
 .control
