@@ -268,6 +268,36 @@ test delay-polarities "the delay bench reports 16 decisions a sign in each polar
 # Against one long run from rest, five time constants at ss_cold, where
 # the time constant is largest; several minutes, so only on request
 # (FELTSLICER_LONG=1)
+# A behavioural block whose outputs are slower in one polarity, each way
+# round: the slowest decision, the stage times and the 10 and 100 mV
+# delays must come from the slow polarity whichever it is.
+foreach slow {crossed straight} {
+    test worst-$slow "the delay bench reports the slower polarity as its worst with the $slow path slower" -body {
+        set channel [open [file join $cases slow_crossed.spice] r]
+        set text [read $channel]
+        close $channel
+        if {$slow eq "straight"} {
+            set text [string map {straight=10k straight=20k crossed=20k crossed=10k} $text]
+        }
+        file mkdir $scratch
+        set netlist [file join $scratch slow_$slow.spice]
+        set channel [open $netlist w]
+        puts -nonewline $channel $text
+        close $channel
+        set result [::feltslicer::bench::run delay $typical [file join $scratch slow-$slow] $netlist]
+        set figures [dict get $result figures]
+        set delays [dict get $figures tdec_ps]
+        set straight [tcl::mathfunc::max {*}[lrange $delays 0 31]]
+        set crossed [tcl::mathfunc::max {*}[lrange $delays 32 end]]
+        set worst [expr {$slow eq "crossed" ? $crossed : $straight}]
+        puts "    slowest straight $straight ps, crossed $crossed ps, t_last_ps [dict get $figures t_last_ps]"
+        list [llength $delays] [expr {abs($straight - $crossed) > 20}] \
+            [expr {abs([dict get $figures t_last_ps] - $worst) < 0.5}] \
+            [expr {[dict get $figures tdec_10mv_ps] > $worst - 5}] \
+            [expr {[dict get $figures tdec_100mv_ps] > $worst - 5}]
+    } -result {64 1 1 1 1}
+}
+
 # Against one long run from rest at ss_cold, where the time constant is
 # largest, about 1.5 times tt's (RC high, -40 C), so the run lasts five
 # of them. It takes several minutes on the schematic, so it runs only on
