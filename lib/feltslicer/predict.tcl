@@ -9,8 +9,12 @@ namespace eval ::feltslicer::predict {
     # output load of the benches, fF
     variable load 5.0
 
-    # delay of the kick over its first-order share, from the extracted block
-    variable kick_factor 1.0
+    # The front end costs about 2.8 times the kick's first-order share of
+    # t_xy: fitted on the extracted block with 9 um switches (layout of
+    # commit 0063548, delay bench of commit ceda1b0) against the core alone,
+    # 2.5 to 3.3 over the four corners. The rest is the gate's bounce
+    # through the switch and the gate wiring.
+    variable kick_factor 2.8
 
     # device groups by what their terminals connect: kind, gate, drain or
     # source nets (either orientation), and whether the sizes file counts the
