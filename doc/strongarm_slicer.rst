@@ -2,9 +2,9 @@ strongarm_slicer
 ================
 
 ``strongarm_slicer`` is the first block of feltslicer: a clocked StrongARM comparator
-with buffered outputs and an output latch that holds the decision for a whole cycle. In
-this first form the input pins drive the pair directly. The coupling network,
-polarity multiplexer, trim fingers and calibration come in later parts and add pins.
+with buffered outputs and an output latch that holds the decision for a whole cycle,
+behind a front end that AC-couples the input pins and can swap them. The trim fingers
+and calibration come in later parts and add pins.
 
 Circuit
 -------
@@ -14,7 +14,7 @@ latch outputs X and Y to VDD. When CLK rises the tail turns on and the input pai
 discharges P and Q at rates set by INP and INN. Once P and Q have fallen by about an
 NMOS threshold, the latch NMOS pair starts to pull X and Y down, and once X and Y have
 fallen by about a PMOS threshold the cross-coupled PMOS pair joins in and the latch
-regenerates. X falls when INP is above INN.
+regenerates. X falls when the positive gate GP is above GN.
 
 X and Y each drive an inverter (SX and SY). An output latch driven straight from X and
 Y loads them differently depending on the value it holds, and a NAND SR latch built that
@@ -25,7 +25,7 @@ threshold below SX, and a cross-coupled keeper pair finishes the swing and holds
 outputs through the precharge phase. A follower can only pull its output up, so an
 output that is high is never pulled down through it, and while X and Y fall together
 SX and SY stay too low to lift an output that is low. OUT is 1 after a decision with
-INP above INN.
+INP above INN and POL low.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -35,10 +35,16 @@ INP above INN.
      - Function
    * - INP, INN
      - in
-     - differential input, common mode 0.9 V in the benches
+     - differential input, AC-coupled inside the block
+   * - VCM
+     - in
+     - bias common mode of the pair's gates through the bias resistors, 0.9 V
    * - CLK
      - in
      - evaluates while high, 500 MHz in the benches
+   * - POL
+     - in
+     - 0 passes INP to the positive side, 1 swaps the inputs
    * - OUT, OUTB
      - out
      - decision, held until the next one; 5 fF load each in the benches
@@ -121,6 +127,261 @@ count), as the layout extracts, because the models pick their size bin from ``W`
 The 0.72 um PMOS widths are the smallest that give every strip of those devices two
 contacts (case F11).
 
+Front end
+---------
+
+The pins reach the pair through the front end, as a baseband chain drives the slicer.
+Each pin drives the bottom plate of a MIM coupling capacitor (``sky130_fd_pr__cap_mim_m3_1``,
+22 by 22 um, about 0.98 pF at tt), whose top plate is the coupled node CINP or CINN. Two
+``sky130_fd_pr__res_xhigh_po`` segments in series, 0.35 by 23 um each, bias each coupled
+node from VCM. The polarity multiplexer sits between the coupled nodes and the pair's
+gates GP and GN, where the common mode is VCM and known. With POL low the straight
+switches pass CINP to GP and CINN to GN; with POL high the crossed switches pass CINP to
+GN and CINN to GP. Swapping at the input keeps the pair's offset on the same side of
+the selected signal in both polarities, as the gm cells of Section 3.4 of
+"Energy-Efficient 60GHz Phased-Array Design for Multi-Gb/s Communication Systems" do.
+Two small inverters drive the switch gates, POLB for the straight pair and POLD, one
+inverter later, for the crossed pair, so both lines see the same driver.
+
+.. list-table:: Front end sizes
+   :header-rows: 1
+
+   * - Part
+     - Device
+     - Size (um)
+   * - coupling capacitor, each side
+     - ``sky130_fd_pr__cap_mim_m3_1``
+     - 22 x 22
+   * - bias resistor, each side
+     - ``sky130_fd_pr__res_xhigh_po``, two segments in series
+     - 0.35 x 23 each
+   * - polarity switch, four
+     - ``sky130_fd_pr__nfet_03v3_nvt``, drain (gate node) on the shared middle strip
+     - 6 x 2 fingers, L 0.5
+   * - switch gate inverters, two
+     - ``sky130_fd_pr__nfet_01v8``, ``sky130_fd_pr__pfet_01v8``
+     - 0.42 and 0.84, L 0.15
+
+Polarity switches
+~~~~~~~~~~~~~~~~~
+
+At 0.9 V and a 1.62 V supply both devices of a standard transmission gate sit near
+their thresholds, raised by body effect, so the switch is chosen from its resistance at
+VCM at every corner. ``bin/feltslicer switches`` holds each candidate between 0.89 and
+0.91 V with its gate fully on and writes ``data/strongarm_slicer/switches.csv`` (runs
+and method in ``runs/switches.rst``, 8 ngspice runs, 32 s).
+
+.. list-table:: On-resistance at VCM, Ohm (``data/strongarm_slicer/switches.csv``)
+   :header-rows: 1
+
+   * - Candidate
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Junction, gate side (fF)
+     - Sigma at tt
+   * - native 2/0.5
+     - 1238
+     - 1178
+     - 2178
+     - 1464
+     - 0.79
+     - 1.14%
+   * - native 4/0.5
+     - 606
+     - 567
+     - 1051
+     - 727
+     - 1.51
+     - 0.64%
+   * - native 4.5/0.5 x 2
+     - 266
+     - 250
+     - 460
+     - 319
+     - 1.41
+     - 0.64% (one draw a switch, see below)
+   * - native 6/0.5 x 2 (chosen)
+     - 195
+     - 184
+     - 334
+     - 233
+     - 1.86
+     - 0.72%
+   * - standard gate, nfet 4/0.15 and pfet 8/0.15
+     - 1814
+     - 253396
+     - 3084
+     - 438
+     - 5.00
+     - 5.76%
+   * - low-threshold gate, nfet 4/0.15 and pfet 8/0.35
+     - 555
+     - 2894
+     - 1491
+     - 338
+     - 4.74
+     - 2.44%
+
+The standard gate is nearly open at ss_cold, and the low-threshold gate is five times
+worse there than at tt. The native switch (threshold near zero) hardly changes with
+temperature at 1.62 V, and its worst corner is ss_hot, where mobility is lowest. By
+resistance alone the two-finger 9 um native switch would do: it is the narrowest
+candidate within 600 Ohm at its worst corner (``switches::choose``, 460 Ohm at
+ss_hot), and it loads the gate node with less junction than one 4 um switch, because
+the gate node is its shared middle strip. Matching sets the width instead (below), and
+we take two fingers of 6 um, 334 Ohm at ss_hot with 1.86 fF on the gate node. The hand
+check in
+``tests/switches.test`` gives the 4/0.5 um switch 570 Ohm at tt from the triode law with
+the printed threshold, against 606 Ohm simulated.
+
+Coupling capacitor
+~~~~~~~~~~~~~~~~~~
+
+Three things size Cc. The coupling gain Cc/(Cc + Cin) must be at least 0.9, where Cin
+is everything on the coupled node and the gate: pair gates, both switches' junctions
+and wiring. The time constant R(Cc + Cin) must be at least 130 ns at every corner, so
+that the longest PRBS7 run of 7 bits at 500 Mb/s loses at most 10% of its level. And
+the pair's common-mode kick must cost little delay.
+
+The gain is set mostly by Cin, about 36 fF on the schematic and 48 fF after extraction,
+so 0.98 pF gives 0.955 to 0.960 (``bin/feltslicer predict`` on the extracted block; the
+kit's MIM density moves Cc from 0.87 pF at ff_hot to 1.10 pF at ss_cold). The time
+constant by hand, from the kit's xhigh_po sheet resistance (1700, 2000 and 2300 Ohm a
+square at low, nominal and high resistance), its width correction and its temperature
+coefficient of about -2.5e-3 per degree, is:
+
+.. list-table:: Bias time constant by hand
+   :header-rows: 1
+
+   * - Corner
+     - R, two segments
+     - Cc + Cin
+     - tau_c
+   * - tt
+     - 337 kOhm
+     - 1.02 pF
+     - 343 ns
+   * - ss_cold
+     - 460 kOhm
+     - 1.14 pF
+     - 524 ns
+   * - ss_hot
+     - 298 kOhm
+     - 1.14 pF
+     - 339 ns
+   * - ff_hot
+     - 229 kOhm
+     - 0.90 pF
+     - 206 ns
+
+ff_hot binds: the resistor is at its low corner and loses a fifth of its value at
+125 C, and the MIM is at its low corner too. A 7-bit run there loses 6.6% of its level.
+One segment a side would give 103 ns at ff_hot.
+
+When CLK rises, the tail pulls TAIL down and the pair turns on. The gates, held only by
+Cc, give up the pair's channel charge and the overlap charge of the falling TAIL and P,
+so both coupled nodes drop together. By hand, with the pair's total width W and length L:
+
+    dV = (Cox W L (VG - Vth) + Cov W (VCM + VDD)) / (Cc + Cin)
+
+with VG - Vth taken as 2I/gm of the pair from the step 2 table, TAIL falling from about
+VCM and P from VDD. At ss_cold that is 1.96 fC of channel and 4.94 fC of overlap
+charge, 6.0 mV on the schematic. ``front_end::kick`` computes it, and
+``tests/kick.test`` holds it within 25% of one simulated evaluation of the schematic at
+ss_cold and ff_hot. On the extracted block (one evaluation from rest, ``.control``
+probe deck on ``build/extracted/strongarm_slicer.spice`` of commit dae4332, scratch):
+
+.. list-table:: Common-mode drop of the coupled node at one evaluation, mV
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - simulated, CINP at the end of evaluation
+     - 8.11
+     - 5.86
+     - 7.13
+     - 10.88
+   * - by hand (``front_end::kick``)
+     - 7.26
+     - 5.72
+     - 6.19
+     - 9.32
+   * - gate GP, lowest point just after the edge
+     - 59
+     - 46
+     - 72
+     - 74
+
+The kick lowers the pair's overdrive while it integrates. At ss_cold the pair runs only
+about 0.19 V above its threshold (the operating point of that run), so a 6 mV drop
+slows the integration by a few percent. The gate itself bounces much further for the
+first 30 ps or so, because the switch resistance keeps the gate-side capacitance apart
+from Cc until the switch has shared the charge out, and that bounce grows with the
+switch resistance. Both are smaller with a larger Cc and a wider switch, which is why
+the first front end (295 fF, 2 um switches) was so slow.
+
+Matching of the switches
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each pin always passes through its own two switches, so a resistance mismatch between
+the switches turns the gate bounce into a differential one that flips with the
+polarity against the selected signal. With POL low the gates see R(STP) - R(STN), with
+POL high R(SWP) - R(SWN), and the difference between the two polarities is
+a((R(STP) - R(STN)) - (R(SWP) - R(SWN))). The first front end (580 fF, 4 um switches)
+moved by 8.9 mV between polarities when the two INP-side switches were drawn 10%
+narrower, about 11% more resistance on each, so a is about 0.4 mV a percent at 600 Ohm.
+With four independent switches the sigma of the difference is 2a times the resistance
+sigma of one switch. For the 4 um switch (0.64%) that is 0.51 mV, and the 0.5 mV row
+would fail on most of its 30 samples. The offset per percent scales with the resistance,
+and two separate fingers halve the variance of one, so by hand:
+
+.. list-table:: Polarity difference, sigma by hand and over 30 Monte Carlo samples at tt
+   :header-rows: 1
+
+   * - Switch
+     - R at tt
+     - R sigma, two fingers
+     - By hand, 2a x sigma
+     - Monte Carlo, extracted
+     - Worst of 30
+   * - 4/0.5, one finger
+     - 606 Ohm
+     - 0.64%
+     - 0.51 mV
+     -
+     -
+   * - 4.5/0.5 x 2
+     - 266 Ohm
+     - 0.45%
+     - 0.16 mV
+     - 0.19 mV
+     - 0.415 mV
+   * - 6/0.5 x 2
+     - 195 Ohm
+     - 0.51%
+     - 0.13 mV
+     - 0.115 mV
+     - 0.342 mV
+
+The 9 um row is ``signoff sim signoff/strongarm_slicer.toml offset --corner tt
+--samples 30`` on the layout of commit 0063548 and the 12 um row the same at commit
+7154908 (scratch output folders). Setting only the switches' mismatch to nominal in the
+30 samples of the 9 um block took the difference's sigma from 0.194 to 0.019 mV, so the
+switches are the cause, and what remains, about 0.07 mV, is the layout's own. With
+9 um, about a third of other 30-sample draws would fail the row, so we drew the switch
+12 um wide. It also decides a little faster (below), because the gate bounces less.
+
+The kit draws one threshold offset per subcircuit instance, from that instance's own
+W, so the schematic's one instance of two fingers (``m=2``) takes one draw for both and
+reads 0.64%, not 0.45% (``runs/switches.rst``, case F19). The layout draws each finger
+as a device of its own, and the extracted block, which sign-off simulates, takes a
+draw for each.
+
 Layout
 ------
 
@@ -154,8 +415,22 @@ The TAIL strips are strapped in metal 1 to a bar under the core that joins the t
 halves. Substrate taps run under the core, over the upper tier and along both sides,
 with metal 1 on every tap (case F16), and the n-well tap lies between the two PMOS rows.
 Every port is labelled on metal in the top cell. P, Q, X, Y, SX and SY carry labels too,
-not ports, so that the benches can probe them. The block is 10.70 um by 10.99 um, and
-signoff counts 120.3 um2 in the sign-off run of commit 5cfe1fe.
+not ports, so that the benches can probe them. The core is 10.70 um by 10.99 um.
+
+The front end (``layout/front_end.tcl``) is drawn under and beside the core, mirrored
+about the centre line. The two MIMs stand on either side of the core from its top
+down, with nothing drawn under them. The bottom plate is metal 3 on INP or INN, and
+the top plate reaches metal 4 through the MIM contact as CINP or CINN. The four native
+switches sit directly under the core in two islands a side, each island a
+coupled-node strip, a gate, the shared GP or GN strip, a gate and a coupled-node strip,
+in thick-oxide diffusion. GP runs as a short metal 1 bar over its islands and up in
+metal 2 to the pair's gate contact, and GN is its mirror. The CINP and CINN bars in
+metal 4 cross the centre line at two heights. The two POL inverters sit on the centre
+line under the switches with a substrate tap row, fed with VDD in metal 2 down the
+centre line from the core's rail. The four xhigh_po segments lie in two rows under
+everything, and VCM and the coupled nodes meet them at the centre line. VCM and POL are
+labelled on metal 1 and INP and INN on metal 3. ``layout/core_netlist.tcl`` and
+``LAYOUT_FORM=core`` draw the core alone for the wiring fit.
 
 Results
 -------

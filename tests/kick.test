@@ -72,9 +72,9 @@ test kick-gain-hand "the coupling gain is Cc over Cc plus the load of both nodes
     set coupling [::feltslicer::front_end::coupling [::feltslicer::front_end::parts $block] $caps \
         [::feltslicer::bench::corner $corners tt]]
     set load [expr {[::feltslicer::estimate::cap $caps cinp] + [::feltslicer::estimate::cap $caps gp]}]
-    list [format %.4f [dict get $coupling gain]] [format %.4f [expr {981.2 / (981.2 + $load)}]] \
-        [expr {[dict get $coupling gain] > 0.9}]
-} -match glob -result {0.96* 0.96* 1}
+    list [expr {abs([dict get $coupling gain] - 981.2 / (981.2 + $load)) < 1e-4}] \
+        [expr {$load > 20.0 && $load < 60.0}] [expr {[dict get $coupling gain] > 0.9}]
+} -result {1 1 1}
 
 test kick-gain-worse "the gain is the lower side's, in both orders" -body {
     set caps [dict create cinp 30.0 gp 10.0 cinn 50.0 gn 10.0]
@@ -85,6 +85,16 @@ test kick-gain-worse "the gain is the lower side's, in both orders" -body {
     set second [dict get [::feltslicer::front_end::coupling $parts $caps $corner] gain]
     list [format %.4f $first] [format %.4f $second]
 } -result {0.9424 0.9424}
+
+# Magic's metal 4 over metal 3 inside the plate: 40 fF from CINP to INP
+test kick-gain-across "a capacitor from the coupled node to its own pin counts in Cc, not in Cin" -body {
+    set caps [dict create cinp 70.0 gp 10.0 cinn 30.0 gn 10.0]
+    set parts [dict create coupling [list {name a nets {cinp inp} w 22 l 22 m 1} {name b nets {cinn inn} w 22 l 22 m 1}]]
+    set corner [::feltslicer::bench::corner $corners tt]
+    set coupling [::feltslicer::front_end::coupling $parts $caps $corner {{cinp inp 40.0} {cinp vss 5.0}}]
+    list [format %.1f [dict get $coupling cc_p_ff]] [format %.1f [dict get $coupling cin_p_ff]] \
+        [format %.1f [dict get $coupling cc_n_ff]] [format %.1f [dict get $coupling cin_n_ff]]
+} -result {1021.2 40.0 981.2 40.0}
 
 # The kick against one evaluation of the schematic block from rest, zero
 # input: the coupled node's drop at the end of the first evaluation
