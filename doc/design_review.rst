@@ -4,10 +4,11 @@ Design review
 This table keeps every failing case found in the plan of the StrongARM slicer and in the
 block as it was built, with its fix and the test or run that covers it. R1 to R13 came
 with the plan. F1 to F8 were found while the first block was built, F9 to F14 while
-its floorplan was redrawn, F15 to F18 while it was redrawn in two tiers, F19 while its offset was modelled, and F20 to F22 while the sizing step was built. C1 to C5 are the
+its floorplan was redrawn, F15 to F18 while it was redrawn in two tiers, F19 while its offset was modelled, F20 to F22 while the sizing step was built, and F23 to F28 while the front end was built. C1 to C5 are the
 cases of the second review of the plan, and R14 to R18 those of the review of the plan
 as revised after the first block (allocation, sizing in the build, codes 0 and 31, trim
-range at every corner). Severity is high where a binding row or a
+range at every corner), and R19 to R21 those of the review after the core and the
+first front end. Severity is high where a binding row or a
 planted fault fails, or is measured wrongly, as written, and medium where a row is at
 risk. Where the part is not built yet, the rule is carried in its row of
 ``signoff/pending``.
@@ -389,6 +390,63 @@ Cases found while building the block
      - The lookup compares numbers (``lsearch -exact -real``).
      - ``tests/noise.test`` case ``lookup-number-form``.
 
+   * - F23
+     - The operating point charges each coupling capacitor to the level its pin holds
+       at time zero, and the gates keep that level as an offset. The 10 and 100 mV
+       pattern started at -1 and the PRBS7 file at +1, so every other decision sat
+       at the trip point at the gates, and a kickback pattern starting at -5 mV put
+       every other decision on its own trip point.
+     - high
+     - Every stimulus of a bench on the block starts at zero: the alternating level
+       is built from the four pattern pulses, ``benches/prbs.tcl`` writes
+       ``prbs7.inc`` from zero, and the kickback data start from zero.
+     - ``tests/kickback.test`` (a coupled stub 2.5 mV low must follow +-5 mV data,
+       which a pattern starting at -5 mV fails); ``tests/front_end.test`` case of
+       ``gate_mv`` against the coupling gain times ``pin_mv`` within 5%.
+   * - F24
+     - The energy bench's PRBS7 run on the schematic at tt stopped at 240.55 ns with
+       "timestep too small" at the clock source. Ideal voltage sources that drive only
+       gates carry a branch current near zero, which fails ngspice's convergence test
+       once a step shrinks.
+     - medium
+     - CLK and POL are current sources into 1 Ohm in the delay and energy benches,
+       and the energy bench prints ``decision_fj = failed`` when a run stops early
+       instead of integrating a shorter window.
+     - The energy bench at the four corners in the sign-off run.
+   * - F25
+     - At ss_cold, within about 0.2 mV of the trip point, X and Y stall near 0.69 V
+       and are still parting when the clock falls, so the output latch keeps its
+       previous state and a trial read on OUT pulls the bisection to one side.
+     - medium
+     - The offset bench reads each trial on X and Y at the end of evaluation (Y above
+       X means OUT high).
+     - ``tests/offset.test`` (the schematic without mismatch trips within 0.1 mV of
+       zero); offset Monte Carlo at ss_cold, 10 samples.
+   * - F26
+     - At the default reltol the trip point at ss_cold moved 0.15 mV with the time
+       step, against the 0.5 mV offset_polarity row.
+     - medium
+     - The offset bench runs at reltol 1e-4, where the move is under 0.05 mV, at 10
+       to 20% more run time.
+     - ``benches/strongarm_slicer/offset.sp``; the offset_polarity row in the
+       sign-off run.
+   * - F27
+     - Magic extracts 41.7 fF from each coupled node to its own pin inside the MIM
+       (metal 4 over metal 3, which the capacitor's top plate shields), beside the
+       MIM device. Read as load on the coupled node it would lower the predicted
+       coupling gain by 4%; in the signed-off simulation it makes Cc about 4% large.
+     - medium
+     - ``front_end::coupling`` counts a capacitor from the coupled node to its own
+       pin in Cc, not in Cin. The extraction is the sign-off's and is left as it
+       is.
+     - ``tests/kick.test`` case ``kick-gain-across``.
+   * - F28
+     - Widening the switches to 12 um moved the well tap of the POL inverters within
+       0.525 um of the xhigh_po resistor rows (rpm.3, rpm.6 and nsd.5a).
+     - medium
+     - The resistor rows sit at least 1.2 um under the well tap.
+     - ``signoff run --only drc`` at commit 7154908; ``tests/layout.test``.
+
 Second review of the plan
 -------------------------
 
@@ -546,3 +604,52 @@ Review of the revised plan
        built yet (``brief:bench:offset``,
        ``strongarm_slicer:spec:offset_residual_ss_cold``,
        ``strongarm_slicer:spec:offset_residual_ff_hot``).
+
+Review after the core and the first front end
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 30 29
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix
+     - Test or run that covers it
+   * - R19
+     - A standard transmission gate at VCM is nearly open at ss_cold, 253 kOhm for a
+       4/8 um gate at 1.62 V and -40 C against 1.8 kOhm at tt. The first front end,
+       built with it, took the delay at ss_cold from 471 to about 780 ps and gave
+       polarity differences of up to 27.5 mV.
+     - high
+     - The switch is chosen from its resistance at VCM at every corner:
+       ``sky130_fd_pr__nfet_03v3_nvt``, two fingers of 6/0.5 um, 334 Ohm at its worst
+       corner, ss_hot.
+     - ``bin/feltslicer switches`` (``data/strongarm_slicer/switches.csv``,
+       ``runs/switches.rst``) and ``tests/switches.test`` (the 4/0.5 um switch by
+       hand within 15%, missing corner and garbled cell rejected); the delay row at
+       every corner in both polarities in the sign-off run.
+   * - R20
+     - Gates held only by Cc take the pair's common-mode kick at each evaluation, and
+       a switch in series lets them bounce further, which slows the integration at
+       ss_cold.
+     - high
+     - Cc of 0.98 pF (coupling gain 0.94 to 0.96, time constant at least 206 ns by
+       hand), the switch sized for resistance and matching. ``feltslicer predict``
+       models the coupling gain and the kick's delay. The front end costs 20 ps at
+       ss_cold with 9 um switches against the 15 ps aimed for; a 1.37 pF capacitor
+       or wider switches bought 1 to 3 ps each in scratch runs.
+     - ``tests/kick.test`` (the kick by charge within 25% of one simulated
+       evaluation at ss_cold and ff_hot); ``doc/strongarm_slicer.rst``, Front end;
+       the delay row and predicted_ratio in the sign-off run.
+   * - R21
+     - Switch mismatch turns the common-mode kick into a differential one that flips
+       with the polarity. With 4 um switches the polarity difference would have a
+       sigma near 0.5 mV, so offset_polarity would fail on most samples.
+     - high
+     - Switches wide enough that the difference falls as W^-1.5: 0.16 mV by hand at
+       9 um, 0.13 mV at 12 um, which was drawn.
+     - The offset bench over 30 samples at tt: worst 0.415 mV at 9 um (sigma 0.19 mV)
+       and 0.342 mV at 12 um (sigma 0.115 mV); with the switches' mismatch set to
+       nominal, 0.019 mV of sigma.

@@ -370,7 +370,12 @@ and two separate fingers halve the variance of one, so by hand:
 
 The 9 um row is ``signoff sim signoff/strongarm_slicer.toml offset --corner tt
 --samples 30`` on the layout of commit 0063548 and the 12 um row the same at commit
-7154908 (scratch output folders). Setting only the switches' mismatch to nominal in the
+7154908 (scratch output folders). The scaling of a holds on the drawn block too. With
+the two INP-side switches of the extracted 12 um block drawn 10% narrower (the
+netlist edited, ``bin/feltslicer bench offset --corner tt``, scratch), the trip points
+moved to 2.43 and -0.60 mV in the two polarities against 0.87 and 0.92 mV, a change of
+3.08 mV in their difference for 22% of resistance, so a is 0.139 mV a percent at
+195 Ohm against 0.129 mV by the scaling. Setting only the switches' mismatch to nominal in the
 30 samples of the 9 um block took the difference's sigma from 0.194 to 0.019 mV, so the
 switches are the cause, and what remains, about 0.07 mV, is the layout's own. With
 9 um, about a third of other 30-sample draws would fail the row, so we drew the switch
