@@ -812,6 +812,29 @@ ss_hot and ff_hot (``t_buffer_ps - t_xy_ps`` of the delay bench over the table's
 The output stage is the hand estimate of ``doc/strongarm_slicer.rst`` (Hand checks) on
 the capacitance of the netlist's own nets, with 5 fF on each output.
 
+Front end
+~~~~~~~~~
+
+A netlist with the front end (MIM coupling capacitors on CINP and CINN) is predicted
+at the pins. ``front_end::parts`` finds the MIMs, the xhigh_po segments and the native
+switches. Cc is the kit's density and plate growth at the corner's capacitor setting
+(``parameters_cap_nom``, ``_high`` or ``_low``) over each MIM's W and L, plus any
+extracted capacitor from the coupled node to its own pin (case F27). Cin is every other
+capacitance on the coupled node and the pair gate. The coupling gain Cc/(Cc + Cin)
+takes each overdrive down before regeneration, and the lower side's gain is used.
+
+The kick is worked by charge: the pair's channel charge Cox W L (VG - Vth), with
+VG - Vth taken as 2I/gm from the table's ``current_ma`` and ``gm_input_ms``, plus the
+overlap charge of TAIL falling from about VCM and of P falling from VDD, over Cc + Cin.
+It lowers the pair's overdrive while it integrates, so the front end's cost is
+k t_xy dV / (2I/gm), added to t_xy and every later stage, and to t_pq in proportion.
+The first-order share (k = 1) gave 4 to 6 ps against 8 to 19 ps measured on the
+extracted block with 9 um switches (layout of commit 0063548, delay bench of commit
+ceda1b0, against the core alone of commit f1222be), 2.5 to 3.3 times as much over the
+four corners, so k is 2.8. The rest is the gate's bounce through the switch before it
+shares the kick with Cc (46 to 74 mV at the gate for 30 ps), and the gate's wiring.
+``bin/feltslicer predict`` prints ``coupling_gain``, ``kick_mv`` and ``front_end_ps``.
+
 Energy
 ~~~~~~
 
