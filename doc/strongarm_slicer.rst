@@ -440,13 +440,165 @@ labelled on metal 1 and INP and INN on metal 3. ``layout/core_netlist.tcl`` and
 Results
 -------
 
-The figures below come from ``signoff run signoff/strongarm_slicer.toml`` at commit
-5cfe1fe, the first block sized by the tool. DRC, LVS and extraction pass, and the
-delay and energy rows hold at every corner. The design input allocates the core 475 ps
-at every corner and 225 fJ at ff_hot (the plan's 400 ps and 185 fJ are out of reach,
-``doc/tool.rst``, Step 3).
+The figures below come from ``signoff run signoff/strongarm_slicer.toml -v`` at commit
+c295de1, the block with its front end. DRC, LVS and extraction pass, and every binding
+row that has its bench holds at every corner: the delay and energy rows in both
+polarities, offset_polarity on all 30 samples at tt, the area, and the predicted
+ratios. The delay and energy benches report the worse polarity; the two differ by
+under 1 ps and 0.3 fJ.
 
-.. list-table:: Extracted block, worst value at each corner
+.. list-table:: Block with its front end, extracted, worst value at each corner
+   :header-rows: 1
+
+   * - Row or figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - delay, tdec_ps, both polarities
+     - at most 500 ps
+     - 312
+     - 491
+     - 444
+     - 246
+   * - the core alone, the same bench (see below)
+     -
+     -
+     - 472
+     -
+     -
+   * - energy, decision_fj, both polarities
+     - at most 250 fJ
+     - 147
+     - 112
+     - 128
+     - 207
+   * - tdec_10mv_ps, tdec_100mv_ps
+     -
+     - 262, 228
+     - 370, 323
+     - 365, 316
+     - 212, 184
+   * - trip_mv, POL low and high
+     -
+     - 0.85, 0.91
+     - 0.66, 0.70
+     - 0.82, 0.87
+     - 1.00, 1.07
+   * - predicted_ratio, delay
+     - 0.8 to 1.25
+     - 0.98
+     - 1.01
+     - 0.93
+     - 0.98
+   * - predicted_ratio, energy
+     - 0.8 to 1.25
+     - 0.97
+     - 0.98
+     - 0.98
+     - 0.98
+   * - gate_mv over pin_mv, delay bench, POL low
+     -
+     - 0.96
+     - 0.97
+     - 0.97
+     - 1.01
+   * - kickback, peak_mv (stretch)
+     - at most 5 mV
+     - 3.49
+     - 3.73
+     - 2.21
+     - 5.03
+   * - warm_mv
+     -
+     - 0.11
+     - 0.06
+     - 0.08
+     - 0.18
+
+.. list-table:: Untrimmed offset at the pins, Monte Carlo of the extracted block
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - Sigma, POL low
+     - Polarity difference, mean and sigma
+     - Worst polarity difference
+     - Predicted offset sigma
+   * - tt
+     - 30
+     - 7.67 mV
+     - -0.11 mV, 0.115 mV
+     - 0.342 mV (row: at most 0.5)
+     - 7.43 mV
+   * - ss_cold
+     - 10
+     - 9.17 mV
+     - -0.08 mV, 0.095 mV
+     - 0.195 mV
+     - 7.04 mV
+   * - ff_hot
+     - 10
+     - 9.14 mV
+     - -0.13 mV, 0.155 mV
+     - 0.317 mV
+     - 8.87 mV
+
+The samples at ss_cold and ff_hot are those of the residual rows, which print no
+residual until the trim and calibration exist. The predicted sigma is ``bin/feltslicer
+predict`` on the extracted block, referred to the pins through its coupling gain.
+
+The block meets the delay row with 9 ps to spare at ss_cold and the energy row with
+43 fJ at ff_hot. The front end costs 19 ps at ss_cold, against 15 ps aimed for, and 3
+to 7 fJ against the core alone of commit 5cfe1fe. Its area is 1483 um2 against the 2500 um2 row, which the trim array and the
+VCM decoupling capacitor still have to fit into. The kickback stretch row misses at
+ff_hot by 0.03 mV, with the pins driven at +-5 mV through 1 kOhm.
+
+Where the front end's time goes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The core alone is the extracted netlist of commit f1222be with the new ports added and
+its gates on the pins, run with the same delay bench in the straight polarity. The
+other rows are copies of the extracted block of commit dae4332 (9 um switches) with
+the device sizes edited, all with ``bin/feltslicer bench delay --corner ss_cold`` of
+commit 28c65b8 (scratch runs).
+
+.. list-table:: Delay at ss_cold, worst of both signs
+   :header-rows: 1
+
+   * - Netlist
+     - tdec_ps
+   * - core alone
+     - 472.2
+   * - block, 0.98 pF and 9 um switches, as first drawn
+     - 491.0
+   * - MIMs 26 by 26 um (1.37 pF)
+     - 489.5
+   * - switches 12 um
+     - 489.8
+   * - both
+     - 488.1
+   * - switches 45 um
+     - 498.2
+   * - MIMs 220 by 220 um (about 100 pF) and switches 45 um
+     - 480.5
+
+A larger capacitor or a wider switch buys 1 to 3 ps, and a much wider switch loses
+more through its junction on the gate node than it gains. Even a near-ideal coupling
+leaves 8 ps of the 19, which we put down to the gate wiring of the drawn block and
+the rest of its layout, so we kept 0.98 pF. The 12 um switch of the signed-off block
+was chosen for matching; its delay is within 0.4 ps of the 9 um block's.
+
+Core alone, before the front end
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from ``signoff run signoff/strongarm_slicer.toml`` at commit
+5cfe1fe, the first block sized by the tool, without the front end. The design input
+allocates the core 475 ps at every corner and 225 fJ at ff_hot (the plan's 400 ps and
+185 fJ are out of reach, ``doc/tool.rst``, Step 3).
+
+.. list-table:: Core alone, extracted, worst value at each corner
    :header-rows: 1
 
    * - Row
@@ -506,8 +658,8 @@ at every corner and 225 fJ at ff_hot (the plan's 400 ps and 185 fJ are out of re
      - 0.96
      - 0.96
 
-The block meets the delay row with 29 ps to spare at ss_cold and the energy row with
-50 fJ at ff_hot, and it is inside its allocation at every corner.
+The core alone met the delay row with 29 ps to spare at ss_cold and the energy row
+with 50 fJ at ff_hot, and it was inside its allocation at every corner.
 
 Tool sizes against hand sizes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

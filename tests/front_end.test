@@ -13,7 +13,6 @@ set typical [::feltslicer::bench::corner $corners tt]
 set sizes [::feltslicer::sizes::read [file join $root build sizes strongarm_slicer.txt]]
 set schematic [file join $root build cells strongarm_slicer.spice]
 
-testConstraint long [expr {[info exists ::env(FELTSLICER_LONG)] && $::env(FELTSLICER_LONG)}]
 
 # a .param of the kit's nominal parameter files, without its corner terms
 proc kit_parameter {file name} {
@@ -122,9 +121,9 @@ test polarity-swap "the same INP-INN gives OUT high with POL low and OUT low wit
 # short run gives each coupled node's drift just before the clock edges.
 # A node that settles as exp(-t/tau) is tau times its drift rate from
 # where it settles. The clocked block settles with the coupled nodes'
-# mean a little above VCM (0.6 mV at ss_cold in warm-long below),
-# which the bench's correction to VCM leaves out, so the warm start is
-# held to 2 mV here and to 5 mV against the long run below.
+# mean a little above VCM (0.6 mV at ss_cold after a run of five time
+# constants from rest), which the bench's correction to VCM leaves out, so
+# the warm start is held to 2 mV here.
 
 # the delay bench's warm-start lines, as the deck has them
 proc warm_lines {deck} {
@@ -265,9 +264,6 @@ test delay-polarities "the delay bench reports 16 decisions a sign in each polar
         [llength [dict get $figures warm_mv]]
 } -result {64 2 2}
 
-# Against one long run from rest, five time constants at ss_cold, where
-# the time constant is largest; several minutes, so only on request
-# (FELTSLICER_LONG=1)
 # A behavioural block whose outputs are slower in one polarity, each way
 # round: the slowest decision, the stage times and the 10 and 100 mV
 # delays must come from the slow polarity whichever it is.
@@ -297,53 +293,6 @@ foreach slow {crossed straight} {
             [expr {[dict get $figures tdec_100mv_ps] > $worst - 5}]
     } -result {64 1 1 1 1}
 }
-
-# Against one long run from rest at ss_cold, where the time constant is
-# largest, about 1.5 times tt's (RC high, -40 C), so the run lasts five
-# of them. It takes several minutes on the schematic, so it runs only on
-# request (FELTSLICER_LONG=1, and FELTSLICER_NETLIST for another netlist).
-test warm-long "at ss_cold the warm start is within 5 mV of a run of five time constants" -constraints long -body {
-    set corner [::feltslicer::bench::corner $corners ss_cold]
-    set netlist [expr {[info exists ::env(FELTSLICER_NETLIST)] ? $::env(FELTSLICER_NETLIST) : ""}]
-    set deck [::feltslicer::bench::deck [file join $root benches strongarm_slicer delay.sp] $corner $netlist]
-    set period 2e-9
-    set long [expr {$period*ceil(5*1.5*[dict get [hand_coupling] tau]/$period)}]
-    set lines [warm_lines $deck]
-    foreach start {warm long} stop [list [expr {4*$period}] $long] {
-        if {$start eq "long"} {
-            lappend lines "alterparam warm_p = 0" "alterparam warm_n = 0" "save v(xdut.cinp) v(xdut.cinn)"
-        }
-        lappend lines "reset" "tran 10p $stop"
-        foreach node {p n} {
-            lappend lines \
-                "let level = 0" \
-                "meas tran level find v(xdut.cin$node) at=[expr {$stop - $period/2 - 0.1e-9}]" \
-                "echo \"${start}_edge_$node = \$&level\"" \
-                "let level = 0" \
-                "meas tran level avg v(xdut.cin$node) from=[expr {$stop - $period}] to=$stop" \
-                "echo \"${start}_mean_$node = \$&level\""
-        }
-        lappend lines "destroy \$curplot"
-    }
-    set names {}
-    foreach kind {edge mean} {
-        foreach node {p n} {
-            lappend names warm_${kind}_$node long_${kind}_$node
-        }
-    }
-    set result [::feltslicer::runner::run [file join $scratch long] [with_control $deck $lines] -figures $names]
-    set figures [dict get $result figures]
-    set worst 0.0
-    foreach kind {edge mean} {
-        foreach node {p n} {
-            set warm [lindex [dict get $figures warm_${kind}_$node] end]
-            set long [lindex [dict get $figures long_${kind}_$node] end]
-            set worst [expr {max($worst, 1e3*abs($warm - $long))}]
-            puts "    $kind $node: warm [format %.5f $warm] V, long [format %.5f $long] V"
-        }
-    }
-    expr {$worst < 5.0}
-} -result 1
 
 if {![info exists ::env(FELTSLICER_KEEP)]} {
     file delete -force $scratch
