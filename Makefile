@@ -18,8 +18,11 @@ signoff: setup
 	$(MAKE) layout
 	signoff run signoff/strongarm_slicer.toml
 
+# The extracted block is made once here, because the test files run side by
+# side and several of them read it
 test: setup
 	$(MAKE) layout
+	signoff extract signoff/strongarm_slicer.toml
 	tclsh tests/all.tcl
 
 prbs:

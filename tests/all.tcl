@@ -41,11 +41,54 @@ if {![llength $files]} {
     incr failed
 }
 
-foreach file $files {
-    set area [file rootname $file]
+# Test files run side by side, at most one a core, each in its own tclsh;
+# their outputs are printed whole and in file order.
+proc start {file} {
+    global here forward running
     set command [list [info nameofexecutable] [file join $here $file] \
         -verbose {body pass skip error} {*}$forward 2>@1]
-    set status [catch {exec {*}$command} output]
+    set channel [open |$command r]
+    fconfigure $channel -blocking 0
+    dict set running $channel [dict create file $file text ""]
+    fileevent $channel readable [list collect $channel]
+}
+
+proc collect {channel} {
+    global running outputs statuses
+    dict with running $channel {
+        append text [read $channel]
+    }
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel}]
+    set file [dict get $running $channel file]
+    dict set outputs $file [string trimright [dict get $running $channel text] \n]
+    dict set statuses $file $status
+    dict unset running $channel
+}
+
+if {[catch {exec nproc} jobs] || ![string is entier -strict $jobs] || $jobs < 1} {
+    puts stderr "all.tcl: cannot read the core count from nproc"
+    exit 2
+}
+set running [dict create]
+set outputs [dict create]
+set statuses [dict create]
+set waiting $files
+while {[llength $waiting] || [dict size $running]} {
+    while {[llength $waiting] && [dict size $running] < $jobs} {
+        start [lindex $waiting 0]
+        set waiting [lrange $waiting 1 end]
+    }
+    vwait running
+}
+
+foreach file $files {
+    set area [file rootname $file]
+    set output [dict get $outputs $file]
+    set status [dict get $statuses $file]
     puts $output
 
     set names_passed {}
