@@ -588,8 +588,9 @@ Review of the revised plan
        tail_length could not be caught because the delay row fails without it. In
        the sign-off run of commit d363b8e output_short, redrawn for the two-tier
        layout, was caught by lvs, and tail_length was not caught because the block
-       holds the delay row with the fault too (497 ps at ss_cold); it stays listed in
-       ``signoff/pending``.
+       holds the delay row with the fault too (497 ps at ss_cold). In the sign-off
+       run of commit c295de1, with the front end, tail_length was caught by the
+       delay row (513.8 ps at ss_cold) and its pending row was dropped.
    * - R18
      - Thirty calibrated samples at each of three corners take 90 sample-minutes, 45
        minutes on two cores, before the delay runs at three codes, the faults and the

@@ -964,9 +964,10 @@ The tail_length fault doubles ``tail_l`` in the sizes reader, after the tool's c
 the rebuilt block carries it. In the sign-off run of commit 5cfe1fe it takes the delay
 from 302 to 334 ps at tt, 471 to 496 ps at ss_cold, 429 to 481 ps at ss_hot and 236 to
 274 ps at ff_hot. At ss_cold, the slowest corner, doubling the tail length costs 5.3%,
-as on the hand-sized block (472 to 497 ps at commit d363b8e). The block holds the row
-even with the fault, so the fault is not caught and stays listed in
-``signoff/pending``. The margin is not given up to catch it.
+as on the hand-sized block (472 to 497 ps at commit d363b8e). That block held the row
+even with the fault. With the front end the block sits 9 ps inside the row at ss_cold,
+and in the sign-off run of commit c295de1 the fault takes it to 513.8 ps there, so it
+is caught. No margin was given up for it: the front end's own cost closed the gap.
 
 .. list-table:: Delay at tt against the input common mode, extracted block (ps)
    :header-rows: 1
@@ -1085,8 +1086,8 @@ Planted faults
    * - tail_length
      - ``tests/faults/tail_length.patch``, the sizes reader doubles ``tail_l``
      - spec:delay
-     - not caught, because the block holds the delay row with the fault too; 496 ps at
-       ss_cold with the fault against 471 ps without (commit 5cfe1fe)
+     - caught at commit c295de1: 513.8 ps at ss_cold with the fault against 491.4 ps
+       without; on the core alone of commit 5cfe1fe it was not (496 against 471 ps)
    * - fastest_corner
      - ``tests/faults/fastest_corner.patch``, ``feltslicer size`` takes the fastest corner
        as the slowest
