@@ -437,6 +437,57 @@ everything, and VCM and the coupled nodes meet them at the centre line. VCM and 
 labelled on metal 1 and INP and INN on metal 3. ``layout/core_netlist.tcl`` and
 ``LAYOUT_FORM=core`` draw the core alone for the wiring fit.
 
+Benches
+-------
+
+Every bench drives the pins about an ideal VCM source, which also feeds the VCM port,
+and writes its stimulus on the selected signal: the pins get it as it is with POL low
+and inverted with POL high, so the same decisions are reported in both polarities.
+The coupling capacitors pass no DC, so every stimulus is free of DC over its window and
+starts at zero, because the operating point charges each MIM to the level its pin
+holds at time zero (case F23).
+
+The coupled nodes are held only by the MIMs and the bias resistors, and drop at the
+first evaluation by the kick. Recovering would take five time constants, 1 to 2.6 us,
+so each bench starts warm instead. A run of a few periods from rest with no input
+gives each coupled node's mean over its last whole period, the node's ``.ic`` is
+raised by what it lacked, and a second run prints what remains (``warm_mv`` in the
+delay and energy benches, 0.06 to 0.18 mV). Each node is corrected on its own, so a
+mismatched sample's differential settles too. Against one run of five time constants
+from rest at ss_cold, the warm start was within 0.68 mV on the schematic and 0.48 mV
+on the extracted 9 um block (scratch runs with the delay bench of commit ceda1b0).
+``.ic`` is used without ``uic``, which the extracted "rc" nets need.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it does
+     - Prints
+   * - delay
+     - in each polarity the trip point by step bisection, then 16 decisions a sign 1 mV
+       past it in the four-level pattern, then 10 and 100 mV alternating
+     - ``trip_mv`` twice, 64 ``tdec_ps``, the stage times and 10 and 100 mV delays of
+       the worse polarity, ``warm_mv``, ``gate_mv`` and ``pin_mv``
+   * - energy
+     - in each polarity the trip point, then 127 PRBS7 decisions at 1 mV past it
+     - ``decision_fj`` once a polarity
+   * - offset
+     - a Monte Carlo sample: in each polarity the untrimmed trip point on the selected
+       signal by 12 single-step trials over +-50 mV, each read on X and Y (case F25)
+     - ``untrimmed_straight_mv``, ``untrimmed_swapped_mv``; its post script
+       ``polarity.tcl`` gives ``untrimmed_mv`` and ``polarity_delta_mv``
+   * - kickback
+     - each pin through 1 kOhm, 8 decisions alternating at +-5 mV
+     - ``peak_mv`` once a decision
+
+CLK and POL are current sources into 1 Ohm in the delay and energy benches (case F24).
+Each bench prints the differential it produced at the gates for one reported
+decision (``gate_mv``) beside the pin level (``pin_mv``), and ``tests/front_end.test``
+holds the one to the coupling gain times the other within 5% at tt. The offset bench
+runs at reltol 1e-4 (case F26). The calibrated figures of the offset bench,
+``trim_code`` and ``residual_mv``, wait for the trim fingers and the calibration FSM.
+
 Results
 -------
 
