@@ -853,6 +853,42 @@ proc ::feltslicer::characterise::read {path {limits ""}} {
     set text [::read $channel]
     close $channel
 
+    set rows {}
+    foreach {number row} [csv $path $text $columns] {
+        set corner [dict get $row corner]
+        if {$corner ni $names} {
+            error "$path:$number: corner '$corner' is not one of the locked limits ([join $names {, }])"
+        }
+        set status [dict get $row status]
+        if {$status ni {ok infeasible}} {
+            error "$path:$number: status must be ok or infeasible, got '$status'"
+        }
+        foreach column $swept {
+            if {![::feltslicer::runner::number [dict get $row $column]]} {
+                error "$path:$number: $column is not a number: '[dict get $row $column]'"
+            }
+        }
+        foreach column $figures {
+            set cell [dict get $row $column]
+            if {$status eq "infeasible" && $cell eq ""} {
+                continue
+            }
+            if {![::feltslicer::runner::number $cell]} {
+                error "$path:$number: $column is not a number: '$cell'"
+            }
+        }
+        lappend rows $row
+    }
+    if {![llength $rows]} {
+        error "$path: the table has no rows"
+    }
+    return $rows
+}
+
+# Lines of a CSV table as pairs of line number and row dict, blank lines
+# and # comments skipped. Every column named must be in the header, and
+# every row must have as many cells as the header.
+proc ::feltslicer::characterise::csv {path text columns} {
     set header {}
     set rows {}
     set number 0
@@ -878,36 +914,10 @@ proc ::feltslicer::characterise::read {path {limits ""}} {
         foreach column $header cell $cells {
             dict set row $column $cell
         }
-
-        set corner [dict get $row corner]
-        if {$corner ni $names} {
-            error "$path:$number: corner '$corner' is not one of the locked limits ([join $names {, }])"
-        }
-        set status [dict get $row status]
-        if {$status ni {ok infeasible}} {
-            error "$path:$number: status must be ok or infeasible, got '$status'"
-        }
-        foreach column $swept {
-            if {![::feltslicer::runner::number [dict get $row $column]]} {
-                error "$path:$number: $column is not a number: '[dict get $row $column]'"
-            }
-        }
-        foreach column $figures {
-            set cell [dict get $row $column]
-            if {$status eq "infeasible" && $cell eq ""} {
-                continue
-            }
-            if {![::feltslicer::runner::number $cell]} {
-                error "$path:$number: $column is not a number: '$cell'"
-            }
-        }
-        lappend rows $row
+        lappend rows $number $row
     }
     if {![llength $header]} {
         error "$path: the table has no header line"
-    }
-    if {![llength $rows]} {
-        error "$path: the table has no rows"
     }
     return $rows
 }

@@ -312,32 +312,9 @@ proc ::feltslicer::switches::read {path {limits ""}} {
     set text [::read $channel]
     close $channel
 
-    set header {}
     set rows {}
     set seen [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq "" || [string match #* $line]} {
-            continue
-        }
-        set cells [lmap cell [split $line ,] {string trim $cell}]
-        if {![llength $header]} {
-            foreach column $columns {
-                if {$column ni $cells} {
-                    error "$path:$number: the table has no column $column"
-                }
-            }
-            set header $cells
-            continue
-        }
-        if {[llength $cells] != [llength $header]} {
-            error "$path:$number: [llength $cells] cells against [llength $header] columns"
-        }
-        set row [dict create]
-        foreach column $header cell $cells {
-            dict set row $column $cell
-        }
+    foreach {number row} [::feltslicer::characterise::csv $path $text $columns] {
         foreach column $columns {
             if {[dict get $row $column] eq ""} {
                 error "$path:$number: $column is empty"
@@ -358,9 +335,6 @@ proc ::feltslicer::switches::read {path {limits ""}} {
         }
         dict set seen $candidate $corner $number
         lappend rows $row
-    }
-    if {![llength $header]} {
-        error "$path: the table has no header line"
     }
     if {![llength $rows]} {
         error "$path: the table has no rows"

@@ -428,31 +428,8 @@ proc ::feltslicer::wiring::read {path} {
     set text [::read $channel]
     close $channel
 
-    set header {}
     set rows {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq "" || [string match #* $line]} {
-            continue
-        }
-        set cells [lmap cell [split $line ,] {string trim $cell}]
-        if {![llength $header]} {
-            set header $cells
-            foreach column [columns] {
-                if {$column ni $header} {
-                    error "$path:$number: the table has no column $column"
-                }
-            }
-            continue
-        }
-        if {[llength $cells] != [llength $header]} {
-            error "$path:$number: [llength $cells] cells against [llength $header] columns"
-        }
-        set row [dict create]
-        foreach column $header cell $cells {
-            dict set row $column $cell
-        }
+    foreach {number row} [::feltslicer::characterise::csv $path $text [columns]] {
         set term [dict get $row term]
         if {[catch {names $term} message]} {
             error "$path:$number: $message"
@@ -475,9 +452,6 @@ proc ::feltslicer::wiring::read {path} {
         }
         lappend rows [dict create term $term low [dict get $row low] high [dict get $row high] \
             coefficients $coefficients]
-    }
-    if {![llength $header]} {
-        error "$path: the table has no header line"
     }
     if {"constant" ni [lmap entry $rows {dict get $entry term}]} {
         error "$path: the table has no constant row"
