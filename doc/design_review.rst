@@ -636,7 +636,7 @@ Review after the core and the first front end
        a switch in series lets them bounce further, which slows the integration at
        ss_cold.
      - high
-     - Cc of 0.98 pF (coupling gain 0.94 to 0.96, time constant at least 206 ns by
+     - Cc of 0.98 pF (coupling gain 0.94 to 0.96, time constant at least 208 ns by
        hand), the switch sized for resistance and matching. ``feltslicer predict``
        models the coupling gain and the kick's delay. The front end costs 20 ps at
        ss_cold with 9 um switches against the 15 ps aimed for; a 1.37 pF capacitor

@@ -245,9 +245,10 @@ and wiring. The time constant R(Cc + Cin) must be at least 130 ns at every corne
 that the longest PRBS7 run of 7 bits at 500 Mb/s loses at most 10% of its level. And
 the pair's common-mode kick must cost little delay.
 
-The gain is set mostly by Cin, about 36 fF on the schematic and 48 fF after extraction,
-so 0.98 pF gives 0.955 to 0.960 (``bin/feltslicer predict`` on the extracted block; the
-kit's MIM density moves Cc from 0.87 pF at ff_hot to 1.10 pF at ss_cold). The time
+The gain is set mostly by Cin, 43 fF on the schematic and 56 fF after extraction with
+the 12 um switches, so 0.98 pF gives 0.942 to 0.953 (``front_end::coupling`` on the
+schematic and the extracted block of commit 3029f92; the kit's MIM density moves Cc
+from 0.87 pF at ff_hot to 1.10 pF at ss_cold). The time
 constant by hand, from the kit's xhigh_po sheet resistance (1700, 2000 and 2300 Ohm a
 square at low, nominal and high resistance), its width correction and its temperature
 coefficient of about -2.5e-3 per degree, is:
@@ -262,23 +263,23 @@ coefficient of about -2.5e-3 per degree, is:
    * - tt
      - 337 kOhm
      - 1.02 pF
-     - 343 ns
+     - 345 ns
    * - ss_cold
      - 460 kOhm
-     - 1.14 pF
-     - 524 ns
+     - 1.15 pF
+     - 527 ns
    * - ss_hot
      - 298 kOhm
-     - 1.14 pF
-     - 339 ns
+     - 1.15 pF
+     - 342 ns
    * - ff_hot
      - 229 kOhm
-     - 0.90 pF
-     - 206 ns
+     - 0.91 pF
+     - 208 ns
 
 ff_hot binds: the resistor is at its low corner and loses a fifth of its value at
-125 C, and the MIM is at its low corner too. A 7-bit run there loses 6.6% of its level.
-One segment a side would give 103 ns at ff_hot.
+125 C, and the MIM is at its low corner too. A 7-bit run there loses 6.5% of its level.
+One segment a side would give 104 ns at ff_hot.
 
 When CLK rises, the tail pulls TAIL down and the pair turns on. The gates, held only by
 Cc, give up the pair's channel charge and the overlap charge of the falling TAIL and P,
