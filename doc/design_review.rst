@@ -4,7 +4,7 @@ Design review
 This table keeps every failing case found in the plan of the StrongARM slicer and in the
 block as it was built, with its fix and the test or run that covers it. R1 to R13 came
 with the plan. F1 to F8 were found while the first block was built, F9 to F14 while
-its floorplan was redrawn, F15 to F18 while it was redrawn in two tiers, F19 while its offset was modelled, F20 to F22 while the sizing step was built, and F23 to F28 while the front end was built. C1 to C5 are the
+its floorplan was redrawn, F15 to F18 while it was redrawn in two tiers, F19 while its offset was modelled, F20 to F22 while the sizing step was built, F23 to F28 while the front end was built, and F29 from a reading of the block document. C1 to C5 are the
 cases of the second review of the plan, and R14 to R18 those of the review of the plan
 as revised after the first block (allocation, sizing in the build, codes 0 and 31, trim
 range at every corner), and R19 to R21 those of the review after the core and the
@@ -322,7 +322,9 @@ Cases found while building the block
      - An NMOS source follower from SX lifts OUT while SX pulls OUTB down, and its
        mirror from SY lifts OUTB. The keeper pair finishes the swing and holds the
        state. A follower cannot pull a high output down, and while X and Y fall
-       together SX and SY stay below a threshold above the low output. On the
+       together SX and SY normally stay below a threshold above the low output; for
+       inputs within tens of microvolts of the trip point X and Y stall low enough
+       to turn on both inverters, and the held output can dip past VDD/2 (F29). On the
        schematic at ss_cold the decision went from 368 to 329 ps and the energy at
        ff_hot from 169 to 167 fJ (scratch netlists of the sizes of commit a11febd).
      - ``tests/netlist.test`` case ``netlist-followers``, the delay and energy rows in
@@ -446,6 +448,13 @@ Cases found while building the block
      - medium
      - The resistor rows sit at least 1.2 um under the well tap.
      - ``signoff run --only drc`` at commit 7154908; ``tests/layout.test``.
+   * - F29
+     - The block document omitted the delay row's drive (1 kOhm pins or clkbuf_4
+       edges fail at ss_cold) and claimed steady held outputs, which dip past VDD/2
+       near the trip point.
+     - medium
+     - Both stated in ``doc/strongarm_slicer.rst``.
+     - None; documents only.
 
 Second review of the plan
 -------------------------

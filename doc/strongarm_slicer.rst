@@ -2,9 +2,10 @@ strongarm_slicer
 ================
 
 ``strongarm_slicer`` is the first block of feltslicer: a clocked StrongARM comparator
-with buffered outputs and an output latch that holds the decision for a whole cycle,
-behind a front end that AC-couples the input pins and can swap them. The trim fingers
-and calibration come in later parts and add pins.
+with buffered outputs and an output latch that holds each decision until the next one
+(Circuit gives the exception at the trip point), behind a front end that AC-couples the
+input pins and can swap them. The trim fingers and calibration come in later parts and
+add pins.
 
 Circuit
 -------
@@ -24,8 +25,15 @@ at the same time; SY does the same the other way. The follower takes OUT to abou
 threshold below SX, and a cross-coupled keeper pair finishes the swing and holds both
 outputs through the precharge phase. A follower can only pull its output up, so an
 output that is high is never pulled down through it, and while X and Y fall together
-SX and SY stay too low to lift an output that is low. OUT is 1 after a decision with
-INP above INN and POL low.
+SX and SY normally stay too low to lift an output that is low. OUT is 1 after a
+decision with INP above INN and POL low.
+
+OUT and OUTB hold the decision until the next one and are read after the decision
+delay. For inputs within some tens of microvolts of the trip point, X and Y stall low
+enough to turn on both inverters before they part (case F25 records the stall at
+ss_cold). Both pull-downs then conduct against the keeper, and the held output can dip
+past VDD/2 during the evaluation before the decision settles. No bench reads the held
+output at such inputs (case F29).
 
 .. list-table:: Ports
    :header-rows: 1
@@ -35,19 +43,22 @@ INP above INN and POL low.
      - Function
    * - INP, INN
      - in
-     - differential input, AC-coupled inside the block
+     - differential input, AC-coupled inside the block; the delay figures hold for
+       pins driven from a low-impedance source (Results)
    * - VCM
      - in
      - bias common mode of the pair's gates through the bias resistors, 0.9 V
    * - CLK
      - in
-     - evaluates while high, 500 MHz in the benches
+     - evaluates while high, 500 MHz in the benches; the delay figures hold for 30 ps
+       edges (Results)
    * - POL
      - in
      - 0 passes INP to the positive side, 1 swaps the inputs
    * - OUT, OUTB
      - out
-     - decision, held until the next one; 5 fF load each in the benches
+     - decision, held until the next one, except for inputs at the trip point
+       (Circuit); 5 fF load each in the benches
    * - VDD, VSS
      - supply
      - 1.62 to 1.98 V and ground
@@ -499,6 +510,14 @@ polarities, offset_polarity on all 30 samples at tt, the area, and the predicted
 ratios. The delay and energy benches report the worse polarity; the two differ by
 under 1 ps and 0.3 fJ.
 
+The delay figures hold for CLK with 30 ps edges (linear ramps from 0 V to VDD, 24 ps
+from 10 to 90%) and the pins driven from a low-impedance source, as in the delay
+bench. At ss_cold the delay row fails with 1 kOhm on each pin, as in the kickback
+bench, or with the slower edges of a clkbuf_4 clock driver: a slower edge brings the
+tail current later, and a source resistance lets the pair's kick move the gate
+difference during the integration. The 10 and 100 mV delays and the trip points
+depend on the drive too.
+
 .. list-table:: Block with its front end, extracted, worst value at each corner
    :header-rows: 1
 
@@ -508,7 +527,7 @@ under 1 ps and 0.3 fJ.
      - ss_cold
      - ss_hot
      - ff_hot
-   * - delay, tdec_ps, both polarities
+   * - delay, tdec_ps, both polarities, 30 ps CLK edges, pins from ideal sources
      - at most 500 ps
      - 312
      - 491
@@ -601,10 +620,11 @@ The samples at ss_cold and ff_hot are those of the residual rows, which print no
 residual until the trim and calibration exist. The predicted sigma is ``bin/feltslicer
 predict`` on the extracted block, referred to the pins through its coupling gain.
 
-The block meets the delay row with 9 ps to spare at ss_cold and the energy row with
-43 fJ at ff_hot. The front end costs 19 ps at ss_cold, against 15 ps aimed for, and 3
-to 7 fJ against the core alone of commit 5cfe1fe. Its area is 1483 um2 against the 2500 um2 row, which the trim array and the
-VCM decoupling capacitor still have to fit into. The kickback stretch row misses at
+With the delay bench's drive the block meets the delay row with 9 ps to spare at
+ss_cold, and it meets the energy row with 43 fJ to spare at ff_hot. The front end costs
+19 ps at ss_cold, against 15 ps aimed for, and 3 to 7 fJ against the core alone of
+commit 5cfe1fe. Its area is 1483 um2 against the 2500 um2 row, which the trim array
+and the VCM decoupling capacitor still have to fit into. The kickback stretch row misses at
 ff_hot by 0.03 mV, with the pins driven at +-5 mV through 1 kOhm.
 
 Where the front end's time goes
