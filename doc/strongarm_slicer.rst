@@ -510,9 +510,10 @@ polarities, offset_polarity on all 30 samples at tt, the area, and the predicted
 ratios. The delay and energy benches report the worse polarity; the two differ by
 under 1 ps and 0.3 fJ.
 
-The delay figures hold for CLK with 30 ps edges (linear ramps from 0 V to VDD, 24 ps
-from 10 to 90%) and the pins driven from a low-impedance source, as in the delay
-bench. At ss_cold the delay row fails with 1 kOhm on each pin, as in the kickback
+The delay figures hold for CLK with 30 ps edges and the pins driven from a
+low-impedance source, as in the delay bench. The edges are the linear ramps of
+``benches/strongarm_slicer/delay.sp``, 0 V to VDD in 30 ps, so 24 ps from 10 to 90%
+by arithmetic. At ss_cold the delay row fails with 1 kOhm on each pin, as in the kickback
 bench, or with the slower edges of a clkbuf_4 clock driver: a slower edge brings the
 tail current later, and a source resistance lets the pair's kick move the gate
 difference during the integration. The 10 and 100 mV delays and the trip points
